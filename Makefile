@@ -1,0 +1,43 @@
+# illstore: build, tests and the long sweeps
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all build test pytest signoff main tables crossings plots clean
+
+all: build
+
+-include mk/cosim.mk
+
+build: cosim
+
+# TESTS
+test: build pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending =="; cat signoff/pending; exit $$status
+
+# MAIN JOB: the whole macro at tt, printing the pattern read back
+main: build
+	signoff sim signoff/illstore.toml pattern --corner tt
+	$(PYTHON) benches/pattern.py --show build/signoff/illstore.sim.pattern
+
+# SIZING TABLES
+tables:
+	$(PYTHON) tables/mos.py
+	$(PYTHON) tables/delay.py
+
+# CROSSINGS: each short bench once at the corners the ranges allow, results into docs/crossings.md
+crossings: build
+	$(PYTHON) tools/crossings.py > docs/crossings.md
+
+plots: build
+	$(PYTHON) docs/plots/pattern_plot.py
+
+clean:
+	rm -rf build tables/out
