@@ -1,0 +1,110 @@
+loop: readout differential and common-mode loop gain at every trim code
+.include ../spice/readout.sp
+.param g0=0 g1=0 g2=0 g3=0
+
+* SUPPLIES AND LOGIC LEVELS
+VDDA VDDA 0 {vdd}
+VREF VREF 0 2.1
+VG0 G0 0 {g0*vdd}
+VG0B G0B 0 {(1-g0)*vdd}
+VG1 G1 0 {g1*vdd}
+VG1B G1B 0 {(1-g1)*vdd}
+VG2 G2 0 {g2*vdd}
+VG2B G2B 0 {(1-g2)*vdd}
+VG3 G3 0 {g3*vdd}
+VG3B G3B 0 {(1-g3)*vdd}
+
+* ONE READOUT WITH ITS LOOP OPENED AT THE AMPLIFIER OUTPUTS
+* The network and the amplifier are the two instances of the readout subcircuit, wired as there.
+.subckt loopcopy AMPP AMPN LOADP LOADN G0 G1 G2 G3 G0B G1B G2B G3B VREF VDDA VSSA
+IBIAS VDDA IBIAS 10u
+XBIAS IBIAS VBP VBPR VBNR VDDA VSSA bias
+XREPLICA VREF VBP VBN VDDA VSSA replica
+
+* SELECTED FOLLOWERS AT THE TOP OF THE INPUT RANGE
+VHOLDS HOLDS VSSA 2.6
+XFOLLOWS HOLDS VBN VSSA VDDA VDDA BUSS VDDA VSSA follower
+XFOLLOWR VREF VBN VSSA VDDA VDDA BUSR VDDA VSSA follower
+
+* BUS LOADS
+* 63 deselected followers at about 100 fF each (.ac of one follower) and 0.4 pF of bus wire.
+XBUSLOADS BUSS VSSA cparasitic c=6.7p
+XBUSLOADR BUSR VSSA cparasitic c=6.7p
+
+XNETWORK BUSS BUSR VIRTUALS VIRTUALR LOADP LOADN CMS VCMREF G0 G1 G2 G3 G0B G1B G2B G3B VREF VBPR VDDA VSSA readout_network
+XAMPLIFIER VIRTUALS VIRTUALR AMPP AMPN CMS VCMREF VBNR VDDA VSSA ota
+
+* SAR INPUT
+XSARP LOADP VSSA cap_cmim w=51.6u l=51.6u                    ; 4.0 pF
+XSARN LOADN VSSA cap_cmim w=51.6u l=51.6u
+.ends loopcopy
+
+* TIAN INJECTIONS
+* Four copies: voltage and current injection, each differential and common mode.
+XDMV AVDMP AVDMN BVDMP BVDMN G0 G1 G2 G3 G0B G1B G2B G3B VREF VDDA 0 loopcopy
+VZDMVP BVDMP AVDMP dc 0 ac 1
+VZDMVN BVDMN AVDMN dc 0 ac 1 180
+XDMI AIDMP AIDMN BIDMP BIDMN G0 G1 G2 G3 G0B G1B G2B G3B VREF VDDA 0 loopcopy
+VZDMIP BIDMP AIDMP dc 0
+VZDMIN BIDMN AIDMN dc 0
+IZDMIP 0 BIDMP dc 0 ac 1
+IZDMIN 0 BIDMN dc 0 ac 1 180
+XCMV AVCMP AVCMN BVCMP BVCMN G0 G1 G2 G3 G0B G1B G2B G3B VREF VDDA 0 loopcopy
+VZCMVP BVCMP AVCMP dc 0 ac 1
+VZCMVN BVCMN AVCMN dc 0 ac 1 0
+XCMI AICMP AICMN BICMP BICMN G0 G1 G2 G3 G0B G1B G2B G3B VREF VDDA 0 loopcopy
+VZCMIP BICMP AICMP dc 0
+VZCMIN BICMN AICMN dc 0
+IZCMIP 0 BICMP dc 0 ac 1
+IZCMIN 0 BICMN dc 0 ac 1 0
+
+.control
+set worstdm = 1000
+set worstcm = 1000
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let bits = $code
+  let b3 = floor(bits/8)
+  let b2 = floor((bits - 8*b3)/4)
+  let b1 = floor((bits - 8*b3 - 4*b2)/2)
+  let b0 = bits - 8*b3 - 4*b2 - 2*b1
+  alterparam g0 = $&b0
+  alterparam g1 = $&b1
+  alterparam g2 = $&b2
+  alterparam g3 = $&b3
+  reset
+  ac dec 20 100 1g
+
+  * DOUBLE-INJECTION LOOP GAIN
+  let tvdm = -v(avdmp)/v(bvdmp)
+  let tidm = i(vzdmip)/(1 - i(vzdmip))
+  let tdm = (tvdm*tidm - 1)/(tvdm + tidm + 2)
+  let tvcm = -v(avcmp)/v(bvcmp)
+  let ticm = i(vzcmip)/(1 - i(vzcmip))
+  let tcm = (tvcm*ticm - 1)/(tvcm + ticm + 2)
+  let magdm = db(tdm)
+  let phasedm = 180 + 180/pi*cph(tdm)
+  let magcm = db(tcm)
+  let phasecm = 180 + 180/pi*cph(tcm)
+  meas ac fdm when magdm=0
+  meas ac pdm find phasedm when magdm=0
+  meas ac fcm when magcm=0
+  meas ac pcm find phasecm when magcm=0
+  let gaindm = magdm[0]
+  let fdmmhz = fdm/1e6
+  let fcmmhz = fcm/1e6
+  echo code $code: dm $&pdm deg at $&fdmmhz MHz, dc loop gain $&gaindm dB, cm $&pcm deg at $&fcmmhz MHz
+  if pdm < $worstdm
+    set worstdm = $&pdm
+  end
+  if pcm < $worstcm
+    set worstcm = $&pcm
+  end
+  if $code = 15
+    set fctop = $&fdmmhz
+  end
+end
+echo "pm_dm_deg = $worstdm"
+echo "pm_cm_deg = $worstcm"
+echo "fc_dm_mhz = $fctop"
+.endc
+.end

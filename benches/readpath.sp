@@ -1,0 +1,58 @@
+* One slice of channel 0 with the readout, as the slice benches use it: the host's 1.2 V logic
+* through kit buffers and the macro's level shifters, the other 60 cells' deselected followers on
+* the buses, the bias block, and the SAR's 4 pF per side.
+.subckt readpath VIN VREF IBIAS WEL0 WEL1 WEL2 WEL3 CSELL0 CSELL1 CSELL2 CSELL3 RSELL GTRIM0 GTRIM1 GTRIM2 GTRIM3 VOUTP VOUTN VDDA VDDD VSSA
+
+* HOST BUFFERS
+XBUFWE0 BWE0 WEL0 VDDD VSSA sg13g2_buf_1
+XBUFWE1 BWE1 WEL1 VDDD VSSA sg13g2_buf_1
+XBUFWE2 BWE2 WEL2 VDDD VSSA sg13g2_buf_1
+XBUFWE3 BWE3 WEL3 VDDD VSSA sg13g2_buf_1
+XBUFCSEL0 BCSEL0 CSELL0 VDDD VSSA sg13g2_buf_1
+XBUFCSEL1 BCSEL1 CSELL1 VDDD VSSA sg13g2_buf_1
+XBUFCSEL2 BCSEL2 CSELL2 VDDD VSSA sg13g2_buf_1
+XBUFCSEL3 BCSEL3 CSELL3 VDDD VSSA sg13g2_buf_1
+XBUFRSEL BRSEL RSELL VDDD VSSA sg13g2_buf_1
+
+* LEVEL SHIFTERS
+XSHIFTWE0 BWE0 WE0 WEB0 VDDD VDDA VSSA lvlshift
+XSHIFTWE1 BWE1 WE1 WEB1 VDDD VDDA VSSA lvlshift
+XSHIFTWE2 BWE2 WE2 WEB2 VDDD VDDA VSSA lvlshift
+XSHIFTWE3 BWE3 WE3 WEB3 VDDD VDDA VSSA lvlshift
+XSHIFTCSEL0 BCSEL0 CSEL0 CSELB0 VDDD VDDA VSSA lvlshift
+XSHIFTCSEL1 BCSEL1 CSEL1 CSELB1 VDDD VDDA VSSA lvlshift
+XSHIFTCSEL2 BCSEL2 CSEL2 CSELB2 VDDD VDDA VSSA lvlshift
+XSHIFTCSEL3 BCSEL3 CSEL3 CSELB3 VDDD VDDA VSSA lvlshift
+XSHIFTRSEL BRSEL RSEL RSELB VDDD VDDA VSSA lvlshift
+XSHIFTGTRIM0 GTRIM0 G0 GB0 VDDD VDDA VSSA lvlshift
+XSHIFTGTRIM1 GTRIM1 G1 GB1 VDDD VDDA VSSA lvlshift
+XSHIFTGTRIM2 GTRIM2 G2 GB2 VDDD VDDA VSSA lvlshift
+XSHIFTGTRIM3 GTRIM3 G3 GB3 VDDD VDDA VSSA lvlshift
+
+* LINE LOADS
+* Each line also runs past the other three channels' cells: three more gate loads each.
+XLINEWE0 WE0 VSSA cparasitic c=0.2p
+XLINEWE1 WE1 VSSA cparasitic c=0.2p
+XLINEWE2 WE2 VSSA cparasitic c=0.2p
+XLINEWE3 WE3 VSSA cparasitic c=0.2p
+XLINEWEB0 WEB0 VSSA cparasitic c=0.15p
+XLINEWEB1 WEB1 VSSA cparasitic c=0.15p
+XLINEWEB2 WEB2 VSSA cparasitic c=0.15p
+XLINEWEB3 WEB3 VSSA cparasitic c=0.15p
+XLINECSEL0 CSEL0 VSSA cparasitic c=0.1p
+XLINECSEL1 CSEL1 VSSA cparasitic c=0.1p
+XLINECSEL2 CSEL2 VSSA cparasitic c=0.1p
+XLINECSEL3 CSEL3 VSSA cparasitic c=0.1p
+XLINERSEL RSEL VSSA cparasitic c=0.4p
+
+* SLICE, OTHER CELLS, BIAS AND READOUT
+XSLICE VIN VREF WE0 WE1 WE2 WE3 WEB0 WEB1 WEB2 WEB3 RSEL CSEL0 CSEL1 CSEL2 CSEL3 VBP BUSS BUSR VDDA VSSA slice
+XLOADREPLICA VREF VBP VBNLOAD VDDA VSSA replica
+XLOAD BUSS BUSR VBNLOAD VDDA VSSA busload
+XBIAS IBIAS VBP VBPR VBNR VDDA VSSA bias
+XREADOUT BUSS BUSR VOUTP VOUTN G0 G1 G2 G3 GB0 GB1 GB2 GB3 VREF VBPR VBNR VDDA VSSA readout
+
+* SAR INPUT
+XSARP VOUTP VSSA cap_cmim w=51.6u l=51.6u                     ; 4.0 pF
+XSARN VOUTN VSSA cap_cmim w=51.6u l=51.6u
+.ends readpath
