@@ -1,0 +1,43 @@
+# Design failures
+
+Each entry is a failure met in a run, its cause and the fix. All runs are on the schematic.
+
+## Sampling cell and followers
+
+- **Droop 1.26 mV at tt, 125 C** (droop bench) with a 12 um transmission-gate pmos. The pmos drain's
+  junction to its n-well at VDDA leaks about 4 pA per um at 125 C, and the leak depends on VDDA minus
+  the hold voltage, so it does not cancel between halves. Fix: 6 um pmos with the hold node on the
+  middle diffusion (ng=2). Droop is now 0.62 mV at tt and 0.65 mV at sf; the 0.5 mV stretch row is
+  still missed.
+- **Sampling bandwidth 52 MHz at ss and sf** (bandwidth bench) with the first-cut gate (nmos 2/0.45,
+  pmos 4/0.4): on-resistance about 2.7 kohm. Fix: nmos 6/0.45 and pmos 6/0.4, giving 73 MHz, short of
+  the 80 MHz design target but above the 40 MHz row.
+- **Droop bench stopped with 'timestep too small'** at the first WE edge: the hold nodes floated in
+  the operating point. Fix: the cells track from t = 0. The same cause made every whole-macro and
+  slice deck with holding cells fail its operating point; those decks start from zero with the
+  supplies ramping (uic).
+- **write_kick read its last cell wrong**: the bench's clocking stopped, so no cell opened before
+  the last sample. Fix: the clocking runs past the last sample.
+- **SF1 tracking, own row 0.1 mV (R2), missed: 23.4 mV at tt, 18.5 mV at ss** (sf1_track bench). The
+  boosted SF1's source is a first-order lag of about 0.4 ns (its source capacitance over its gm),
+  about 20 mV at 63 V/us, and no follower reaches the 2 ps that 0.1 mV would need. The error that R2
+  is about, the hold node's charge drawn after the sample, is 1.7 mV rising and 1.35 mV falling at tt,
+  mostly a 25 ps aperture delay. Attempt 1 of 3; the row stays pending.
+
+## Readout
+
+- **Differential phase margin 30 deg at the top code** (loop bench). The 16 tap switches load each
+  virtual ground and put a pole near 10 MHz, and a 1.6 kohm Miller resistor let the gain rise again
+  near 100 MHz. Fix: 1 pF lead capacitor across each Rf, Miller resistor 1 kohm, and each switch's
+  shared diffusion on the virtual-ground side.
+- **Crossover 5.3 MHz at sf**, below the 6 MHz budget (loop bench): the first Miller capacitor
+  (2.6 pF) was too large. Fix: 2.0 pF. The common-mode margin then fell to 58 deg, so 10 kohm of
+  degeneration went into the common-mode pair; it is now about 68 deg.
+- **Idle output common mode 57 mV high**: the tail's current rose with the input common mode. Fix:
+  the VBNR family made 2 um long. The output common mode is still 16 to 30 mV above 1.50 V.
+
+## Benches
+
+- **Whole-macro and slice decks took 17 minutes or more**: 120 deselected followers, each its own
+  devices, loaded the buses. Fix: the 60 deselected cells of each bus are one follower with sixty
+  times the widths and fingers, the same devices in parallel.
