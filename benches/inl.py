@@ -81,7 +81,7 @@ def deck(code, vddd):
     for cell in range(CELLS):
         lines.append(f"VWE{cell} wel{cell} 0 {pulses(writes[cell], vddd)}")
         lines.append(f"VCSEL{cell} csell{cell} 0 {pulses(reads[cell], vddd)}")
-    lines.append(f"VRSEL rsell 0 {pulses([window for cell in range(CELLS) for window in reads[cell]], vddd)}")
+    lines.append(f"VRSEL rsell 0 {pulses(sorted(window for cell in range(CELLS) for window in reads[cell]), vddd)}")
     for bit in range(4):
         lines.append(f"VGTRIM{bit} gtrim{bit} 0 {vddd * bits[bit]}")
     lines.append("XPATH vin vref ibias wel0 wel1 wel2 wel3 csell0 csell1 csell2 csell3 rsell gtrim0 gtrim1 gtrim2 gtrim3 voutp voutn vdda vddd 0 readpath")

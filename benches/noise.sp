@@ -1,55 +1,34 @@
 noise of the read path, input-referred, with kT/C of both halves
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include busload.sp
-.include readpath.sp
-.param track=0
 
-* SUPPLIES AND HOST LOGIC
-* Cell 0 is selected for reading; with track=1 it also tracks, which gives the chain's gain. The
-* other three cells track, because a floating hold node has no operating point.
+* SUPPLIES AND STATIC CONTROLS
+* Cell 0 is selected. Its gates have WE low and WEB low: the nmos and the boost leg are off as
+* while reading, and the pmos alone keeps the hold node on the source, so it has an operating point.
+* The pmos's noise on the 1 pF then integrates to kT/C, in both halves. The other cells track.
 VDDA vdda 0 {vdd}
-VDDD vddd 0 {vddd}
 VREF vref 0 2.1
 IBIAS vdda ibias 10u
-VWE wel0 0 {track*vddd}
-VSELECT select 0 {vddd}
-VLOW low 0 0
+VON on 0 {vdd}
+VOFF off 0 0
 VSOURCE source 0 2.1 ac 1
 RSOURCE source vin 200
-XPATH vin vref ibias wel0 vddd vddd vddd select low low low select low low low vddd voutp voutn vdda vddd 0 readpath
-
-* HOLD LEVELS
-* A floating hold node has no operating point, so 1 Tohm from 2.1 V sets its DC level. Its noise
-* lies below 0.2 Hz, under the band integrated here, and kT/C is added separately.
-VHOLD hold 0 2.1
-RHOLDS hold xpath.xslice.xc0.hs 1e12
-RHOLDR hold xpath.xslice.xc0.hr 1e12
+XSLICE vin vref off on on on off off off off on on off off off vbp buss busr vdda 0 slice
+XLOADREPLICA vref vbp vbnload vdda 0 replica
+XLOAD buss busr vbnload vdda 0 busload
+XBIAS ibias vbp vbpr vbnr vdda 0 bias
+XREADOUT buss busr voutp voutn off off off on on on on off vref vbpr vbnr vdda 0 readout
+XSARP voutp 0 cap_cmim w=51.6u l=51.6u
+XSARN voutn 0 cap_cmim w=51.6u l=51.6u
 
 .control
-* CHAIN GAIN, CELL TRACKING
-alterparam track=1
-reset
-ac dec 5 1k 10k
-let gain = abs(v(voutp,voutn)[0])
-meas ac chain_gain find gain at=1k
-
-* OUTPUT NOISE, CELL HOLDING
-alterparam track=0
-reset
 op
-print v(xpath.xslice.xc0.hs) v(voutp,voutn)
 noise v(voutp,voutn) vsource dec 20 1k 1g
+* GAIN AT 1 KHZ, OUTPUT OVER INPUT-REFERRED SPECTRUM
+setplot noise1
+let lowgain = sqrt(onoise_spectrum[0]^2 / inoise_spectrum[0]^2)
+* INTEGRATED 1 KHZ TO 1 GHZ
 setplot noise2
-let vn_read = onoise_total / chain_gain
-
-* kT/C OF BOTH HALVES, 1 pF EACH, AT THE CORNER'S TEMPERATURE
-let ktc = sqrt(2 * 1.380649e-23 * (temper + 273.15) / 1e-12)
-let vn_total = sqrt(vn_read^2 + ktc^2)
-let vn_read_uv = vn_read * 1e6
-let ktc_uv = ktc * 1e6
-let vn_in_uv = vn_total * 1e6
-echo "vn_read_uv = $&vn_read_uv"
-echo "ktc_uv = $&ktc_uv"
+let vn_in_uv = onoise_total / noise1.lowgain * 1e6
 echo "vn_in_uv = $&vn_in_uv"
 .endc
 .end

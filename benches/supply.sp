@@ -86,16 +86,16 @@ foreach level 1.6 2.1 2.6
     set worst = "$&error"
   end
   if $level = 1.6
-    let cleanlow = s0c0
+    set cleanlow = "$&s0c0"
   end
   if $level = 2.6
-    let cleanhigh = s0c0
+    set cleanhigh = "$&s0c0"
   end
   echo level $level: worst output error so far $worst mV
 end
 
 * INPUT-REFERRED, OVER THE CHAIN GAIN FROM THE CLEAN READINGS
-let chain_gain = (cleanhigh - cleanlow) / 1.0
+let chain_gain = ($cleanhigh - $cleanlow) / 1.0
 let err_in_mv = $worst / chain_gain
 echo "chain_gain = $&chain_gain"
 echo "err_in_mv = $&err_in_mv"
