@@ -14,9 +14,13 @@ RREF vref_src vref 50
 IBIAS vdda ibias 10u
 
 * HOST CLOCKS AND CONTROL
+* CLKW stops after 240 periods (6 us), once the record is frozen and the scan has been loaded: each
+* of its edges costs the whole macro about 30 timepoints, which over the 32 us scan would triple
+* the run. Nothing of the write side acts during the scan in this bench; the logic bench runs the
+* clocks free.
 * TRIG and START high together for 1.2 us reset the sequencer. TRIG rises once the write counter is
 * full; START is one CLKR period long, after the freeze.
-VCLKW clkw 0 pulse(0 {vddd} 0 200p 200p 12.3n 25n)
+VCLKW clkw 0 pulse(0 {vddd} 0 200p 200p 12.3n 25n 240)
 VCLKR clkr 0 pulse(0 {vddd} 250n 1n 1n 249n 500n)
 VTRIG trig 0 pwl(0 0 1.1u 0 1.101u {vddd} 2.3u {vddd} 2.301u 0 3.9u 0 3.901u {vddd} 4.2u {vddd} 4.201u 0)
 VSTART start 0 pwl(0 0 1.1u 0 1.101u {vddd} 2.3u {vddd} 2.301u 0 4.6u 0 4.601u {vddd} 5.1u {vddd} 5.101u 0)
@@ -41,7 +45,8 @@ XMACRO vin0 vin1 vin2 vin3 vref ibias wel0 wel1 wel2 wel3 wel4 wel5 wel6 wel7 we
 XSARP voutp 0 cap_cmim w=51.6u l=51.6u
 XSARN voutn 0 cap_cmim w=51.6u l=51.6u
 
-.option klu
+* A 1% check of each cell needs no more than reltol 1e-3, which halves the timepoints.
+.option klu reltol=1e-3
 
 .control
 save v(voutp) v(voutn) v(endl) v(ptrl0) v(ptrl1) v(ptrl2) v(ptrl3) v(vdda) v(vddd)
@@ -126,7 +131,7 @@ save v(xmacro.xarray.xs3_3.xc0.hs) v(xmacro.xarray.xs3_3.xc0.hr)
 save v(xmacro.xarray.xs3_3.xc1.hs) v(xmacro.xarray.xs3_3.xc1.hr)
 save v(xmacro.xarray.xs3_3.xc2.hs) v(xmacro.xarray.xs3_3.xc2.hr)
 save v(xmacro.xarray.xs3_3.xc3.hs) v(xmacro.xarray.xs3_3.xc3.hr)
-tran 1n 40u 0 1n uic
+tran 1n 40u 0 2n uic
 meas tran vdda_v avg v(vdda) from=3u to=4u
 meas tran vddd_v avg v(vddd) from=3u to=4u
 let half = vdda_v / 2

@@ -60,7 +60,51 @@ from, and per-cell trim could not be applied (design review S1).
 
 ## Design notes
 
-DESIGN_NOTES
+The first-cut sizes come from the gm/ID tables (`make tables`, tables/mos.py) and the
+level-shifter delay table (tables/delay.py). The plan's budgets were checked against them, and
+where one moved the reason is given here. Figures are from the schematic, from the runs named.
+
+- **Headroom.** At fs, -40 C, 3.0 V and VIN 2.6 V the bus sits at 2.63 V by the table (SF2 at a
+  pessimistic 216 uA) and 2.51 V in a DC run, inside the plan's VDDA - 0.3 V = 2.7 V. At sf and
+  VIN 1.6 V the in-cell sink keeps 0.83 V across it against a Vdsat of 0.31 V. The readout's bench
+  runs show 0.47 V across the 200 uA bus source at ss with a 2.6 V hold. The line holds.
+- **SF1 body effect.** A least-squares line over 1.6 to 2.6 V leaves 2.2 (ss) to 2.9 mV (sf) at
+  SF1's source, close to the plan's 2.5 mV. Through the whole follower into the bus the residue is
+  0.85 to 1.9 mV input-referred, because SF2's current swing partly cancels SF1's curvature. The
+  4 mV INL row is where this margin is spent; the inl bench measures it after trim.
+- **Transmission gate (moved).** The first cut (nmos 2/0.45, pmos 4/0.4) gave 52 MHz at ss and sf.
+  The gate is now nmos 6/0.45 and pmos 6/0.4 with the hold node on the shared middle diffusion,
+  which also cut the pmos junction's leakage at 125 C (droop). The sampling bandwidth is 73 MHz at
+  ss and sf, against the plan's 80 MHz design figure and the 40 MHz row.
+- **SF1 tracking (open).** The boosted SF1 follows a 20 MHz full-scale input with a first-order lag
+  of about 0.4 ns, so its source is 18 to 23 mV from equilibrium at the sampling instant, far from
+  the plan's 0.1 mV. The hold-node error that R2 is about is 1.35 to 1.7 mV, mostly a 25 ps aperture
+  delay. The own row stays pending.
+- **Replica.** One VBP unit feeds a copy of SF1 (gate at VREF) and of the sink; an nmos follower
+  shifts its control node down to VBN. The in-cell sink carries 1.997 to 2.004 uA at all five
+  corners, 4 uA a replica in all.
+- **Readout.** OTA 503 to 544 uA, bias 42 uA. The output common mode is 16 to 30 mV above 1.50 V
+  because the common-mode amplifier's degeneration limits its gain. The idle OTA input reaches
+  3.03 V at ff, 3.6 V, and the first select after idle settles inside the limit (review S6).
+- **Level shifters.** Every output turns off in about 1.7 ns and on after an RC delay of 6.5 to
+  9.4 ns, so write enables and selects never overlap (about 7.7 ns at tt), a cell opening late
+  still tracks for about 40 ns, and a select rises more than 5 ns after the last one fell.
+
+### Bench simplifications
+
+- The whole-macro decks stop CLKW after 240 periods, once the record is frozen and the scan
+  loaded, and run with reltol 1e-3 (the others with 1e-4). Each CLKW edge costs the whole macro
+  about 30 timepoints, which over the 32 us scan tripled the run. The logic bench runs the clocks free.
+- The slice benches load the buses with the other 60 cells' followers as one follower of sixty
+  times the widths, which is the same devices in parallel.
+- The cell benches (bandwidth, droop, gain, write_kick, sf1_track) drive WE and WEB from bench
+  sources with 0.3 ns edges and 1 ns non-overlap, the least that the shifters give, and stand a
+  200 uA source and 10 kohm into a 1.9 V source in for the readout. The settle and loop benches
+  drive the selects from bench sources with 1 ns edges and load each bus with a capacitance
+  estimated from one follower's .ac. The inl, supply and pattern benches use the real shifters,
+  bias and readout.
+- Whole-macro and slice decks start from zero with the supplies ramping (uic): a holding cell's
+  node floats, so those circuits have no DC operating point.
 
 ## Layout of the project
 
