@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test pytest signoff main tables crossings plots clean
+.PHONY: all build test pytest signoff main tables plots clean
 
 all: build
 
@@ -25,18 +25,15 @@ signoff: build
 # MAIN JOB: the whole macro at tt, printing the pattern read back
 main: build
 	signoff sim signoff/illstore.toml pattern --corner tt
-	$(PYTHON) benches/pattern.py --show build/signoff/illstore.sim.pattern
+	$(PYTHON) benches/pattern.py --show build/signoff/illstore.sim.pattern/spec/pattern/tt
 
 # SIZING TABLES
 tables:
 	$(PYTHON) tables/mos.py
 	$(PYTHON) tables/delay.py
 
-# CROSSINGS: each short bench once at the corners the ranges allow, results into docs/crossings.md
-crossings: build
-	$(PYTHON) tools/crossings.py > docs/crossings.md
-
-plots: build
+# PLOT OF THE PATTERN READ BACK, from the run that make main leaves
+plots:
 	$(PYTHON) docs/plots/pattern_plot.py
 
 clean:

@@ -126,13 +126,14 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     ends = corner in ("ss", "fs")
     try:
+        # the top code is run beside the middle one, because the procedure picks it at most corners
         with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-            jobs = {code: pool.submit(simulate, code, folder, vddd) for code in ([MID_CODE, 0, 15] if ends else [MID_CODE])}
+            jobs = {code: pool.submit(simulate, code, folder, vddd) for code in ([MID_CODE, 15, 0] if ends else [MID_CODE, 15])}
             readings = {code: job.result() for code, job in jobs.items()}
         picked = pick_code(readings[MID_CODE], MID_CODE)
         if picked not in readings:
             readings[picked] = simulate(picked, folder, vddd)
-        results = {code: inl_pct_fs(fit_cells(readings[code])) for code in sorted({picked, *(readings if ends else [])})}
+        results = {code: inl_pct_fs(fit_cells(readings[code])) for code in sorted({picked, *([0, 15] if ends else [])})}
     except (BenchError, TrimError) as error:
         print(f"inl: {error}", file=sys.stderr)
         return 1
