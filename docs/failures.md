@@ -41,3 +41,19 @@ Each entry is a failure met in a run, its cause and the fix. All runs are on the
 - **Whole-macro and slice decks took 17 minutes or more**: 120 deselected followers, each its own
   devices, loaded the buses. Fix: the 60 deselected cells of each bus are one follower with sixty
   times the widths and fingers, the same devices in parallel.
+
+## Level shifters and sequencer
+
+- **Select gap 4.85 ns at fs** (lvlshift bench), under the 5 ns bound: with a 10 x 10 um capacitor
+  the turn-on RC was too short at the fast corners. Fix: 12 x 12 um, giving at least 6.42 ns over
+  the five corners and 6.30 ns at the crossings run.
+- **d_cosim stalled at time zero** with the wrapper's single 41-bit output: the Icarus bridge of
+  ngspice 45 stalls on a port wider than 32 bits. Fix: two output ports of 32 and 9 bits; the
+  deck still lists the 41 nodes in one group, in declaration order.
+- **The smoke deck ran for hours** with `tran 20p`: the maximum step defaults to the print step.
+  Fix: `tran 1n`.
+- **end_ok printed 1.228**: in ngspice's control language `>` redirects output. Fix: `gt`.
+- **Whole-macro runs crawl while CLKW runs**: the 1.5 us smoke test took 16,600 timepoints,
+  about 30 for each clock edge through the kit buffer and bridge, whatever else happened. Fix in the
+  whole-macro decks: CLKW stops once the record is frozen and reltol is 1e-3 (half the
+  timepoints). The pattern run is still the longest in CI.
