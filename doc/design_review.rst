@@ -54,18 +54,21 @@ missing, the row says so and the item is on the pending list.
      - A cascade can never be reset, because the next macro's START is END, which is low during
        reset.
      - high
-     - END is held high while reset lasts, so reset ripples down the chain.
-     - logic_reset and logic_bench with two sequencers (pending until built).
+     - END is held high while reset lasts, so reset ripples down the chain. Each macro enters
+       reset three CLKR edges after it sees TRIG and START high and passes it on four periods
+       later, so the host holds both high for 4N - 2 periods for N macros (the plan said 2 + 3N,
+       which is short beyond four macros).
+     - logic_reset and logic_bench with two sequencers cascaded.
    * - R7
      - An early START was dropped, and the frozen flag and the pointer crossed in parallel.
      - high
      - One stopped flag, the pointer loaded after it, START held pending.
-     - logic_bench TRIG-phase sweep (pending until built).
+     - logic_bench: TRIG swept over 42 phase steps against CLKR, START with TRIG and 0.1 to 2 us after it.
    * - R8
      - A TRIG within 18 writes of reset or re-arm freezes stale cells.
      - medium
      - Write counter saturating at 18; TRIG acts only when it is full.
-     - logic_bench cases (pending until built); the pattern bench's first capture follows reset.
+     - logic_bench: TRIG during a readout held across END, TRIG 100 ns after END; the pattern bench's first capture follows reset.
    * - R9
      - INL on the whole macro at every corner does not fit into 30 minutes of CI.
      - medium
@@ -90,19 +93,19 @@ missing, the row says so and the item is on the pending list.
      - high
      - Four-phase handshake: no scan until stopped is seen low, no new stopped until done is seen
        low.
-     - sequencer RTL; logic_bench case (pending until built).
+     - logic_bench.
    * - S4
      - A TRIG during readout was kept and later froze an unrelated record.
      - high
      - TRIG edges while the array is frozen are discarded; a cascade is triggered only after its
        last END and re-arm.
-     - sequencer RTL; logic_bench case (pending until built).
+     - logic_bench.
    * - S5
      - Releasing reset left a false START in the next macro of a cascade, or a TRIG taken as an
        edge.
      - high
      - After reset, START and TRIG are accepted only once each has been seen low.
-     - sequencer RTL; logic_bench with both release orders (pending until built).
+     - logic_bench and logic_reset, both release orders.
    * - S6
      - The first select after a long idle starts with both buses near VDDA and the OTA inputs up
        to about 3.0 V, a state the settling bench did not cover.

@@ -49,7 +49,7 @@ of the sequencer and runs `make test`.
 | VREF | analog in | 2.1 V, sampled by every reference half and divided to the 1.50 V output common mode |
 | IBIAS | analog in | 10 uA into the pin |
 | CLKW, CLKR | logic in | 40 MHz write and 2 MHz read clocks, free-running |
-| TRIG, START | logic in | trigger (rising edge) and read request; both high for two CLKR periods reset |
+| TRIG, START | logic in | trigger (rising edge) and read request; both high for 4N - 2 CLKR periods reset N cascaded macros |
 | GTRIM[3:0] | logic in | global gain code, Rf = 18 kohm + 600 ohm per LSB over Rin = 10 kohm |
 | VOUTP, VOUTN | analog out | differential readout, 1.50 V common mode, SAR samples 400 ns after the select |
 | END | logic out | one CLKR period after the last slot, and high during reset |

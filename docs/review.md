@@ -11,11 +11,11 @@ the corner and the run are named with each. Rows with no figure yet say why.
 | R3 | settle at every corner; loop bench | settle.err_pct_fs; loop.pm_dm_deg (own row, at least 60 deg) | see the CI table |
 | R4 | settle bench: 4 pF per side precharged to the opposite extreme through a kit switch | settle.err_pct_fs | see the CI table |
 | R5 | inl at ss and fs with the bottom and top codes as well as the picked code | inl.inl_pct_fs (worst of the codes) | see the CI table |
-| R6 | logic_reset, logic_bench | logic_reset.unknown_outputs, logic_bench.failures | not in the configuration yet: these cases come with the logic bench (pending) |
-| R7 | logic_bench TRIG-phase sweep | logic_bench.failures | comes with the logic bench (pending) |
-| R8 | logic_bench cases; pattern bench (first capture after reset) | pattern.errors | the pattern part is in the CI table; the logic cases come with the logic bench |
+| R6 | logic_reset, logic_bench (Icarus, two and four macros cascaded) | logic_reset.unknown_outputs, logic_bench.failures | 0 and 0 (make logic-reset, make logic-bench) |
+| R7 | logic_bench TRIG-phase sweep, 42 steps | logic_bench.failures | 0 |
+| R8 | logic_bench cases; pattern bench (first capture after reset) | logic_bench.failures, pattern.errors | logic 0; the planted fault (counter full at 16) gives 126 failures |
 | R9 | CI | the whole run's time | recorded in the README |
 | S1 | pattern bench: slots mapped to cells from PTR alone | pattern.errors | see the CI table |
 | S2 | supply bench at VIN 1.6, 2.1 and 2.6 V, ripple phase stepped over 180 deg | supply.err_in_mv | see the CI table |
-| S3 to S5 | logic_bench | logic_bench.failures | in the RTL; the bench that shows them is pending |
+| S3 to S5 | logic_bench, logic_reset | logic_bench.failures | 0; RTL mutations that skip the handshake, keep TRIG while frozen or take START or TRIG without seeing it low were each caught |
 | S6 | settle bench, first select after 5 us idle | settle.err_idle_pct_fs | see the CI table |
