@@ -7,8 +7,12 @@ Each entry is a failure met in a run, its cause and the fix. All runs are on the
 - **Droop 1.26 mV at tt, 125 C** (droop bench) with a 12 um transmission-gate pmos. The pmos drain's
   junction to its n-well at VDDA leaks about 4 pA per um at 125 C, and the leak depends on VDDA minus
   the hold voltage, so it does not cancel between halves. Fix: 6 um pmos with the hold node on the
-  middle diffusion (ng=2). Droop is now 0.62 mV at tt and 0.65 mV at sf; the 0.5 mV stretch row is
-  still missed.
+  middle diffusion (ng=2). Droop was then 0.62 mV at tt and 0.65 mV at sf.
+- **Droop 1.14 mV at ff, 125 C, 3.6 V** (droop bench in the first CI run) with the 6 um gate, at
+  VIN 1.6 V: the junction leakage of both gate devices grows with VDDA and differs between a hold at
+  1.6 V and the reference at 2.1 V. Fix (second attempt on the droop row): nmos and pmos 4 um, which
+  gives 0.77 mV at ff (droop bench, dev run) and 53.8 MHz at ss (bandwidth bench, dev run) against
+  the 40 MHz row. The 0.5 mV stretch row is still missed.
 - **Sampling bandwidth 52 MHz at ss and sf** (bandwidth bench) with the first-cut gate (nmos 2/0.45,
   pmos 4/0.4): on-resistance about 2.7 kohm. Fix: nmos 6/0.45 and pmos 6/0.4, giving 73 MHz, short of
   the 80 MHz design target but above the 40 MHz row.
@@ -23,6 +27,11 @@ Each entry is a failure met in a run, its cause and the fix. All runs are on the
   about 20 mV at 63 V/us, and no follower reaches the 2 ps that 0.1 mV would need. The error that R2
   is about, the hold node's charge drawn after the sample, is 1.7 mV rising and 1.35 mV falling at tt,
   mostly a 25 ps aperture delay. Attempt 1 of 3; the row stays pending.
+
+- **Supply error 0.66 mV at fs** (supply bench in the first CI run, 6 um gate), against 0.5 mV;
+  0.50 at ss, 0.43 at tt, 0.39 at sf, 0.35 at ff. Not analysed yet: the review's case S2 (the
+  signal bus source near the edge of saturation at 3.0 V and VIN 2.6 V) is the first suspect.
+  Attempt 1 of 3; the row is pending.
 
 ## Readout
 
