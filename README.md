@@ -25,7 +25,41 @@ d_cosim (Icarus).
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic; no block is drawn or extracted yet. "CI" is the first run of
+`.ci/run` on a clean clone in this landing (stopped before the end, see below), with the 6 um
+transmission gate; "dev" is `signoff sim` of one bench at one corner after the gate became 4 um;
+"helper" is a block-level `signoff sim` run made while the block was designed. The whole `signoff
+run` has not yet finished in one piece, so no verdict line is quoted.
+
+| row | limit | tt | ss | ff | sf | fs | run |
+|---|---|---|---|---|---|---|---|
+| INL after trim (% FS) | <= 0.4 | 0.155 | 0.119 | 0.214 | 0.183 | 0.052 | CI |
+| noise, with kT/C (uV rms, estimate) | <= 300 | 162 | 136 | 199 | 176 | 156 | CI |
+| supply error (mV) | <= 0.5 | 0.426 | 0.496 | 0.352 | 0.389 | **0.658** | CI |
+| supply error, 4 um gate (mV) | <= 0.5 | | | | | **0.555** | dev |
+| settle at 400 ns (% FS) | <= 0.05 | 0.00015 | 0.00004 | 0.00054 | 0.0053 | 0.00006 | CI |
+| first select after idle (% FS) | <= 0.05 | 0.00011 | 0.00004 | 0.00039 | 0.00010 | 0.00002 | helper |
+| droop, 125 C (mV) | <= 1.0 | 0.622 | 0.588 | **1.144** | 0.654 | 0.738 | CI |
+| droop, 125 C, 4 um gate (mV) | <= 1.0 | | | 0.773 | | | dev |
+| sampling bandwidth (MHz) | >= 40 | 105 | 73.3 | 123 | 73.3 | 96.5 | CI |
+| sampling bandwidth, 4 um gate (MHz) | >= 40 | | 53.8 | | | | dev |
+| DM phase margin (deg), own row 60 | >= 45 | 66.6 | 69.8 | 63.7 | 70.9 | | CI (tt, ff), helper |
+| CM phase margin (deg) | >= 45 | 67.8 | 71.6 | 63.2 | 68.7 | | CI (tt, ff), helper |
+| start-up (us) | <= 10 | 1.96 | 2.13 | 1.84 | 2.18 | | helper (ss also dev, 2.13) |
+| gain spread, 30 samples (sigma/mean) | <= 1% (stretch) | 0.046% | | | | | CI |
+| write kick (mV), own row (R1) | <= 0.3 | 0.014 | 0.013 | | 0.008 | | helper, dev |
+| SF1 tracking (mV), own row (R2) | <= 0.1 | **23.4** | **18.5** | | | | helper |
+| write non-overlap (ns), own row (R1) | >= 1 | 7.73 | 8.55 | 6.61 | 8.69 | 6.52 | helper |
+| select gap (ns), own row | >= 5 | 7.60 | 8.52 | 6.42 | 8.33 | 6.57 | helper |
+| logic bench failures | 0 | 0 | | | | | dev (Icarus) |
+| reset test, unknown outputs | 0 | 0 | | | | | dev (Icarus) |
+
+PATTERN_AND_POWER
+
+Rows in bold are missed and stand in signoff/pending with their reasons, as do the model, the
+sequencer's flow and the slice layout, which are not built yet. The first CI run was stopped after
+42 minutes, with the whole-macro pattern at five corners still running: on 8 cores shared with
+the other benches it needs well over an hour a corner, against the 30 minutes that CI aims at (R9).
 
 ## Commands
 

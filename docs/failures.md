@@ -29,9 +29,14 @@ Each entry is a failure met in a run, its cause and the fix. All runs are on the
   mostly a 25 ps aperture delay. Attempt 1 of 3; the row stays pending.
 
 - **Supply error 0.66 mV at fs** (supply bench in the first CI run, 6 um gate), against 0.5 mV;
-  0.50 at ss, 0.43 at tt, 0.39 at sf, 0.35 at ff. Not analysed yet: the review's case S2 (the
-  signal bus source near the edge of saturation at 3.0 V and VIN 2.6 V) is the first suspect.
-  Attempt 1 of 3; the row is pending.
+  0.50 at ss, 0.43 at tt, 0.39 at sf, 0.35 at ff. The error is zero at VIN 2.1 V and equal and
+  opposite at 1.6 V and 2.6 V, so the ripple scales the gain: it reaches the hold node through the
+  gate pmos's drain junction to its n-well at VDDA, whose capacitance differs between a 1.6 V or
+  2.6 V hold and the 2.1 V reference. Attempt 1 of 3.
+- **Supply error 0.555 mV at fs with the 4 um gate** (supply bench, dev run): the smaller junction
+  cut the coupling by the expected third, not enough. Attempt 2 of 3. The next attempt is to feed the
+  gate pmos wells of a slice from VDDA through a high-resistance poly resistor and a cmim capacitor
+  to VSSA, a low-pass far below 1 MHz that the wells' picoampere leakage does not load.
 
 ## Readout
 
