@@ -48,7 +48,7 @@ run` has not yet finished in one piece, so no verdict line is quoted.
 | start-up (us) | <= 10 | 1.96 | 2.13 | 1.84 | 2.18 | | helper (ss also dev, 2.13) |
 | gain spread, 30 samples (sigma/mean) | <= 1% (stretch) | 0.046% | | | | | CI |
 | write kick (mV), own row (R1) | <= 0.3 | 0.014 | 0.013 | | 0.008 | | helper, dev |
-| SF1 tracking (mV), own row (R2) | <= 0.1 | **23.4** | **18.5** | | | | helper |
+| SF1 tracking (mV), own row (R2) | <= 0.1 | **23.4** | **18.5** | | | **18.3** | helper, dev (fs) |
 | write non-overlap (ns), own row (R1) | >= 1 | 7.73 | 8.55 | 6.61 | 8.69 | 6.52 | helper |
 | select gap (ns), own row | >= 5 | 7.60 | 8.52 | 6.42 | 8.33 | 6.57 | helper |
 | logic bench failures | 0 | 0 | | | | | dev (Icarus) |
@@ -68,7 +68,7 @@ signed off (SIGNOFF OPEN means that everything that failed is on signoff/pending
 
 | what | command |
 |---|---|
-| main job: the whole macro at tt, printing the pattern read back | `make main` |
+| main job: the whole macro at tt, printing the pattern read back (over an hour) | `make main` |
 | tests: pytest, then `signoff run` on each configuration in signoff/ | `make test` |
 | sizing tables (gm/ID, level-shifter delay) | `make tables` |
 
