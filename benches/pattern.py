@@ -3,7 +3,9 @@
 The deck leaves two things in its run folder: pattern.dat (wrdata on a 1 ns grid, with the
 differential output, the select lines at VDDA level, END and the exported pointer at logic
 level), and in run.log one line a cell, `cell C K HOLD_V SOURCE_V`: the differential hold voltage
-just before the scan and the bench source at the cell's last sampling instant.
+just before the scan and the bench source at the cell's last sampling instant, and a line
+`judged from T`: the end of the reset sequence. Power-up and reset, during which END is high by
+design and the outputs are not yet defined, are not judged.
 
 A slot starts at the rising edge of its select. The SAR takes the output 400 ns later. A cell is
 read wrong when, after one offset and gain fitted over all 64 cells, its reading lies more than 1% of
@@ -23,6 +25,7 @@ from pathlib import Path
 import numpy as np
 
 SPAN_V = 1.0
+VREF_V = 2.1
 LIMIT_V = 0.01 * SPAN_V
 SAMPLE_DELAY_S = 400e-9
 CHANNELS, COLUMNS = 4, 16
@@ -68,8 +71,18 @@ def read_cells(path):
     return cells
 
 
-def find_slots(grid, vdda):
+def read_start(path):
+    """The time from which the run is judged, as the deck prints it."""
+    found = re.findall(r"(?m)^judged from (\S+)\s*$", Path(path).read_text(errors="replace"))
+    if len(found) != 1:
+        raise PatternError("the deck did not print once the time from which the run is judged")
+    return float(found[0])
+
+
+def find_slots(grid, vdda, start=0.0):
     """Each slot's start, channel and column, and the count of instants with two selects high."""
+    keep = grid["time"] >= start
+    grid = {name: values[keep] for name, values in grid.items()}
     time = grid["time"]
     rows = np.array([grid[f"rsel{c}"] > vdda / 2 for c in range(CHANNELS)])
     columns = np.array([grid[f"csel{k}"] > vdda / 2 for k in range(COLUMNS)])
@@ -93,10 +106,10 @@ def sample(grid, name, when):
     return float(np.interp(when, time, grid[name]))
 
 
-def judge(grid, cells, vdda, vddd, settled):
+def judge(grid, cells, vdda, vddd, settled, start=0.0):
     """The count of errors and a report of each."""
     report, errors = [], 0
-    slots, clashes = find_slots(grid, vdda)
+    slots, clashes = find_slots(grid, vdda, start)
     if clashes:
         errors += 1
         report.append(f"two selects high at once at {clashes} grid points")
@@ -118,8 +131,8 @@ def judge(grid, cells, vdda, vddd, settled):
 
     # readings against hold voltages, one offset and gain over all
     readings = {}
-    for start, channel, column in slots:
-        readings.setdefault((channel, column), sample(grid, "vdiff", start + SAMPLE_DELAY_S))
+    for begin, channel, column in slots:
+        readings.setdefault((channel, column), sample(grid, "vdiff", begin + SAMPLE_DELAY_S))
     keys = sorted(readings)
     held = np.array([cells[key][0] for key in keys])
     read = np.array([readings[key] for key in keys])
@@ -135,13 +148,14 @@ def judge(grid, cells, vdda, vddd, settled):
 
     # writing, where the input was flat at the sampling instant
     for (channel, column), (hold, source) in sorted(cells.items()):
-        if channel in settled and abs(hold - source) > LIMIT_V:
+        if channel in settled and abs(hold - (source - VREF_V)) > LIMIT_V:
             errors += 1
-            report.append(f"cell {channel} {column} held {1e3 * (hold - source):+.2f} mV from its input")
+            report.append(f"cell {channel} {column} held {1e3 * (hold - source + VREF_V):+.2f} mV from its input")
 
     # END: one pulse, after the last slot's sample
     end = grid["endout"] > vddd / 2
     rises = grid["time"][np.flatnonzero(end[1:] & ~end[:-1]) + 1]
+    rises = rises[rises >= start]
     last = slots[-1][0] + SAMPLE_DELAY_S
     if len(rises) != 1 or rises[0] < last:
         errors += 1
@@ -164,7 +178,8 @@ def main(arguments):
         if not (math.isfinite(vdda) and math.isfinite(vddd)):
             raise PatternError("SIGNOFF_VDD and SIGNOFF_VDDD are not set")
         settled = {int(word) for word in options.settled.split(",") if word}
-        errors, worst, report, readings = judge(read_grid(folder / "pattern.dat"), read_cells(folder / "run.log"), vdda, vddd, settled)
+        errors, worst, report, readings = judge(read_grid(folder / "pattern.dat"), read_cells(folder / "run.log"), vdda, vddd,
+                                                settled, read_start(folder / "run.log"))
     except (PatternError, OSError) as error:
         print(f"pattern: {error}", file=sys.stderr)
         return 1

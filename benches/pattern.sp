@@ -136,6 +136,10 @@ meas tran vdda_v avg v(vdda) from=3u to=4u
 meas tran vddd_v avg v(vddd) from=3u to=4u
 let half = vdda_v / 2
 
+* JUDGED FROM 4 US
+* TRIG and START fall at 2.3 us; END, high while the reset lasts, falls by 3.8 us.
+echo judged from 4e-6
+
 * SAMPLING INSTANTS
 * The last fall of each write enable is its cell's sampling instant in the frozen record.
 meas tran sampled0 when v(xmacro.we0)=$&half fall=last

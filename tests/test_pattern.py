@@ -20,7 +20,7 @@ def make_run(pointer=5, error_at=None, error_v=0.0, swap=False, clash=False, end
         grid[f"csel{k}"] = np.zeros_like(time)
     for bit in range(4):
         grid[f"ptr{bit}"] = np.full_like(time, VDDD * ((pointer >> bit) & 1))
-    cells = {(c, k): (0.45 * np.sin(c * 16 + k),) * 2 for c in range(4) for k in range(16)}
+    cells = {(c, k): (0.45 * np.sin(c * 16 + k), 0.45 * np.sin(c * 16 + k) + pattern.VREF_V) for c in range(4) for k in range(16)}
     order = [(step // 16, (pointer + step) % 16) for step in range(64)]
     if swap:
         order[3], order[4] = order[4], order[3]
@@ -94,7 +94,7 @@ def test_pointer_sets_the_expected_order():
 
 def test_written_value_far_from_source_counts_on_settled_channels():
     grid, cells = make_run()
-    cells[1, 4] = (cells[1, 4][0], cells[1, 4][0] + 0.02)
+    cells[1, 4] = (cells[1, 4][0], cells[1, 4][1] + 0.02)
     assert pattern.judge(grid, cells, VDDA, VDDD, settled={1})[0] == 1
     assert pattern.judge(grid, cells, VDDA, VDDD, settled={0})[0] == 0
 
@@ -116,3 +116,21 @@ def test_no_scan_fails():
         grid[f"csel{k}"][:] = 0
     with pytest.raises(pattern.PatternError, match="never ran"):
         pattern.judge(grid, cells, VDDA, VDDD, settled=set())
+
+
+def test_power_up_and_reset_are_not_judged():
+    grid, cells = make_run()
+    early = grid["time"] < 0.5e-6
+    grid["csel0"][early] = VDDA
+    grid["csel1"][early] = VDDA
+    grid["endout"][(grid["time"] > 0.1e-6) & early] = VDDD
+    assert pattern.judge(grid, cells, VDDA, VDDD, settled=set(), start=0.6e-6)[0] == 0
+    assert pattern.judge(grid, cells, VDDA, VDDD, settled=set(), start=0.0)[0] == 2
+
+
+def test_the_judged_start_must_be_printed_once(tmp_path):
+    (tmp_path / "run.log").write_text("judged from 2.3e-6\n")
+    assert pattern.read_start(tmp_path / "run.log") == pytest.approx(2.3e-6)
+    (tmp_path / "run.log").write_text("nothing\n")
+    with pytest.raises(pattern.PatternError):
+        pattern.read_start(tmp_path / "run.log")

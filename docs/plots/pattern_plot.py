@@ -23,8 +23,9 @@ def main(folder):
     vdda, vddd = pattern._supplies(folder / "run.log")
     grid = pattern.read_grid(folder / "pattern.dat")
     cells = pattern.read_cells(folder / "run.log")
-    errors, worst, report, readings = pattern.judge(grid, cells, vdda, vddd, {0, 2, 3})
-    slots, _ = pattern.find_slots(grid, vdda)
+    start = pattern.read_start(folder / "run.log")
+    errors, worst, report, readings = pattern.judge(grid, cells, vdda, vddd, {0, 2, 3}, start)
+    slots, _ = pattern.find_slots(grid, vdda, start)
     keys = [(channel, column) for _, channel, column in slots]
     held = np.array([cells[key][0] for key in keys])
     read = np.array([readings[key] for key in keys])
