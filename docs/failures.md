@@ -71,3 +71,10 @@ Each entry is a failure met in a run, its cause and the fix. All runs are on the
   about 30 for each clock edge through the kit buffer and bridge, whatever else happened. Fix in the
   whole-macro decks: CLKW stops once the record is frozen and reltol is 1e-3 (half the
   timepoints). The pattern run is still the longest in CI.
+- **The first pattern run at tt counted 50 errors although every cell read back within 0.22% of
+  full scale**: the judge compared each hold voltage (VIN - VREF) with the bench source without
+  subtracting VREF, and counted the power-up ramp and the reset, during which END is high by design;
+  a loop variable also hid the judged-from time. Fix: the deck prints the time from which it is
+  judged (after reset), the judge subtracts VREF, and tests cover both.
+- **INL read cells 1 to 3 as zero** (first inl run): the row select's PWL took its windows cell by
+  cell, not in time order. Fix: the windows are sorted; the bench's own 116% figure caught it.
