@@ -27,7 +27,8 @@ d_cosim (Icarus).
 
 All figures are from the schematic; no block is drawn or extracted yet. "CI" is the first run of
 `.ci/run` on a clean clone in this landing (stopped before the end, see below), with the 6 um
-transmission gate; "dev" is `signoff sim` of one bench at one corner after the gate became 4 um;
+transmission gate; "dev" is `signoff sim` of one bench at one corner (with the 4 um gate unless
+the text says otherwise);
 "helper" is a block-level `signoff sim` run made while the block was designed. The whole `signoff
 run` has not yet finished in one piece, so no verdict line is quoted.
 
@@ -69,7 +70,8 @@ VDDA, 0.04 uW from the shifters' VDDD; the sequencer's own gates are RTL and not
 
 ![pattern read back at tt](docs/plots/pattern_tt.png)
 
-Rows in bold are missed and stand in signoff/pending with their reasons, as do the model, the
+Figures in bold are missed. The droop miss at ff was mended by the 4 um gate (the dev line below
+it); the supply error and SF1 tracking stand in signoff/pending with their reasons, as do the model, the
 sequencer's flow and the slice layout, which are not built yet. The first CI run was stopped after
 42 minutes, with the whole-macro pattern at five corners still running: on 8 cores shared with
 the other benches it needs well over an hour a corner, against the 30 minutes that CI aims at (R9).
