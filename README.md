@@ -49,7 +49,7 @@ run` has not yet finished in one piece, so no verdict line is quoted.
 | start-up (us) | <= 10 | 1.96 | 2.13 | 1.84 | 2.18 | | helper (ss also dev, 2.13) |
 | gain spread, 30 samples (sigma/mean) | <= 1% (stretch) | 0.046% | | | | | CI |
 | power while reading (mW) | <= 7.5 | 4.46 | | | | | dev |
-| pattern, cells read wrong | 0 | 0 | | | | | dev, re-judged |
+| pattern, cells read wrong | 0 | 0 | 0 | | | | dev (tt), CI (ss); re-judged |
 | write kick (mV), own row (R1) | <= 0.3 | 0.014 | 0.013 | | 0.008 | | helper, dev |
 | SF1 tracking (mV), own row (R2) | <= 0.1 | **23.4** | **18.5** | | | **18.3** | helper, dev (fs) |
 | write non-overlap (ns), own row (R1) | >= 1 | 7.73 | 8.55 | 6.61 | 8.69 | 6.52 | helper |
@@ -64,8 +64,9 @@ and gain (pattern bench, dev run at tt, schematic, 6 um gate, pointer 4). That r
 minutes of wall time on a loaded machine. Its first judging counted the reset's own END pulse, the
 power-up ramp and the hold against the bench source without VREF as errors (50); the judge was
 corrected and the same run's output judged again, with the judged-from line added to its log by
-hand; the figure above is that second judgement. The other corners have not finished a pattern
-run yet. Power while reading was 4.46 mW at tt (power bench, dev run, schematic: 4.46 mW from
+hand; the figure above is that second judgement. At ss (-40 C, 3.0 V) the pattern run of the stopped CI,
+left to finish and judged the same way, also read 0 cells wrong, worst 0.20% FS; ff, sf and fs
+have not finished a pattern run yet. Power while reading was 4.46 mW at tt (power bench, dev run, schematic: 4.46 mW from
 VDDA, 0.04 uW from the shifters' VDDD; the sequencer's own gates are RTL and not in the figure).
 
 ![pattern read back at tt](docs/plots/pattern_tt.png)
