@@ -13,6 +13,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from trim import LEVELS, TrimError, fit_cells, inl_pct_fs, pick_code  # noqa: E402
@@ -116,7 +118,6 @@ def simulate(code, folder, vddd):
     (folder / f"inl_code{code}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or re.search(r"(?m)^Error|failed!$|aborted", run.stdout + run.stderr):
         raise BenchError(f"ngspice failed at code {code}; see inl_code{code}.log")
-    import numpy as np
     return {name: np.array(values) for name, values in parse(run.stdout).items()}
 
 
@@ -124,16 +125,16 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vddd = float(os.environ["SIGNOFF_VDDD"])
     corner = os.environ["SIGNOFF_CORNER"]
-    ends = corner in ("ss", "fs")
+    ends = [0, 15] if corner in ("ss", "fs") else []
     try:
         # the top code is run beside the middle one, because the procedure picks it at most corners
         with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-            jobs = {code: pool.submit(simulate, code, folder, vddd) for code in ([MID_CODE, 15, 0] if ends else [MID_CODE, 15])}
+            jobs = {code: pool.submit(simulate, code, folder, vddd) for code in dict.fromkeys([MID_CODE, 15, *ends])}
             readings = {code: job.result() for code, job in jobs.items()}
         picked = pick_code(readings[MID_CODE], MID_CODE)
         if picked not in readings:
             readings[picked] = simulate(picked, folder, vddd)
-        results = {code: inl_pct_fs(fit_cells(readings[code])) for code in sorted({picked, *([0, 15] if ends else [])})}
+        results = {code: inl_pct_fs(fit_cells(readings[code])) for code in sorted({picked, *ends})}
     except (BenchError, TrimError) as error:
         print(f"inl: {error}", file=sys.stderr)
         return 1
