@@ -34,7 +34,7 @@ tables:
 
 # PLOT OF THE PATTERN READ BACK, from the run that make main leaves
 plots:
-	$(PYTHON) docs/plots/pattern_plot.py
+	$(PYTHON) doc/plots/pattern_plot.py
 
 clean:
 	rm -rf build tables/out

@@ -1,54 +1,41 @@
 * differential hold droop over 100 us with the input moving
-.include ../spice/slice.sp
 .include busload.sp
+.include readpath.sp
 
 * SUPPLIES AND BIAS
-* Bias block stand-in: IBIAS into a diode of five mirror units
-VDDA VDDA 0 {vdd}
-VREF VREF 0 2.1
-IBIAS VBP 0 10u
-XBIAS1 VBP VBP VDDA VDDA sg13_hv_pmos w=2u l=4u
-XBIAS2 VBP VBP VDDA VDDA sg13_hv_pmos w=2u l=4u
-XBIAS3 VBP VBP VDDA VDDA sg13_hv_pmos w=2u l=4u
-XBIAS4 VBP VBP VDDA VDDA sg13_hv_pmos w=2u l=4u
-XBIAS5 VBP VBP VDDA VDDA sg13_hv_pmos w=2u l=4u
-
-* READOUT STAND-IN
-* 200 uA sources and 10 kohm rsil into a 1.9 V virtual ground until the readout lands
-XSOURCES BUSS VBP VDDA VDDA sg13_hv_pmos w=200u l=4u ng=20
-XSOURCER BUSR VBP VDDA VDDA sg13_hv_pmos w=200u l=4u ng=20
-XINPUTS BUSS VGROUND 0 rsil w=1u l=1442u
-XINPUTR BUSR VGROUND 0 rsil w=1u l=1442u
-VGROUND VGROUND 0 1.9
-
-* OTHER CELLS ON THE BUSES
-XREPLICA VREF VBP VBNLOAD VDDA 0 replica
-XLOAD BUSS BUSR VBNLOAD VDDA 0 busload
+VDDA vdda 0 {vdd}
+VREF vref 0 2.1
+IBIAS vdda ibias 10u
+VON on 0 {vdd}
+VOFF off 0 0
 
 * INPUT
 * Cells 0, 1 and 2 sample 1.6, 2.1 and 2.6 V, then a full-scale 1 MHz sine runs through the hold.
-VLEVEL LEVEL 0 pwl(0 1.6 105n 1.6 110n 2.1 205n 2.1 210n 2.6 300n 2.6 305n 2.1)
-VSINE SOURCE LEVEL sin(0 0.5 1Meg 310n)
-RSOURCE SOURCE VIN 200
+VLEVEL level 0 pwl(0 1.6 105n 1.6 110n 2.1 205n 2.1 210n 2.6 300n 2.6 305n 2.1)
+VSINE source level sin(0 0.5 1Meg 310n)
+RSOURCE source vin 200
 
 * WRITE
-* Cells 0 to 2 track from the start, so the operating point sets their hold nodes.
-VWE0 WE0 0 pwl(0 {vdd} 100n {vdd} 100.3n 0)
-VWEB0 WEB0 0 pwl(0 0 100n 0 100.3n {vdd})
-VWE1 WE1 0 pwl(0 {vdd} 200n {vdd} 200.3n 0)
-VWEB1 WEB1 0 pwl(0 0 200n 0 200.3n {vdd})
-VWE2 WE2 0 pwl(0 {vdd} 300n {vdd} 300.3n 0)
-VWEB2 WEB2 0 pwl(0 0 300n 0 300.3n {vdd})
-VOFF OFF 0 0
-XDUT VIN VREF WE0 WE1 WE2 OFF WEB0 WEB1 WEB2 VDDA OFF OFF OFF OFF OFF VBP BUSS BUSR VDDA 0 slice
+* Every cell tracks from the start, so the operating point sets its hold nodes; cell 3 is not measured.
+VWE0 we0 0 pwl(0 {vdd} 100n {vdd} 100.3n 0)
+VWEB0 web0 0 pwl(0 0 100n 0 100.3n {vdd})
+VWE1 we1 0 pwl(0 {vdd} 200n {vdd} 200.3n 0)
+VWEB1 web1 0 pwl(0 0 200n 0 200.3n {vdd})
+VWE2 we2 0 pwl(0 {vdd} 300n {vdd} 300.3n 0)
+VWEB2 web2 0 pwl(0 0 300n 0 300.3n {vdd})
+VWE3 we3 0 pwl(0 {vdd} 50n {vdd} 50.3n 0)
+VWEB3 web3 0 pwl(0 0 50n 0 50.3n {vdd})
+
+* SLICE AND READOUT, NO CELL SELECTED, MIDDLE GAIN CODE
+XPATH vin vref ibias we0 we1 we2 we3 web0 web1 web2 web3 off off off off off off off off on on on on off voutp voutn vdda 0 slicepath
 
 .tran 10n 100.4u
 .control
-save v(xdut.xc0.hs) v(xdut.xc0.hr) v(xdut.xc1.hs) v(xdut.xc1.hr) v(xdut.xc2.hs) v(xdut.xc2.hr)
+save v(xpath.xslice.xc0.hs) v(xpath.xslice.xc0.hr) v(xpath.xslice.xc1.hs) v(xpath.xslice.xc1.hr) v(xpath.xslice.xc2.hs) v(xpath.xslice.xc2.hr)
 run
-let held0 = v(xdut.xc0.hs) - v(xdut.xc0.hr)
-let held1 = v(xdut.xc1.hs) - v(xdut.xc1.hr)
-let held2 = v(xdut.xc2.hs) - v(xdut.xc2.hr)
+let held0 = v(xpath.xslice.xc0.hs) - v(xpath.xslice.xc0.hr)
+let held1 = v(xpath.xslice.xc1.hs) - v(xpath.xslice.xc1.hr)
+let held2 = v(xpath.xslice.xc2.hs) - v(xpath.xslice.xc2.hr)
 meas tran start0 find held0 at=120n
 meas tran end0 find held0 at=100.12u
 meas tran start1 find held1 at=220n

@@ -1,18 +1,19 @@
 loop: readout differential and common-mode loop gain at every trim code
 .include ../spice/readout.sp
-.param g0=0 g1=0 g2=0 g3=0
 
 * SUPPLIES AND LOGIC LEVELS
 VDDA VDDA 0 {vdd}
 VREF VREF 0 2.1
-VG0 G0 0 {g0*vdd}
-VG0B G0B 0 {(1-g0)*vdd}
-VG1 G1 0 {g1*vdd}
-VG1B G1B 0 {(1-g1)*vdd}
-VG2 G2 0 {g2*vdd}
-VG2B G2B 0 {(1-g2)*vdd}
-VG3 G3 0 {g3*vdd}
-VG3B G3B 0 {(1-g3)*vdd}
+* Trim lines, one source each; the control block sets each code with alter, so the operating
+* point of one code starts the next and the circuit is built once.
+VG0 G0 0 0
+VG0B G0B 0 {vdd}
+VG1 G1 0 0
+VG1B G1B 0 {vdd}
+VG2 G2 0 0
+VG2B G2B 0 {vdd}
+VG3 G3 0 0
+VG3B G3B 0 {vdd}
 
 * ONE READOUT WITH ITS LOOP OPENED AT THE AMPLIFIER OUTPUTS
 * The network and the amplifier are the two instances of the readout subcircuit, wired as there.
@@ -59,6 +60,10 @@ IZCMIP 0 BICMP dc 0 ac 1
 IZCMIN 0 BICMN dc 0 ac 1 0
 
 .control
+set num_threads=1
+op
+let vddv = v(vdda)
+set vddval = "$&vddv"
 set worstdm = 1000
 set worstcm = 1000
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -67,12 +72,23 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let b2 = floor((bits - 8*b3)/4)
   let b1 = floor((bits - 8*b3 - 4*b2)/2)
   let b0 = bits - 8*b3 - 4*b2 - 2*b1
-  alterparam g0 = $&b0
-  alterparam g1 = $&b1
-  alterparam g2 = $&b2
-  alterparam g3 = $&b3
-  reset
-  ac dec 20 100 1g
+  let on0 = b0 * $vddval
+  let off0 = (1 - b0) * $vddval
+  let on1 = b1 * $vddval
+  let off1 = (1 - b1) * $vddval
+  let on2 = b2 * $vddval
+  let off2 = (1 - b2) * $vddval
+  let on3 = b3 * $vddval
+  let off3 = (1 - b3) * $vddval
+  alter vg0 dc = $&on0
+  alter vg0b dc = $&off0
+  alter vg1 dc = $&on1
+  alter vg1b dc = $&off1
+  alter vg2 dc = $&on2
+  alter vg2b dc = $&off2
+  alter vg3 dc = $&on3
+  alter vg3b dc = $&off3
+  ac dec 10 1k 1g
 
   * DOUBLE-INJECTION LOOP GAIN
   let tvdm = -v(avdmp)/v(bvdmp)

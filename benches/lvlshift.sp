@@ -13,8 +13,8 @@ XBA a ina vddd 0 sg13g2_buf_1
 XBB b inb vddd 0 sg13g2_buf_1
 
 * WRITE ENABLE PAIR
-XWA a wa wab vddd vdda 0 lvlshift
-XWB b wb wbb vddd vdda 0 lvlshift
+XWA a wa wab vddd vdda 0 lvlshift delay=28u
+XWB b wb wbb vddd vdda 0 lvlshift delay=28u
 XCWA wa 0 cparasitic c=0.3p
 XCWAB wab 0 cparasitic c=0.3p
 XCWB wb 0 cparasitic c=0.3p
@@ -47,6 +47,7 @@ meas tran wab_on when v(wab)=$&hi fall=1
 let gap_ab = min(wb_on, wbb_on) - max(wa_off, wab_off)
 let gap_ba = min(wa_on, wab_on) - max(wb_off, wbb_off)
 let overlap = 1e9*min(gap_ab, gap_ba)
+let overlap_max = 1e9*max(gap_ab, gap_ba)
 
 meas tran sa_off when v(sa)=$&lo fall=1
 meas tran sb_on when v(sb)=$&lo rise=1
@@ -70,6 +71,7 @@ let we_fall_ns = 1e9*we_fall
 let sel_rise_ns = 1e9*sel_rise
 
 echo "overlap_ns = $&overlap"
+echo "overlap_max_ns = $&overlap_max"
 echo "sel_gap_ns = $&sel_gap"
 echo "on_delay_ns = $&t_on"
 echo "off_delay_ns = $&t_off"

@@ -1,6 +1,7 @@
-* One slice of channel 0 with the readout, as the slice benches use it: the host's 1.2 V logic
-* through kit buffers and the macro's level shifters, the other 60 cells' deselected followers on
-* the buses, the bias block, and the SAR's 4 pF per side.
+* One slice of channel 0 with the readout, as the slice benches use it. readpath takes the host's
+* 1.2 V logic through kit buffers and the macro's level shifters; slicepath, which the cell benches
+* drive with their own write and select edges, holds the slice, the other 60 cells' deselected
+* followers on the buses, the bias block, the readout and the SAR's 4 pF per side.
 .subckt readpath VIN VREF IBIAS WEL0 WEL1 WEL2 WEL3 CSELL0 CSELL1 CSELL2 CSELL3 RSELL GTRIM0 GTRIM1 GTRIM2 GTRIM3 VOUTP VOUTN VDDA VDDD VSSA
 
 * HOST BUFFERS
@@ -15,10 +16,10 @@ XBUFCSEL3 BCSEL3 CSELL3 VDDD VSSA sg13g2_buf_1
 XBUFRSEL BRSEL RSELL VDDD VSSA sg13g2_buf_1
 
 * LEVEL SHIFTERS
-XSHIFTWE0 BWE0 WE0 WEB0 VDDD VDDA VSSA lvlshift
-XSHIFTWE1 BWE1 WE1 WEB1 VDDD VDDA VSSA lvlshift
-XSHIFTWE2 BWE2 WE2 WEB2 VDDD VDDA VSSA lvlshift
-XSHIFTWE3 BWE3 WE3 WEB3 VDDD VDDA VSSA lvlshift
+XSHIFTWE0 BWE0 WE0 WEB0 VDDD VDDA VSSA lvlshift delay=28u
+XSHIFTWE1 BWE1 WE1 WEB1 VDDD VDDA VSSA lvlshift delay=28u
+XSHIFTWE2 BWE2 WE2 WEB2 VDDD VDDA VSSA lvlshift delay=28u
+XSHIFTWE3 BWE3 WE3 WEB3 VDDD VDDA VSSA lvlshift delay=28u
 XSHIFTCSEL0 BCSEL0 CSEL0 CSELB0 VDDD VDDA VSSA lvlshift
 XSHIFTCSEL1 BCSEL1 CSEL1 CSELB1 VDDD VDDA VSSA lvlshift
 XSHIFTCSEL2 BCSEL2 CSEL2 CSELB2 VDDD VDDA VSSA lvlshift
@@ -29,6 +30,11 @@ XSHIFTGTRIM1 GTRIM1 G1 GB1 VDDD VDDA VSSA lvlshift
 XSHIFTGTRIM2 GTRIM2 G2 GB2 VDDD VDDA VSSA lvlshift
 XSHIFTGTRIM3 GTRIM3 G3 GB3 VDDD VDDA VSSA lvlshift
 
+* SLICE AND READOUT
+XPATH VIN VREF IBIAS WE0 WE1 WE2 WE3 WEB0 WEB1 WEB2 WEB3 RSEL CSEL0 CSEL1 CSEL2 CSEL3 G0 G1 G2 G3 GB0 GB1 GB2 GB3 VOUTP VOUTN VDDA VSSA slicepath
+.ends readpath
+
+.subckt slicepath VIN VREF IBIAS WE0 WE1 WE2 WE3 WEB0 WEB1 WEB2 WEB3 RSEL CSEL0 CSEL1 CSEL2 CSEL3 G0 G1 G2 G3 GB0 GB1 GB2 GB3 VOUTP VOUTN VDDA VSSA
 * LINE LOADS
 * Each line also runs past the other three channels' cells: three more gate loads each.
 XLINEWE0 WE0 VSSA cparasitic c=0.2p
@@ -55,4 +61,4 @@ XREADOUT BUSS BUSR VOUTP VOUTN G0 G1 G2 G3 GB0 GB1 GB2 GB3 VREF VBPR VBNR VDDA V
 * SAR INPUT
 XSARP VOUTP VSSA cap_cmim w=51.6u l=51.6u                     ; 4.0 pF
 XSARN VOUTN VSSA cap_cmim w=51.6u l=51.6u
-.ends readpath
+.ends slicepath

@@ -2,102 +2,108 @@ supply ripple on VDDA through write, hold and read, input-referred
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include busload.sp
 .include readpath.sp
-.param level=2.1 ripple=50m
+.param ripple=50m
+
+* SCHEDULE
+* After 2.5 us of start-up, three blocks of 9.75 us hold VIN at 1.6, 2.1 and 2.6 V. Each block has
+* three segments 3.25 us apart; in each, the four cells are written 125 ns apart (45 degrees of the
+* 1 MHz ripple) and then read in four 500 ns slots. The first segment of a block is clean; 50 mV of
+* ripple runs through the second and third, starting at the second with zero phase, so the third
+* is 90 degrees later (3.25 periods): write and read land on eight ripple phases over 180 degrees.
+* The ripple stops at a zero crossing after six periods, before the next block's level step.
 
 * SUPPLIES
-* A clean segment from 2.5 us, then 50 mV of 1 MHz ripple from 5.5 us on, with two segments
-* starting at 5.5 us and 8.75 us (90 degrees later). In each, the four cells are written 125 ns
-* apart (45 degrees of ripple) and read in four 500 ns slots, so write and read land on eight
-* ripple phases over 180 degrees.
 VDDA vdda 0 pwl(0 0 0.5u {vdd})
-BRIPPLE vdda vddaline v = 'time > 5.5u ? ripple * sin(6.283185e6 * (time - 5.5u)) : 0'
+BRIPPLE vdda vddaline v = 'ripple * ((time > 5.75u && time < 11.75u) ? sin(6.283185e6 * (time - 5.75u)) : (time > 15.5u && time < 21.5u) ? sin(6.283185e6 * (time - 15.5u)) : (time > 25.25u && time < 31.25u) ? sin(6.283185e6 * (time - 25.25u)) : 0)'
 VDDD vddd 0 pwl(0 0 0.5u {vddd})
 VREF vref 0 pwl(0 0 0.5u 2.1)
 IBIAS vddaline ibias 10u
-VSOURCE source 0 pwl(0 0 0.5u {level})
+* the level steps 200 ns before a block starts, after the last read of the one before
+VSOURCE source 0 pwl(0 0 0.5u 1.6 12.05u 1.6 12.06u 2.1 21.8u 2.1 21.81u 2.6)
 RSOURCE source vin 200
 
-* HOST LOGIC, CLKR-TIMED SELECTS
-VWE0 wel0 0 pwl(0 0 2650.0n 0 2650.2n {vddd} 2700.0n {vddd} 2700.2n 0 5650.0n 0 5650.2n {vddd} 5700.0n {vddd} 5700.2n 0 8900.0n 0 8900.2n {vddd} 8950.0n {vddd} 8950.2n 0)
-VWE1 wel1 0 pwl(0 0 2775.0n 0 2775.2n {vddd} 2825.0n {vddd} 2825.2n 0 5775.0n 0 5775.2n {vddd} 5825.0n {vddd} 5825.2n 0 9025.0n 0 9025.2n {vddd} 9075.0n {vddd} 9075.2n 0)
-VWE2 wel2 0 pwl(0 0 2900.0n 0 2900.2n {vddd} 2950.0n {vddd} 2950.2n 0 5900.0n 0 5900.2n {vddd} 5950.0n {vddd} 5950.2n 0 9150.0n 0 9150.2n {vddd} 9200.0n {vddd} 9200.2n 0)
-VWE3 wel3 0 pwl(0 0 3025.0n 0 3025.2n {vddd} 3075.0n {vddd} 3075.2n 0 6025.0n 0 6025.2n {vddd} 6075.0n {vddd} 6075.2n 0 9275.0n 0 9275.2n {vddd} 9325.0n {vddd} 9325.2n 0)
-VCSEL0 csell0 0 pwl(0 0 3300.0n 0 3300.2n {vddd} 3790.0n {vddd} 3790.2n 0 6300.0n 0 6300.2n {vddd} 6790.0n {vddd} 6790.2n 0 9550.0n 0 9550.2n {vddd} 10040.0n {vddd} 10040.2n 0)
-VCSEL1 csell1 0 pwl(0 0 3800.0n 0 3800.2n {vddd} 4290.0n {vddd} 4290.2n 0 6800.0n 0 6800.2n {vddd} 7290.0n {vddd} 7290.2n 0 10050.0n 0 10050.2n {vddd} 10540.0n {vddd} 10540.2n 0)
-VCSEL2 csell2 0 pwl(0 0 4300.0n 0 4300.2n {vddd} 4790.0n {vddd} 4790.2n 0 7300.0n 0 7300.2n {vddd} 7790.0n {vddd} 7790.2n 0 10550.0n 0 10550.2n {vddd} 11040.0n {vddd} 11040.2n 0)
-VCSEL3 csell3 0 pwl(0 0 4800.0n 0 4800.2n {vddd} 5290.0n {vddd} 5290.2n 0 7800.0n 0 7800.2n {vddd} 8290.0n {vddd} 8290.2n 0 11050.0n 0 11050.2n {vddd} 11540.0n {vddd} 11540.2n 0)
-VRSEL rsell 0 pwl(0 0 3300.0n 0 3300.2n {vddd} 3790.0n {vddd} 3790.2n 0 3800.0n 0 3800.2n {vddd} 4290.0n {vddd} 4290.2n 0 4300.0n 0 4300.2n {vddd} 4790.0n {vddd} 4790.2n 0 4800.0n 0 4800.2n {vddd} 5290.0n {vddd} 5290.2n 0 6300.0n 0 6300.2n {vddd} 6790.0n {vddd} 6790.2n 0 6800.0n 0 6800.2n {vddd} 7290.0n {vddd} 7290.2n 0 7300.0n 0 7300.2n {vddd} 7790.0n {vddd} 7790.2n 0 7800.0n 0 7800.2n {vddd} 8290.0n {vddd} 8290.2n 0 9550.0n 0 9550.2n {vddd} 10040.0n {vddd} 10040.2n 0 10050.0n 0 10050.2n {vddd} 10540.0n {vddd} 10540.2n 0 10550.0n 0 10550.2n {vddd} 11040.0n {vddd} 11040.2n 0 11050.0n 0 11050.2n {vddd} 11540.0n {vddd} 11540.2n 0)
-VLOW low 0 0
-XPATH vin vref ibias wel0 wel1 wel2 wel3 csell0 csell1 csell2 csell3 rsell low low low vddd voutp voutn vddaline vddd 0 readpath
+* HOST LOGIC, 1.2 V, NINE SEGMENTS
+* Write enables: 50 ns each, cell c from 2.65 us + 125 ns c. Column selects: 490 ns each, cell c
+* from 3.3 us + 500 ns c. The row select is their OR, through a kit gate as a host would make it.
+VWE0 wel0 0 pulse(0 {vddd} 2650n 0.2n 0.2n 50n 3250n 9)
+VWE1 wel1 0 pulse(0 {vddd} 2775n 0.2n 0.2n 50n 3250n 9)
+VWE2 wel2 0 pulse(0 {vddd} 2900n 0.2n 0.2n 50n 3250n 9)
+VWE3 wel3 0 pulse(0 {vddd} 3025n 0.2n 0.2n 50n 3250n 9)
+VCSEL0 csell0 0 pulse(0 {vddd} 3300n 0.2n 0.2n 490n 3250n 9)
+VCSEL1 csell1 0 pulse(0 {vddd} 3800n 0.2n 0.2n 490n 3250n 9)
+VCSEL2 csell2 0 pulse(0 {vddd} 4300n 0.2n 0.2n 490n 3250n 9)
+VCSEL3 csell3 0 pulse(0 {vddd} 4800n 0.2n 0.2n 490n 3250n 9)
+XOR rsell csell0 csell1 csell2 csell3 vddd 0 sg13g2_or4_1
+
+* BUFFERS AND LEVEL SHIFTERS OF THE SWITCHING LINES
+XBUFWE0 bwe0 wel0 vddd 0 sg13g2_buf_1
+XBUFWE1 bwe1 wel1 vddd 0 sg13g2_buf_1
+XBUFWE2 bwe2 wel2 vddd 0 sg13g2_buf_1
+XBUFWE3 bwe3 wel3 vddd 0 sg13g2_buf_1
+XBUFCSEL0 bcsel0 csell0 vddd 0 sg13g2_buf_1
+XBUFCSEL1 bcsel1 csell1 vddd 0 sg13g2_buf_1
+XBUFCSEL2 bcsel2 csell2 vddd 0 sg13g2_buf_1
+XBUFCSEL3 bcsel3 csell3 vddd 0 sg13g2_buf_1
+XBUFRSEL brsel rsell vddd 0 sg13g2_buf_1
+XSHIFTWE0 bwe0 we0 web0 vddd vddaline 0 lvlshift delay=28u
+XSHIFTWE1 bwe1 we1 web1 vddd vddaline 0 lvlshift delay=28u
+XSHIFTWE2 bwe2 we2 web2 vddd vddaline 0 lvlshift delay=28u
+XSHIFTWE3 bwe3 we3 web3 vddd vddaline 0 lvlshift delay=28u
+XSHIFTCSEL0 bcsel0 csel0 cselb0 vddd vddaline 0 lvlshift
+XSHIFTCSEL1 bcsel1 csel1 cselb1 vddd vddaline 0 lvlshift
+XSHIFTCSEL2 bcsel2 csel2 cselb2 vddd vddaline 0 lvlshift
+XSHIFTCSEL3 bcsel3 csel3 cselb3 vddd vddaline 0 lvlshift
+XSHIFTRSEL brsel rsel rselb vddd vddaline 0 lvlshift
+
+* SLICE AND READOUT AT THE MIDDLE GAIN CODE
+* The trim lines are static: a shifter's output high is VDDA through its on pmos, so G3 is tied to
+* the rippling VDDA and the rest to VSSA, as the four static shifters would hold them.
+XPATH vin vref ibias we0 we1 we2 we3 web0 web1 web2 web3 rsel csel0 csel1 csel2 csel3 0 0 0 vddaline vddaline vddaline vddaline 0 voutp voutn vddaline 0 slicepath
 
 .option klu
 .control
+set num_threads=1
 save v(voutp) v(voutn)
-set worst = 0
-foreach level 1.6 2.1 2.6
-  alterparam level=$level
-  reset
-  tran 1n 11.7u 0 5n uic
-  let vdiff = v(voutp) - v(voutn)
-  meas tran s0c0 find vdiff at=3700.0n
-  meas tran s0c1 find vdiff at=4200.0n
-  meas tran s0c2 find vdiff at=4700.0n
-  meas tran s0c3 find vdiff at=5200.0n
-  meas tran s1c0 find vdiff at=6700.0n
-  meas tran s1c1 find vdiff at=7200.0n
-  meas tran s1c2 find vdiff at=7700.0n
-  meas tran s1c3 find vdiff at=8200.0n
-  meas tran s2c0 find vdiff at=9950.0n
-  meas tran s2c1 find vdiff at=10450.0n
-  meas tran s2c2 find vdiff at=10950.0n
-  meas tran s2c3 find vdiff at=11450.0n
+tran 1n 31.75u 0 20n uic
+rusage totiter traniter tranpoints
+let vdiff = v(voutp) - v(voutn)
+let worst = 0
 
-  * OUTPUT ERROR AGAINST THE CLEAN SEGMENT
-  let error = abs(s1c0 - s0c0) * 1e3
-  if error > $worst
-    set worst = "$&error"
+* READINGS 400 NS INTO EACH SLOT, AGAINST THE BLOCK'S CLEAN SEGMENT
+* block start 2.5 us + 9.75 us b, segment 3.25 us s, cell slot 3.7 us + 500 ns c from the block
+let blocks = vector(3)
+let readings = vector(36)
+let index = 0
+while index < 36
+  let b = floor(index / 12)
+  let s = floor((index - 12 * b) / 4)
+  let c = index - 12 * b - 4 * s
+  let at = 2.5e-6 + 9.75e-6 * b + 3.25e-6 * s + 1.2e-6 + 0.5e-6 * c
+  set atime = "$&at"
+  meas tran reading find vdiff at=$atime
+  let readings[index] = reading
+  let index = index + 1
+end
+let index = 0
+while index < 36
+  let b = floor(index / 12)
+  let s = floor((index - 12 * b) / 4)
+  let c = index - 12 * b - 4 * s
+  if s > 0
+    let error = abs(readings[index] - readings[12 * b + c]) * 1e3
+    echo "level block $&b segment $&s cell $&c: $&error mV at the output"
+    if error > worst
+      let worst = error
+    end
   end
-  let error = abs(s1c1 - s0c1) * 1e3
-  if error > $worst
-    set worst = "$&error"
-  end
-  let error = abs(s1c2 - s0c2) * 1e3
-  if error > $worst
-    set worst = "$&error"
-  end
-  let error = abs(s1c3 - s0c3) * 1e3
-  if error > $worst
-    set worst = "$&error"
-  end
-  let error = abs(s2c0 - s0c0) * 1e3
-  if error > $worst
-    set worst = "$&error"
-  end
-  let error = abs(s2c1 - s0c1) * 1e3
-  if error > $worst
-    set worst = "$&error"
-  end
-  let error = abs(s2c2 - s0c2) * 1e3
-  if error > $worst
-    set worst = "$&error"
-  end
-  let error = abs(s2c3 - s0c3) * 1e3
-  if error > $worst
-    set worst = "$&error"
-  end
-  if $level = 1.6
-    set cleanlow = "$&s0c0"
-  end
-  if $level = 2.6
-    set cleanhigh = "$&s0c0"
-  end
-  echo level $level: worst output error so far $worst mV
+  let index = index + 1
 end
 
-* INPUT-REFERRED, OVER THE CHAIN GAIN FROM THE CLEAN READINGS
-let chain_gain = ($cleanhigh - $cleanlow) / 1.0
-let err_in_mv = $worst / chain_gain
+* INPUT-REFERRED, OVER THE CHAIN GAIN FROM THE CLEAN READINGS AT 1.6 AND 2.6 V
+let chain_gain = (readings[24] - readings[0]) / 1.0
+let err_in_mv = worst / chain_gain
 echo "chain_gain = $&chain_gain"
+echo "err_out_mv = $&worst"
 echo "err_in_mv = $&err_in_mv"
 .endc
 .end

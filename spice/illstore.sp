@@ -1,21 +1,21 @@
 .subckt illstore VIN0 VIN1 VIN2 VIN3 VREF IBIAS WEL0 WEL1 WEL2 WEL3 WEL4 WEL5 WEL6 WEL7 WEL8 WEL9 WEL10 WEL11 WEL12 WEL13 WEL14 WEL15 CSELL0 CSELL1 CSELL2 CSELL3 CSELL4 CSELL5 CSELL6 CSELL7 CSELL8 CSELL9 CSELL10 CSELL11 CSELL12 CSELL13 CSELL14 CSELL15 RSELL0 RSELL1 RSELL2 RSELL3 GTRIM0 GTRIM1 GTRIM2 GTRIM3 VOUTP VOUTN VDDA VDDD VSSA
 * WRITE ENABLES
-XSHIFTWE0 WEL0 WE0 WEB0 VDDD VDDA VSSA lvlshift
-XSHIFTWE1 WEL1 WE1 WEB1 VDDD VDDA VSSA lvlshift
-XSHIFTWE2 WEL2 WE2 WEB2 VDDD VDDA VSSA lvlshift
-XSHIFTWE3 WEL3 WE3 WEB3 VDDD VDDA VSSA lvlshift
-XSHIFTWE4 WEL4 WE4 WEB4 VDDD VDDA VSSA lvlshift
-XSHIFTWE5 WEL5 WE5 WEB5 VDDD VDDA VSSA lvlshift
-XSHIFTWE6 WEL6 WE6 WEB6 VDDD VDDA VSSA lvlshift
-XSHIFTWE7 WEL7 WE7 WEB7 VDDD VDDA VSSA lvlshift
-XSHIFTWE8 WEL8 WE8 WEB8 VDDD VDDA VSSA lvlshift
-XSHIFTWE9 WEL9 WE9 WEB9 VDDD VDDA VSSA lvlshift
-XSHIFTWE10 WEL10 WE10 WEB10 VDDD VDDA VSSA lvlshift
-XSHIFTWE11 WEL11 WE11 WEB11 VDDD VDDA VSSA lvlshift
-XSHIFTWE12 WEL12 WE12 WEB12 VDDD VDDA VSSA lvlshift
-XSHIFTWE13 WEL13 WE13 WEB13 VDDD VDDA VSSA lvlshift
-XSHIFTWE14 WEL14 WE14 WEB14 VDDD VDDA VSSA lvlshift
-XSHIFTWE15 WEL15 WE15 WEB15 VDDD VDDA VSSA lvlshift
+XSHIFTWE0 WEL0 WE0 WEB0 VDDD VDDA VSSA lvlshift delay=28u
+XSHIFTWE1 WEL1 WE1 WEB1 VDDD VDDA VSSA lvlshift delay=28u
+XSHIFTWE2 WEL2 WE2 WEB2 VDDD VDDA VSSA lvlshift delay=28u
+XSHIFTWE3 WEL3 WE3 WEB3 VDDD VDDA VSSA lvlshift delay=28u
+XSHIFTWE4 WEL4 WE4 WEB4 VDDD VDDA VSSA lvlshift delay=28u
+XSHIFTWE5 WEL5 WE5 WEB5 VDDD VDDA VSSA lvlshift delay=28u
+XSHIFTWE6 WEL6 WE6 WEB6 VDDD VDDA VSSA lvlshift delay=28u
+XSHIFTWE7 WEL7 WE7 WEB7 VDDD VDDA VSSA lvlshift delay=28u
+XSHIFTWE8 WEL8 WE8 WEB8 VDDD VDDA VSSA lvlshift delay=28u
+XSHIFTWE9 WEL9 WE9 WEB9 VDDD VDDA VSSA lvlshift delay=28u
+XSHIFTWE10 WEL10 WE10 WEB10 VDDD VDDA VSSA lvlshift delay=28u
+XSHIFTWE11 WEL11 WE11 WEB11 VDDD VDDA VSSA lvlshift delay=28u
+XSHIFTWE12 WEL12 WE12 WEB12 VDDD VDDA VSSA lvlshift delay=28u
+XSHIFTWE13 WEL13 WE13 WEB13 VDDD VDDA VSSA lvlshift delay=28u
+XSHIFTWE14 WEL14 WE14 WEB14 VDDD VDDA VSSA lvlshift delay=28u
+XSHIFTWE15 WEL15 WE15 WEB15 VDDD VDDA VSSA lvlshift delay=28u
 
 * COLUMN AND ROW SELECTS
 XSHIFTCSEL0 CSELL0 CSEL0 CSELB0 VDDD VDDA VSSA lvlshift

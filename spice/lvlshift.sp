@@ -1,4 +1,4 @@
-.subckt lvlshift IN OUT OUTB VDDD VDDA VSSA
+.subckt lvlshift IN OUT OUTB VDDD VDDA VSSA delay=80u
 
 * INPUT INVERTER ON VDDD
 * Thick-oxide devices on the 1.2 V supply, so no thin-oxide gate sees VDDA.
@@ -16,9 +16,11 @@ XMN3 XF X VSSA VSSA sg13_hv_nmos w=1u l=0.45u
 XMP3 XF X VDDA VDDA sg13_hv_pmos w=2u l=0.4u
 
 * TURN-ON DELAY
-* About 42 kohm and 0.22 pF hold every output off for 6.5 to 8.9 ns after its neighbour has
-* switched off (level-shifter delay table, all five corners); passives keep the spread small.
-XR1 XF D VSSA rppd w=0.5u l=80u
+* The rppd length sets how long an output stays off after its neighbour has switched off (level-shifter
+* delay table, all five corners); passives keep the spread small. Selects keep the default, about
+* 42 kohm and 0.22 pF, for 6.5 to 8.9 ns. Write enables take 28 um, about 15 kohm, for 2.2 to 3.3 ns:
+* at least 1 ns so two cells never share the input, at most 5 ns so the next cell settles the kick.
+XR1 XF D VSSA rppd w=0.5u l={delay}
 XC1 D VSSA cap_cmim w=12u l=12u
 XMN4 DB D VSSA VSSA sg13_hv_nmos w=1u l=0.45u
 XMP4 DB D VDDA VDDA sg13_hv_pmos w=2u l=0.4u

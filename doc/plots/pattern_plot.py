@@ -1,6 +1,6 @@
 """Plots the pattern read back at tt from a finished pattern run (make plots).
 
-Writes docs/plots/pattern_tt.png: each cell's readout, scaled by the run's one offset and gain,
+Writes doc/plots/pattern_tt.png: each cell's readout, scaled by the run's one offset and gain,
 against its hold voltage, in scan order.
 """
 
@@ -42,7 +42,7 @@ def main(folder):
     axes[1].set_ylabel("error, mV")
     axes[1].set_xlabel("slot (channel 0 to 3, 16 cells each, oldest first)")
     figure.tight_layout()
-    figure.savefig(ROOT / "docs/plots/pattern_tt.png", dpi=80)
+    figure.savefig(ROOT / "doc/plots/pattern_tt.png", dpi=80)
 
 
 if __name__ == "__main__":

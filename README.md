@@ -69,7 +69,7 @@ left to finish and judged the same way, also read 0 cells wrong, worst 0.20% FS;
 have not finished a pattern run yet. Power while reading was 4.46 mW at tt (power bench, dev run, schematic: 4.46 mW from
 VDDA, 0.04 uW from the shifters' VDDD; the sequencer's own gates are RTL and not in the figure).
 
-![pattern read back at tt](docs/plots/pattern_tt.png)
+![pattern read back at tt](doc/plots/pattern_tt.png)
 
 Figures in bold are missed. The droop miss at ff was mended by the 4 um gate (the dev line below
 it); the supply error and SF1 tracking stand in signoff/pending with their reasons, as do the model, the
