@@ -3,6 +3,8 @@
 module sequencer (
     input  logic        clkw,   // 40 MHz write clock
     input  logic        clkr,   // 2 MHz read clock
+    // In a cascade the host raises TRIG no sooner than 1 us after the last macro's END falls,
+    // after a scan or a reset: a macro not yet re-armed drops the edge or waits for its 18 writes.
     input  logic        trig,
     input  logic        start,
     output logic [15:0] we,
@@ -70,10 +72,10 @@ module sequencer (
   logic [3:0]  pointer;         // write pointer, static while stopped
   logic [3:0]  read_pointer;
   logic [5:0]  slot;
-  logic        select_valid;
-  logic [1:0]  select_channel;
-  logic [3:0]  select_column;
   logic        done;
+
+  // CSEL and RSEL are one-hot registers, loaded at the first slot and rotated at each next one,
+  // so no decode glitch reaches a level shifter and no readout addresses two cells at once.
 
   always_ff @(posedge clkr) begin
     if (reset_read) begin
@@ -82,9 +84,8 @@ module sequencer (
       start_pending  <= 1'b0;
       read_pointer   <= 4'd0;
       slot           <= 6'd0;
-      select_valid   <= 1'b0;
-      select_channel <= 2'd0;
-      select_column  <= 4'd0;
+      rsel           <= '0;
+      csel           <= '0;
       done           <= 1'b0;
       endout         <= 1'b1;
     end else begin
@@ -102,25 +103,25 @@ module sequencer (
 
         READ_FROZEN: begin
           if (start_pending) begin
-            start_pending  <= start_rise;
-            slot           <= 6'd0;
-            select_valid   <= 1'b1;
-            select_channel <= 2'd0;
-            select_column  <= read_pointer;
-            read_state     <= READ_SCAN;
+            start_pending <= start_rise;
+            slot          <= 6'd0;
+            rsel          <= 4'b0001;
+            csel          <= 16'd1 << read_pointer;
+            read_state    <= READ_SCAN;
           end
         end
 
         READ_SCAN: begin
           if (slot == 6'd63) begin
-            select_valid <= 1'b0;
-            endout       <= 1'b1;
-            done         <= 1'b1;
-            read_state   <= READ_DONE;
+            rsel       <= '0;
+            csel       <= '0;
+            endout     <= 1'b1;
+            done       <= 1'b1;
+            read_state <= READ_DONE;
           end else begin
-            slot           <= slot + 6'd1;
-            select_channel <= 2'((slot + 6'd1) >> 4);
-            select_column  <= read_pointer + 4'(slot + 6'd1);
+            slot <= slot + 6'd1;
+            csel <= {csel[14:0], csel[15]};
+            if (slot[3:0] == 4'd15) rsel <= rsel << 1;
           end
         end
 
@@ -134,16 +135,6 @@ module sequencer (
 
         default: read_state <= READ_IDLE;
       endcase
-    end
-  end
-
-  // SELECT DECODERS
-  always_comb begin
-    rsel = '0;
-    csel = '0;
-    if (select_valid) begin
-      rsel[select_channel] = 1'b1;
-      csel[select_column]  = 1'b1;
     end
   end
 
