@@ -1,7 +1,8 @@
 # SEQUENCER IN ICARUS
 
 COSIM_SOURCES := benches/cosim/sequencer_cosim.sv rtl/sequencer.sv
-LOGIC_BENCH_SOURCES := tests/logic/sequencer_tb.sv tests/logic/sequencer_model.sv rtl/sequencer.sv
+LOGIC_BENCH_SOURCES := tests/logic/sequencer_tb.sv tests/logic/cascade_bench.sv tests/logic/sequencer_model.sv \
+  tests/logic/record_check.sv rtl/sequencer.sv
 LOGIC_RESET_SOURCES := tests/logic/reset_tb.sv rtl/sequencer.sv
 IVERILOG := iverilog -g2012 -Wall -Wno-timescale
 
