@@ -24,7 +24,8 @@ module cascade_bench #(
   typedef enum int {
     AFTER_SCAN,
     TRIG_FIRST,
-    START_FIRST
+    START_FIRST,
+    START_THEN_TRIG
   } order_t;
 
   logic trig = 0, start = 0;
@@ -39,6 +40,8 @@ module cascade_bench #(
   wire int    early[MACROS];
 
   assign start_chain[0] = start;
+
+  wire last_end = endout[MACROS-1];
 
   for (genvar k = 0; k < MACROS; k++) begin : macro
     if (k > 0) assign start_chain[k] = endout[k-1];
@@ -60,12 +63,23 @@ module cascade_bench #(
     );
   end
 
-  wire last_end = endout[MACROS-1];
 
   int bench_failures = 0;
   int base[MACROS];     // scans of each macro before the record under test
   int wanted[MACROS];   // scans of each macro to wait for
-  realtime release_time;  // host's first release edge of the last reset
+  realtime release_time;  // host's last release edge of the last reset
+  int      by_order[4], outside_by_order[4], misaligned_by_order[4];
+
+  // The hold-off counts from the first fall of the last END after a reference instant: the
+  // host's release, or the END rise that closed the previous trial.
+  realtime reference = 0, fall_after_reference = -1;
+
+  always @(negedge last_end) if (fall_after_reference < reference) fall_after_reference = $realtime;
+
+  task automatic set_reference;
+    reference            = $realtime;
+    fall_after_reference = -1;
+  endtask
 
   task automatic expect_count(input string what, input int got, input int wanted);
     if (got != wanted) begin
@@ -117,17 +131,24 @@ module cascade_bench #(
     resetting = 0;
   endtask
 
+  // START_THEN_TRIG drops TRIG one period after START, which can be before the last END falls,
+  // and returns at once.
   task automatic reset_release(input order_t order, output bit fell);
-    release_time = $realtime;
+    set_reference();
+    fell = 1;
     if (order == START_FIRST) begin
       start = 0;
       wait_last_end_fall(4 * MACROS + 4, fell);
       trig = 0;
+    end else if (order == START_THEN_TRIG) begin
+      start = 0;
+      #(CLKR_PERIOD) trig = 0;
     end else begin
       trig = 0;
       #(CLKR_PERIOD) start = 0;
       wait_last_end_fall(8, fell);
     end
+    release_time = $realtime;
     if (!fell) begin
       bench_failures++;
       $display("%0t cascade of %0d: END of macro %0d did not fall after reset", $time, MACROS, MACROS);
@@ -135,22 +156,22 @@ module cascade_bench #(
   endtask
 
   // HOLD-OFF TRIAL
-  // TRIG rises at after_fall from the last END's fall, START one period later. Every macro must
-  // freeze on the same CLKW edge once the host rule holds; inside the hold-off a misalignment is
-  // printed. The trial ends when the last END rises, so that an after-scan trial can follow it;
-  // complete says that every macro froze once and scanned once.
-  task automatic trial(input order_t order, input realtime after_fall, input realtime end_fall,
-                       output bit complete);
-    int    freezes_before[MACROS];
-    bit    aligned, ended;
-    string when, what, side;
+  // TRIG rises at trig_time, START one period later. Every macro must freeze on the same CLKW
+  // edge once the host rule holds; inside the hold-off a misalignment is printed. The trial ends
+  // when the last END rises, so that an after-scan trial can follow it; complete says that every
+  // macro froze once and scanned once.
+  task automatic trial(input order_t order, input realtime trig_time, output bit complete);
+    int      freezes_before[MACROS];
+    bit      aligned, ended;
+    string   when, what, side;
+    realtime after_fall;
 
     trials++;
-    if (end_fall + after_fall < $realtime) begin
+    if (trig_time < $realtime) begin
       bench_failures++;
       $display("%0t cascade of %0d: trial TRIG scheduled in the past", $time, MACROS);
     end
-    #(end_fall + after_fall - $realtime);
+    #(trig_time - $realtime);
     for (int k = 0; k < MACROS; k++) freezes_before[k] = record_freezes[k];
     trig = 1;
     #(CLKR_PERIOD + HOST_SKEW) start_pulse();
@@ -190,12 +211,22 @@ module cascade_bench #(
       what = "the scans did not all end";
     end
 
+    // A TRIG before the last END fell counts from that fall, whenever it came.
+    after_fall = trig_time - fall_after_reference;
     side = after_fall < 0 ? "before" : "after";
-    when = $sformatf("%s, TRIG %.1f us %s the last END fell", order.name(),
-                     (after_fall < 0 ? -after_fall : after_fall) / 1000.0, side);
+    if (fall_after_reference < reference) begin
+      after_fall = -1;
+      when = $sformatf("%s, TRIG before the last END fell, which it never did", order.name());
+    end else begin
+      when = $sformatf("%s, TRIG %.1f us %s the last END fell", order.name(),
+                       (after_fall < 0 ? -after_fall : after_fall) / 1000.0, side);
+    end
     if (order != AFTER_SCAN)
-      when = {when, $sformatf(" (%.2f us after the host's release)",
-                              (end_fall + after_fall - release_time) / 1000.0)};
+      when = {when, $sformatf(" (%.1f us after the host released reset)",
+                              (trig_time - release_time) / 1000.0)};
+    by_order[order]++;
+    if (after_fall >= HOLD_OFF) outside_by_order[order]++;
+    if (!aligned) misaligned_by_order[order]++;
     if (!aligned) begin
       if (after_fall < HOLD_OFF) begin
         misaligned_inside++;
@@ -209,8 +240,9 @@ module cascade_bench #(
   endtask
 
   // Sweep of TRIG against the hold-off in 0.1 us steps: after reset, TRIG first 0 to 1.6 us and
-  // START first 0.1 to 1.6 us (TRIG falls with the last END); after a scan, from the last END's
-  // rise to 1.5 us after its fall, each on the record of an after-reset trial, or of a fresh one
+  // START first 0.1 to 1.6 us after the last END falls (TRIG falls with it), and START with
+  // TRIG one period later 0.3 to 3 us after TRIG falls; after a scan, from the last END's rise
+  // to 1.5 us after its fall, each on the record of an after-reset trial, or of a fresh one
   // outside the hold-off where that trial did not complete.
   task automatic holdoff_sweep;
     bit      fell, complete;
@@ -219,22 +251,23 @@ module cascade_bench #(
     int      after_scan_step;
 
     after_scan_step = -5;
-    for (int step = 0; step < 33; step++) begin
-      order      = step < 17 ? TRIG_FIRST : START_FIRST;
-      after_fall = (step < 17 ? step : step - 16) * 100.0;
+    for (int step = 0; step < 61; step++) begin
+      order      = step < 17 ? TRIG_FIRST : step < 33 ? START_FIRST : START_THEN_TRIG;
+      after_fall = (step < 17 ? step : step < 33 ? step - 16 : step - 30) * 100.0;
       reset_hold();
       reset_release(order, fell);
       for (int k = 0; k < MACROS; k++) base[k] = scans[k];
-      trial(order, after_fall, $realtime, complete);
+      trial(order, $realtime + after_fall, complete);
 
       if (after_scan_step <= 15) begin
         if (!complete) begin
           reset_hold();
           reset_release(TRIG_FIRST, fell);
           for (int k = 0; k < MACROS; k++) base[k] = scans[k];
-          trial(TRIG_FIRST, 2 * HOLD_OFF, $realtime, complete);
+          trial(TRIG_FIRST, $realtime + 2 * HOLD_OFF, complete);
         end
-        trial(AFTER_SCAN, after_scan_step * 100.0, $realtime + CLKR_PERIOD, complete);
+        set_reference();
+        trial(AFTER_SCAN, $realtime + CLKR_PERIOD + after_scan_step * 100.0, complete);
         after_scan_step++;
       end
     end
@@ -306,7 +339,14 @@ module cascade_bench #(
 
   // SEQUENCE
   initial begin
+    order_t kind;
+
     finished           = 0;
+    for (int order = 0; order < 4; order++) begin
+      by_order[order]            = 0;
+      outside_by_order[order]    = 0;
+      misaligned_by_order[order] = 0;
+    end
     failures           = 0;
     trials             = 0;
     misaligned_inside  = 0;
@@ -328,6 +368,11 @@ module cascade_bench #(
     end
     $display("cascade of %0d: %0d hold-off trials, %0d misaligned inside the hold-off, %0d outside it",
              MACROS, trials, misaligned_inside, misaligned_outside);
+    for (int order = 0; order < 4; order++) begin
+      kind = order_t'(order);
+      $display("cascade of %0d, %s: %0d trials, %0d outside the hold-off, %0d misaligned", MACROS,
+               kind.name(), by_order[order], outside_by_order[order], misaligned_by_order[order]);
+    end
     $display("cascade of %0d: %0d records with TRIG before their 15th write, %0d stale cells read",
              MACROS, early_trigs, stale_cells);
 
