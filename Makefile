@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test pytest signoff main tables plots clean
+.PHONY: all build test pytest signoff main tables plots crossings clean
 
 all: build
 
@@ -26,6 +26,18 @@ signoff: build
 main: build
 	signoff sim signoff/illstore.toml pattern --corner tt
 	$(PYTHON) benches/pattern.py --show build/signoff/illstore.sim.pattern/spec/pattern/tt
+
+# CROSSINGS, OUTSIDE CI
+# Each block's shortest bench once at the corners of sweeps/crossings.toml; the rows' lines are
+# kept in build/crossings/summary.txt and recorded in the README, misses too.
+CROSSINGS := ff_low,ss_hot,ss_rcbcs,ff_rcwcs
+CROSSING_BENCHES := bandwidth droop lvlshift startup settle loop
+crossings: build
+	@mkdir -p build/crossings; : > build/crossings/summary.txt; \
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) > build/crossings/$$bench.txt 2>&1; \
+	  grep -E "^row|not measured|rror" build/crossings/$$bench.txt | tee -a build/crossings/summary.txt; \
+	done
 
 # SIZING TABLES
 tables:

@@ -61,8 +61,12 @@ IZCMIN 0 BICMN dc 0 ac 1 0
 
 .control
 set num_threads=1
-op
-let vddv = v(vdda)
+* The closed loops' operating point defeats Newton, gmin and source stepping from a cold start at
+* every code, and ngspice then falls back to a 10 us pseudo-transient. Going to a 4 us one at once
+* gives the same operating point (phase margins equal to 0.0001 deg at codes 0 and 15, tt) at a
+* third of the cost; the bias settles in about 2 us at ss (startup bench).
+optran 0 0 0 50n 4u 0
+let vddv = @vg0b[dc]
 set vddval = "$&vddv"
 set worstdm = 1000
 set worstcm = 1000

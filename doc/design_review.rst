@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed twice by reading it against the specification: once before any design work
-(R1 to R9) and once more on the ports, the logic's sequences and the benches (S1 to S6). Each row
+(R1 to R9), once more on the ports, the logic's sequences and the benches (S1 to S6), and a third
+time against the first whole-macro landing (R10 to R20). Each row
 gives the failing case, how bad it is, the fix, and the run that covers it. Where a run is still
 missing, the row says so and the item is on the pending list.
 
@@ -112,3 +113,79 @@ missing, the row says so and the item is on the pending list.
      - high
      - The settle bench includes the first select after idle at both supply extremes.
      - settle bench (err_idle_pct_fs).
+   * - R10
+     - The write_kick bench opened the next cell 1 ns after the last closed; the macro's shifters
+       gave 6.5 to 8.7 ns, leaving the sampling cell 16.5 ns to settle the kick.
+     - high
+     - Write-enable shifters with a shorter turn-on delay (the rppd of the delay RC 28 um long,
+       about 15 kohm) turn on 1 to 5 ns after the neighbour turns off; the select shifters keep
+       their 5 ns gap. write_kick drives WE and WEB through kit buffers and these shifters.
+     - lvlshift bench (own rows write_nonoverlap at least 1 ns and write_nonoverlap_max at most
+       5 ns); write_kick at every corner.
+   * - R11
+     - The noise bench passed the hold nodes' kT/C through the readout's 8 MHz filter, so about 8%
+       of its power reached the figure.
+     - medium
+     - The sampled noise of the track phase (.noise of the hold nodes' difference, integrated to
+       100 GHz) is added in power at the DC gain, beside the read path's .noise at codes 0, 8 and
+       15; the figure is an estimate and counts the read path's share of kT/C twice.
+     - noise bench at every corner.
+   * - R12
+     - The README quoted figures of a netlist that had since changed.
+     - medium
+     - Every figure in the README names the run of the netlist that lands.
+     - README's results table (this landing's CI run).
+   * - R13
+     - CI took 90 minutes on 8 cores and could not finish on 2.
+     - high
+     - Fewer timepoints in the whole-macro decks (clocks only while needed, smooth sources after the
+       freeze, a maximum step and trtol the scan can take), one ngspice process a signoff job, a
+       pseudo-transient operating point where Newton fails.
+     - .ci/run prints the whole run's wall and CPU time; pending row ci_time until both hold.
+   * - R14
+     - The SF1 row measured a first-order lag that an aperture delay absorbs, not the error of the
+       held value.
+     - medium
+     - Own row held_sine_error: the held 20 MHz full-scale sine read back through slow captures at
+       the held levels, after one delay fitted over all samples, at most 0.3 mV at ss and fs. The
+       old row sf1_tracking stays pending.
+     - sf1_track bench at ss and fs. Missed (3.28 and 6.33 mV): the track phase's lag differs
+       between rising and falling samples (doc/failures.md); pending.
+   * - R15
+     - A cascade misaligned when TRIG followed the last END by less than about 0.5 us.
+     - high
+     - Host rule at the TRIG port: no sooner than 1 us after the last macro's END falls.
+     - logic_bench: cascades of 2 and 4 macros, TRIG in 0.1 us steps after a scan; inside the
+       hold-off a misalignment is printed, outside it every macro must agree.
+   * - R16
+     - After a START-first reset release the macros left reset up to three CLKR periods apart,
+       and a TRIG soon after was taken by one and not the next.
+     - high
+     - The same hold-off after the last END falls after reset.
+     - logic_bench, TRIG-first and START-first releases and START with TRIG one period later.
+   * - R17
+     - CSEL and RSEL were combinational decodes: a glitch could raise two selects.
+     - high
+     - Registered one-hot outputs.
+     - logic_bench checks one-hot at every select change; a yosys test checks that every select,
+       write enable, PTR and END bit comes from a flip-flop.
+   * - R18
+     - The planted counter fault at 16 read no stale cell.
+     - low
+     - The fault at 15, which leaves a cell unwritten, caught by the own row logic_stale_cells.
+     - fault entry (tests/faults/write_counter_15.patch).
+   * - R19
+     - The cell benches loaded the buses with an ideal 1.9 V virtual ground and a bias stand-in.
+     - medium
+     - bandwidth, droop, gain, write_kick and sf1_track use the bias block and the readout
+       (benches/readpath.sp: slicepath), no ideal element between blocks.
+     - those benches; bandwidth's operating point converges without a transient fallback.
+   * - R20
+     - No TRIG soon after reset, and PTR checked only during scans.
+     - medium
+     - Both cases in the logic bench.
+     - logic_bench: TRIGs before the 15th write wait for 18 writes and read no stale cell; PTR may
+       change only once a record.
+
+The logic benches cascade two and four macros (logic_bench) and two (logic_reset).
+

@@ -1,0 +1,75 @@
+supply ripple under mismatch: the supply bench cut to its worst level and phases
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include busload.sp
+.include readpath.sp
+.param ripple=50m
+
+* SCHEDULE
+* The supply bench's worst case at fs, the corner where the halves' match matters most: VIN 1.6 V,
+* cell 0 written 200 ns (72 degrees) after the ripple starts and read 1.2 us after it. After 2.5 us
+* of start-up, a clean segment writes the four cells and reads cell 0; from 4.0 us the ripple runs
+* and the same is done again, 1.5 us after the first. Mismatch moves the halves' match, which this
+* one reading against the clean one shows; the whole bench's phases and levels stay in supply.
+
+* SUPPLIES
+VDDA vdda 0 pwl(0 0 0.5u {vdd})
+BRIPPLE vdda vddaline v = 'ripple * (time > 4u ? sin(6.283185e6 * (time - 4u)) : 0)'
+VDDD vddd 0 pwl(0 0 0.5u {vddd})
+VREF vref 0 pwl(0 0 0.5u 2.1)
+IBIAS vddaline ibias 10u
+VSOURCE source 0 pwl(0 0 0.5u 1.6)
+RSOURCE source vin 200
+
+* HOST LOGIC, 1.2 V, TWO SEGMENTS
+VWE0 wel0 0 pulse(0 {vddd} 2650n 0.2n 0.2n 50n 1500n 2)
+VWE1 wel1 0 pulse(0 {vddd} 2775n 0.2n 0.2n 50n 1500n 2)
+VWE2 wel2 0 pulse(0 {vddd} 2900n 0.2n 0.2n 50n 1500n 2)
+VWE3 wel3 0 pulse(0 {vddd} 3025n 0.2n 0.2n 50n 1500n 2)
+VCSEL0 csell0 0 pulse(0 {vddd} 3300n 0.2n 0.2n 490n 1500n 2)
+VCSEL1 csell1 0 0
+VCSEL2 csell2 0 0
+VCSEL3 csell3 0 0
+XOR rsell csell0 csell1 csell2 csell3 vddd 0 sg13g2_or4_1
+
+* BUFFERS AND LEVEL SHIFTERS OF THE SWITCHING LINES
+XBUFWE0 bwe0 wel0 vddd 0 sg13g2_buf_1
+XBUFWE1 bwe1 wel1 vddd 0 sg13g2_buf_1
+XBUFWE2 bwe2 wel2 vddd 0 sg13g2_buf_1
+XBUFWE3 bwe3 wel3 vddd 0 sg13g2_buf_1
+XBUFCSEL0 bcsel0 csell0 vddd 0 sg13g2_buf_1
+XBUFCSEL1 bcsel1 csell1 vddd 0 sg13g2_buf_1
+XBUFCSEL2 bcsel2 csell2 vddd 0 sg13g2_buf_1
+XBUFCSEL3 bcsel3 csell3 vddd 0 sg13g2_buf_1
+XBUFRSEL brsel rsell vddd 0 sg13g2_buf_1
+XSHIFTWE0 bwe0 we0 web0 vddd vddaline 0 lvlshift delay=28u
+XSHIFTWE1 bwe1 we1 web1 vddd vddaline 0 lvlshift delay=28u
+XSHIFTWE2 bwe2 we2 web2 vddd vddaline 0 lvlshift delay=28u
+XSHIFTWE3 bwe3 we3 web3 vddd vddaline 0 lvlshift delay=28u
+XSHIFTCSEL0 bcsel0 csel0 cselb0 vddd vddaline 0 lvlshift
+XSHIFTCSEL1 bcsel1 csel1 cselb1 vddd vddaline 0 lvlshift
+XSHIFTCSEL2 bcsel2 csel2 cselb2 vddd vddaline 0 lvlshift
+XSHIFTCSEL3 bcsel3 csel3 cselb3 vddd vddaline 0 lvlshift
+XSHIFTRSEL brsel rsel rselb vddd vddaline 0 lvlshift
+
+* SLICE AND READOUT AT THE MIDDLE GAIN CODE
+* The trim lines are static: a shifter's output high is VDDA through its on pmos, so G3 is tied to
+* the rippling VDDA and the rest to VSSA, as the four static shifters would hold them.
+XPATH vin vref ibias we0 we1 we2 we3 web0 web1 web2 web3 rsel csel0 csel1 csel2 csel3 0 0 0 vddaline vddaline vddaline vddaline 0 voutp voutn vddaline 0 slicepath
+
+.option klu
+.control
+set num_threads=1
+save v(voutp) v(voutn)
+tran 1n 5.25u 0 20n uic
+let vdiff = v(voutp) - v(voutn)
+meas tran clean find vdiff at=3.7u
+meas tran rippled find vdiff at=5.2u
+let err_out_mv = abs(rippled - clean) * 1e3
+* chain gain from the clean reading of a 0.5 V input below VREF
+let chain_gain = clean / (1.6 - 2.1)
+let err_in_mv = err_out_mv / chain_gain
+echo "err_out_mv = $&err_out_mv"
+echo "chain_gain = $&chain_gain"
+echo "err_in_mv = $&err_in_mv"
+.endc
+.end

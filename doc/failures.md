@@ -38,6 +38,30 @@ Each entry is a failure met in a run, its cause and the fix. All runs are on the
   gate pmos wells of a slice from VDDA through a high-resistance poly resistor and a cmim capacitor
   to VSSA, a low-pass far below 1 MHz that the wells' picoampere leakage does not load.
 
+- **Supply error: the third attempt disproved the cause named above** (supply bench at fs, scratch
+  copy of its deck with both gate pmos wells of every cell on a clean DC source equal to VDDA,
+  the limit of any well filter): the output error was 0.939 mV against 0.928 mV with the wells on
+  the rippling VDDA, so the n-well junction is not the path. The same run shows the error is a
+  gain error, not an offset: the worst sample moves +0.93 mV at VIN 1.6 V and -0.82 mV at 2.6 V
+  (output), about 0.01 mV at 2.1 V, and it changes with the ripple phase at write and read. A
+  gain that moves with VDDA while reading points at the read chain: the two halves' SF2s carry
+  200 uA less or more the current through Rin, so they differ in gm by tens of percent away from
+  the middle, and the bus sources' current ripple then reaches the two buses unequally (issue
+  case S2's mechanism, from the gm side rather than the headroom side). Attempt 3 of 3; the filter
+  was not adopted, since it bought nothing. The row stays pending at 0.557 mV (fs), with the next
+  step to measure the bus sources' current ripple and the SF2 gm split in an AC run before
+  changing the sources.
+- **Held 20 MHz sine, own row 0.3 mV (R14), missed: 3.28 mV at ss and 6.33 mV at fs**
+  (sf1_track bench, schematic, first run of the restated row). After one aperture delay fitted
+  over all eight samples (-2.35 ns at ss, -1.73 ns at fs: the track phase's lag), the rising and
+  falling samples are left with unequal lags: at ss the hold nodes trail the input by 155 mV on a
+  rising zero crossing and 150 mV on a falling one, at fs 107 and 121 mV. The lag is the track
+  phase's RC, and the gate's on-resistance differs at the two hold levels (about 0.3 V apart), so
+  the lag has an even-order part that no delay absorbs. It is a real 20 MHz distortion of the
+  track phase, not the SF1 charge that R2 named (that part, the hold node's move against a slow
+  capture, is 1.28 mV at ss and 1.71 mV at fs). No attempt at the circuit yet: wider gates
+  lower the on-resistance and its spread but raise droop and kick; the row is pending.
+
 ## Readout
 
 - **Differential phase margin 30 deg at the top code** (loop bench). The 16 tap switches load each
@@ -55,6 +79,19 @@ Each entry is a failure met in a run, its cause and the fix. All runs are on the
 - **Whole-macro and slice decks took 17 minutes or more**: 120 deselected followers, each its own
   devices, loaded the buses. Fix: the 60 deselected cells of each bus are one follower with sixty
   times the widths and fingers, the same devices in parallel.
+
+- **write_kick through the readpath took 8.5 CPU-minutes at ss**: the thirteen shifters and the
+  readout evaluated at about 9 timepoints per ns over 1,045 ns (3,697 timepoints in 300 ns of a
+  diagnostic run, 7 ms a Newton iteration). Fix: only the four write-enable shifters switch, so
+  the bench builds those with their kit buffers and ties the static select and trim lines to the
+  rails, as static shifter outputs would sit; the sample set was cut to what the comparison uses
+  (samples 11 to 28). 151 CPU-seconds at ss, kick 0.092 mV.
+- **write_kick on the readpath stopped at its operating point** ('Transient op failed'): every
+  cell holds at t = 0, so the hold nodes float. Fix: rshunt 10 Tohm, as in the bandwidth bench.
+- **The noise figure held only about 8% of the sampled kT/C** (design review R11): the read-path
+  .noise passed the hold nodes' noise through the readout's 8 MHz filter. Fix: a .noise of the
+  track phase at the hold nodes, integrated to 100 GHz, is added in power at the DC gain; at ff
+  the sampled part alone is 118.9 uV and the total 257.5 uV (noise bench, schematic).
 
 ## Level shifters and sequencer
 
