@@ -87,6 +87,7 @@ signed off (SIGNOFF OPEN means that everything that failed is on signoff/pending
 | main job: the whole macro at tt, printing the pattern read back (over an hour) | `make main` |
 | tests: pytest, then `signoff run` on each configuration in signoff/ | `make test` |
 | sizing tables (gm/ID, level-shifter delay) | `make tables` |
+| crossings: each block's shortest bench at four corners outside the specification's five (outside CI) | `make crossings` |
 
 CI runs `.ci/run`, which installs the Python packages of requirements.txt, builds the Icarus image
 of the sequencer and runs `make test`.
@@ -122,39 +123,46 @@ where one moved the reason is given here. Figures are from the schematic, from t
   SF1's source, close to the plan's 2.5 mV. Through the whole follower into the bus the residue is
   0.85 to 1.9 mV input-referred, because SF2's current swing partly cancels SF1's curvature. The
   4 mV INL row is where this margin is spent; the inl bench measures it after trim.
-- **Transmission gate (moved).** The first cut (nmos 2/0.45, pmos 4/0.4) gave 52 MHz at ss and sf.
-  The gate is now nmos 6/0.45 and pmos 6/0.4 with the hold node on the shared middle diffusion,
-  which also cut the pmos junction's leakage at 125 C (droop). The sampling bandwidth is 73 MHz at
-  ss and sf, against the plan's 80 MHz design figure and the 40 MHz row.
-- **SF1 tracking (open).** The boosted SF1 follows a 20 MHz full-scale input with a first-order lag
-  of about 0.4 ns, so its source is 18 to 23 mV from equilibrium at the sampling instant, far from
-  the plan's 0.1 mV. The hold-node error that R2 is about is 1.35 to 1.7 mV, mostly a 25 ps aperture
-  delay. The own row stays pending.
+- **Transmission gate (moved twice).** The first cut (nmos 2/0.45, pmos 4/0.4) gave 52 MHz at ss
+  and sf; 6/0.45 and 6/0.4 gave 73 MHz but 1.14 mV of droop at ff, 125 C (the pmos drain's
+  junction to its n-well). The gate is now nmos 4/0.45 and pmos 4/0.4, the hold node on the shared
+  middle diffusion: droop and bandwidth are in the results table.
+- **SF1 tracking and the held sine (open).** The boosted SF1 follows a 20 MHz full-scale input
+  with a first-order lag of about 0.4 ns, so its source is 18 to 32 mV from equilibrium at the
+  sampling instant, far from the plan's 0.1 mV; a common aperture delay absorbs such a lag (design
+  review R14). The restated row, the held sine after one fitted delay, is missed too: the track
+  phase's lag is larger on one slope than the other, because the gate's on-resistance differs at
+  the two hold levels (doc/failures.md). Both rows are pending.
 - **Replica.** One VBP unit feeds a copy of SF1 (gate at VREF) and of the sink; an nmos follower
   shifts its control node down to VBN. The in-cell sink carries 1.997 to 2.004 uA at all five
   corners, 4 uA a replica in all.
 - **Readout.** OTA 503 to 544 uA, bias 42 uA. The output common mode is 16 to 30 mV above 1.50 V
   because the common-mode amplifier's degeneration limits its gain. The idle OTA input reaches
   3.03 V at ff, 3.6 V, and the first select after idle settles inside the limit (review S6).
-- **Level shifters.** Every output turns off in about 1.7 ns and on after an RC delay of 6.5 to
-  9.4 ns, so write enables and selects never overlap (about 7.7 ns at tt), a cell opening late
-  still tracks for about 40 ns, and a select rises more than 5 ns after the last one fell.
+- **Level shifters.** Every output turns off in about 1.7 ns and on after an RC delay. The select
+  and trim shifters' rppd is 80 um long (about 42 kohm), so a select rises more than 5 ns after the
+  last one fell; the write-enable shifters' is 28 um (about 15 kohm), so the next cell opens 2.2 to
+  3.4 ns after the last closed (lvlshift bench, five corners): never overlapping, and leaving the
+  sampling cell most of its 25 ns to settle the opening cell's kick (design review R10).
 
 ### Bench simplifications
 
-- The whole-macro decks stop CLKW after 240 periods, once the record is frozen and the scan
-  loaded, and run with reltol 1e-3 (the others with 1e-4). Each CLKW edge costs the whole macro
-  about 30 timepoints, which over the 32 us scan tripled the run. The logic bench runs the clocks free.
+- The whole-macro decks (pattern, power) run CLKW only while the write side needs it and move
+  their inputs smoothly after the freeze; the scan's maximum step and trtol are set for what it
+  needs. Each change was compared with the deck before it on the same shortened run (R13).
 - The slice benches load the buses with the other 60 cells' followers as one follower of sixty
   times the widths, which is the same devices in parallel.
-- The cell benches (bandwidth, droop, gain, write_kick, sf1_track) drive WE and WEB from bench
-  sources with 0.3 ns edges and 1 ns non-overlap, the least that the shifters give, and stand a
-  200 uA source and 10 kohm into a 1.9 V source in for the readout. The settle and loop benches
-  drive the selects from bench sources with 1 ns edges and load each bus with a capacitance
-  estimated from one follower's .ac. The inl, supply and pattern benches use the real shifters,
-  bias and readout.
-- Whole-macro and slice decks start from zero with the supplies ramping (uic): a holding cell's
-  node floats, so those circuits have no DC operating point.
+- The cell benches (bandwidth, droop, gain, write_kick, sf1_track) run one slice with the bias
+  block, the load replica and the readout (benches/readpath.sp, subcircuit slicepath), no ideal
+  element between blocks. write_kick drives WE and WEB from kit buffers through the macro's
+  write-enable shifters; the other benches drive them from bench sources with 0.3 ns edges. Static
+  select and trim lines are tied to the rails, where a static shifter's output sits.
+- Decks whose cells all hold at t = 0 (bandwidth, write_kick) add 10 Tohm from every node to
+  ground, so the floating hold nodes have an operating point; the others start from zero with the
+  supplies ramping (uic) or with the cells tracking.
+- The loop bench's operating point defeats Newton, gmin and source stepping at every code, so it
+  goes straight to a 4 us pseudo-transient (ngspice's optran), which gives the same phase margins
+  as the default 10 us one.
 
 ## Layout of the project
 
@@ -167,4 +175,5 @@ where one moved the reason is given here. Figures are from the schematic, from t
 | trim/ | the production trim procedure |
 | tests/ | pytest of the trim and the pattern judge; cases in tests/cases |
 | signoff/ | the configuration, the locked limits' copy and the pending list |
-| doc/, docs/ | the design review, the review evidence, design failures |
+| doc/ | the design review, the review evidence, design failures, plots |
+| sweeps/ | the crossings configuration (make crossings, outside CI) |

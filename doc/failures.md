@@ -59,8 +59,12 @@ Each entry is a failure met in a run, its cause and the fix. All runs are on the
   phase's RC, and the gate's on-resistance differs at the two hold levels (about 0.3 V apart), so
   the lag has an even-order part that no delay absorbs. It is a real 20 MHz distortion of the
   track phase, not the SF1 charge that R2 named (that part, the hold node's move against a slow
-  capture, is 1.28 mV at ss and 1.71 mV at fs). No attempt at the circuit yet: wider gates
-  lower the on-resistance and its spread but raise droop and kick; the row is pending.
+  capture, is 1.28 mV at ss and 1.71 mV at fs). Attempt 1: the gate nmos 8 um instead of 4 um
+  (scratch edit, sf1_track at ss and fs): 0.895 mV at ss but 10.5 mV at fs. At ss the lag is
+  larger at the lower hold level, where the pmos is weak, so more nmos helps; at fs it is larger at
+  the upper level, where the nmos is weak, so more nmos hurts. No ratio of the two serves both
+  corners; only a lower on-resistance overall does, which the pmos junction's droop at ff (1 mV
+  row) forbids at this cap. Reverted; attempt 1 of 3, the row is pending.
 
 ## Readout
 
