@@ -14,25 +14,42 @@ RREF vref_src vref 50
 IBIAS vdda ibias 10u
 
 * HOST CLOCKS AND CONTROL
-* CLKW stops after 240 periods (6 us), once the record is frozen and the scan has been loaded: each
-* of its edges costs the whole macro about 30 timepoints, which over the 32 us scan would triple
-* the run. Nothing of the write side acts during the scan in this bench; the logic bench runs the
-* clocks free.
-* TRIG and START high together for 1.2 us reset the sequencer. TRIG rises once the write counter is
-* full; START is one CLKR period long, after the freeze.
-VCLKW clkw 0 pulse(0 {vddd} 0 200p 200p 12.3n 25n 240)
-VCLKR clkr 0 pulse(0 {vddd} 250n 1n 1n 249n 500n)
-VTRIG trig 0 pwl(0 0 1.1u 0 1.101u {vddd} 2.3u {vddd} 2.301u 0 3.9u 0 3.901u {vddd} 4.2u {vddd} 4.201u 0)
-VSTART start 0 pwl(0 0 1.1u 0 1.101u {vddd} 2.3u {vddd} 2.301u 0 4.6u 0 4.601u {vddd} 5.1u {vddd} 5.101u 0)
+* TRIG and START rise with the logic supply and stay high for two CLKR periods, which resets the
+* sequencer at the fourth CLKR edge (2.11 us); END is high until 2.61 us. CLKR edges fall midway
+* between CLKW edges.
+* CLKW runs for 30 periods from 2.5 us, long enough to carry the reset into the write side, make
+* the 18 writes (2.675 to 3.1 us) and let the write side raise stopped (3.175 us). Each CLKW period
+* costs the whole macro about 120 timepoints, and nothing that the scan, END or the judge needs is
+* clocked by it afterwards; the logic bench runs both clocks free.
+* TRIG rises three writes after the reset, so it waits for the full write counter (3.10 us). This
+* single macro needs no more: the 1 us hold-off after END is the host's rule for a cascade (R15),
+* which the logic bench covers. START is one CLKR period long, after the freeze; the scan runs
+* from 5.11 us, END rises at 37.11 us.
+VCLKW clkw 0 pulse(0 {vddd} 2.5u 200p 200p 12.3n 25n 30)
+VCLKR clkr 0 pulse(0 {vddd} 612.5n 1n 1n 249n 500n)
+VTRIG trig 0 pwl(0 0 0.5u {vddd} 1.3125u {vddd} 1.3135u 0 2.7125u 0 2.7135u {vddd} 2.8125u {vddd} 2.8135u 0)
+VSTART start 0 pwl(0 0 0.5u {vddd} 1.3125u {vddd} 1.3135u 0 3.3125u 0 3.3135u {vddd} 3.8125u {vddd} 3.8135u 0)
 XHOST clkw clkr trig start wel0 wel1 wel2 wel3 wel4 wel5 wel6 wel7 wel8 wel9 wel10 wel11 wel12 wel13 wel14 wel15 csell0 csell1 csell2 csell3 csell4 csell5 csell6 csell7 csell8 csell9 csell10 csell11 csell12 csell13 csell14 csell15 rsell0 rsell1 rsell2 rsell3 endl ptrl0 ptrl1 ptrl2 ptrl3 vddd 0 sequencer_logic
 
 * PATTERN SOURCES, 200 OHMS EACH
-* Channel 0 alternates full scale, 1 is a 20 MHz full-scale sine, 2 the square wave of 14 write
-* periods' half-period, 3 a staircase over the span. Steps fall midway between write edges.
-VIN0 src0 0 pulse(1.6 2.6 11.5n 2n 2n 23n 50n)
-VIN1 src1 0 sin(2.1 0.5 20meg 0 0 45)
-VIN2 src2 0 pulse(1.6 2.6 11.5n 2n 2n 348n 700n)
-VIN3 src3 0 pwl(0 1.6 11.5n 1.6000 13.5n 1.6667 36.5n 1.6667 38.5n 1.7333 61.5n 1.7333 63.5n 1.8000 86.5n 1.8000 88.5n 1.8667 111.5n 1.8667 113.5n 1.9333 136.5n 1.9333 138.5n 2.0000 161.5n 2.0000 163.5n 2.0667 186.5n 2.0667 188.5n 2.1333 211.5n 2.1333 213.5n 2.2000 236.5n 2.2000 238.5n 2.2667 261.5n 2.2667 263.5n 2.3333 286.5n 2.3333 288.5n 2.4000 311.5n 2.4000 313.5n 2.4667 336.5n 2.4667 338.5n 2.5333 361.5n 2.5333 363.5n 2.6000 386.5n 2.6 388.5n 1.6 400n 1.6) r=0
+* While the cells are written (2.6 to 3.2 us), channel 0 alternates full scale, 1 is a 20 MHz
+* full-scale sine, 2 a square wave of 14 write periods' half-period and 3 a staircase of 16 steps.
+* Steps fall midway between write edges. The record holds the writes of 2.775 to 3.15 us.
+* After the freeze each input is a 125 kHz full-scale sine from 3.4 us, one period over a channel's
+* 16 slots, so held cells still see their input move through the off gates. A smooth input keeps
+* the scan's timepoints to the select edges: in the landed deck 43% of them followed 2 ns input
+* edges every 25 ns.
+VIN0 src0 slow0 pulse(1.6 2.6 2611.5n 2n 2n 23n 50n 12)
+VIN1 src1 stop1 sin(2.1 0.5 20meg 2.6u 0 45)
+* cancels the 20 MHz sine from one of its rising zero crossings on
+VSTOP1 stop1 slow1 sin(0 -0.5 20meg 3193.75n 0 0)
+VIN2 src2 slow2 pwl(0 1.6 2361.5n 1.6 2363.5n 2.6 2711.5n 2.6 2713.5n 1.6 3061.5n 1.6 3063.5n 2.6)
+VIN3 src3 slow3 pwl(0 2.0000 2611.5n 2.0000 2613.5n 2.0667 2636.5n 2.0667 2638.5n 2.1333 2661.5n 2.1333 2663.5n 2.2000 2686.5n 2.2000 2688.5n 2.2667 2711.5n 2.2667 2713.5n 2.3333 2736.5n 2.3333 2738.5n 2.4000 2761.5n 2.4000 2763.5n 2.4667 2786.5n 2.4667 2788.5n 2.5333 2811.5n 2.5333 2813.5n 2.6000 2836.5n 2.6000 2838.5n 1.6000 2861.5n 1.6000 2863.5n 1.6667 2886.5n 1.6667 2888.5n 1.7333 2911.5n 1.7333 2913.5n 1.8000 2936.5n 1.8000 2938.5n 1.8667 2961.5n 1.8667 2963.5n 1.9333 2986.5n 1.9333 2988.5n 2.0000 3011.5n 2.0000 3013.5n 2.0667 3036.5n 2.0667 3038.5n 2.1333 3061.5n 2.1333 3063.5n 2.2000 3086.5n 2.2000 3088.5n 2.2667 3111.5n 2.2667 3113.5n 2.3333 3136.5n 2.3333 3138.5n 2.4000)
+* each starts from zero with the phase that keeps its input within 1.6 to 2.6 V
+VSLOW0 slow0 0 sin(0.5 0.5 125k 3.4u 0 -90)
+VSLOW1 slow1 0 sin(0 0.5 125k 3.4u 0 0)
+VSLOW2 slow2 0 sin(-0.5 -0.5 125k 3.4u 0 -90)
+VSLOW3 slow3 0 sin(-0.3 0.5 125k 3.4u 0 36.87)
 RIN0 src0 vin0 200
 RIN1 src1 vin1 200
 RIN2 src2 vin2 200
@@ -131,14 +148,20 @@ save v(xmacro.xarray.xs3_3.xc0.hs) v(xmacro.xarray.xs3_3.xc0.hr)
 save v(xmacro.xarray.xs3_3.xc1.hs) v(xmacro.xarray.xs3_3.xc1.hr)
 save v(xmacro.xarray.xs3_3.xc2.hs) v(xmacro.xarray.xs3_3.xc2.hr)
 save v(xmacro.xarray.xs3_3.xc3.hs) v(xmacro.xarray.xs3_3.xc3.hr)
-tran 1n 40u 0 2n uic
-meas tran vdda_v avg v(vdda) from=3u to=4u
-meas tran vddd_v avg v(vddd) from=3u to=4u
+* The held cells and the settled output need no step under 20 ns, and trtol 3 in place of the 1
+* that the XSPICE devices impose still follows the select edges. Against the landed deck (2 ns,
+* trtol 1) on the same shortened run at tt, cells sampled 13 ns after a full-scale rising step hold
+* up to 1.6 mV higher and the others within 0.7 mV; the judge's bound is 10 mV. Whole run at tt:
+* 22,910 timepoints in place of 83,449.
+set xtrtol=3
+tran 1n 37.3u 0 20n uic
+meas tran vdda_v avg v(vdda) from=2u to=2.5u
+meas tran vddd_v avg v(vddd) from=2u to=2.5u
 let half = vdda_v / 2
 
-* JUDGED FROM 4 US
-* TRIG and START fall at 2.3 us; END, high while the reset lasts, falls by 3.8 us.
-echo judged from 4e-6
+* JUDGED FROM 2.7 US
+* END, high while the reset lasts, falls at 2.61 us.
+echo judged from 2.7e-6
 
 * SAMPLING INSTANTS
 * The last fall of each write enable is its cell's sampling instant in the frozen record.
@@ -161,259 +184,259 @@ meas tran sampled15 when v(xmacro.we15)=$&half fall=last
 
 * HOLD VOLTAGES BEFORE THE SCAN, AND THE SOURCES WHEN SAMPLED
 let held = v(xmacro.xarray.xs0_0.xc0.hs) - v(xmacro.xarray.xs0_0.xc0.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src0) at=$&sampled0
 echo cell 0 0 $&hold $&source
 let held = v(xmacro.xarray.xs0_0.xc1.hs) - v(xmacro.xarray.xs0_0.xc1.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src0) at=$&sampled1
 echo cell 0 1 $&hold $&source
 let held = v(xmacro.xarray.xs0_0.xc2.hs) - v(xmacro.xarray.xs0_0.xc2.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src0) at=$&sampled2
 echo cell 0 2 $&hold $&source
 let held = v(xmacro.xarray.xs0_0.xc3.hs) - v(xmacro.xarray.xs0_0.xc3.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src0) at=$&sampled3
 echo cell 0 3 $&hold $&source
 let held = v(xmacro.xarray.xs0_1.xc0.hs) - v(xmacro.xarray.xs0_1.xc0.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src0) at=$&sampled4
 echo cell 0 4 $&hold $&source
 let held = v(xmacro.xarray.xs0_1.xc1.hs) - v(xmacro.xarray.xs0_1.xc1.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src0) at=$&sampled5
 echo cell 0 5 $&hold $&source
 let held = v(xmacro.xarray.xs0_1.xc2.hs) - v(xmacro.xarray.xs0_1.xc2.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src0) at=$&sampled6
 echo cell 0 6 $&hold $&source
 let held = v(xmacro.xarray.xs0_1.xc3.hs) - v(xmacro.xarray.xs0_1.xc3.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src0) at=$&sampled7
 echo cell 0 7 $&hold $&source
 let held = v(xmacro.xarray.xs0_2.xc0.hs) - v(xmacro.xarray.xs0_2.xc0.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src0) at=$&sampled8
 echo cell 0 8 $&hold $&source
 let held = v(xmacro.xarray.xs0_2.xc1.hs) - v(xmacro.xarray.xs0_2.xc1.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src0) at=$&sampled9
 echo cell 0 9 $&hold $&source
 let held = v(xmacro.xarray.xs0_2.xc2.hs) - v(xmacro.xarray.xs0_2.xc2.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src0) at=$&sampled10
 echo cell 0 10 $&hold $&source
 let held = v(xmacro.xarray.xs0_2.xc3.hs) - v(xmacro.xarray.xs0_2.xc3.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src0) at=$&sampled11
 echo cell 0 11 $&hold $&source
 let held = v(xmacro.xarray.xs0_3.xc0.hs) - v(xmacro.xarray.xs0_3.xc0.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src0) at=$&sampled12
 echo cell 0 12 $&hold $&source
 let held = v(xmacro.xarray.xs0_3.xc1.hs) - v(xmacro.xarray.xs0_3.xc1.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src0) at=$&sampled13
 echo cell 0 13 $&hold $&source
 let held = v(xmacro.xarray.xs0_3.xc2.hs) - v(xmacro.xarray.xs0_3.xc2.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src0) at=$&sampled14
 echo cell 0 14 $&hold $&source
 let held = v(xmacro.xarray.xs0_3.xc3.hs) - v(xmacro.xarray.xs0_3.xc3.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src0) at=$&sampled15
 echo cell 0 15 $&hold $&source
 let held = v(xmacro.xarray.xs1_0.xc0.hs) - v(xmacro.xarray.xs1_0.xc0.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src1) at=$&sampled0
 echo cell 1 0 $&hold $&source
 let held = v(xmacro.xarray.xs1_0.xc1.hs) - v(xmacro.xarray.xs1_0.xc1.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src1) at=$&sampled1
 echo cell 1 1 $&hold $&source
 let held = v(xmacro.xarray.xs1_0.xc2.hs) - v(xmacro.xarray.xs1_0.xc2.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src1) at=$&sampled2
 echo cell 1 2 $&hold $&source
 let held = v(xmacro.xarray.xs1_0.xc3.hs) - v(xmacro.xarray.xs1_0.xc3.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src1) at=$&sampled3
 echo cell 1 3 $&hold $&source
 let held = v(xmacro.xarray.xs1_1.xc0.hs) - v(xmacro.xarray.xs1_1.xc0.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src1) at=$&sampled4
 echo cell 1 4 $&hold $&source
 let held = v(xmacro.xarray.xs1_1.xc1.hs) - v(xmacro.xarray.xs1_1.xc1.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src1) at=$&sampled5
 echo cell 1 5 $&hold $&source
 let held = v(xmacro.xarray.xs1_1.xc2.hs) - v(xmacro.xarray.xs1_1.xc2.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src1) at=$&sampled6
 echo cell 1 6 $&hold $&source
 let held = v(xmacro.xarray.xs1_1.xc3.hs) - v(xmacro.xarray.xs1_1.xc3.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src1) at=$&sampled7
 echo cell 1 7 $&hold $&source
 let held = v(xmacro.xarray.xs1_2.xc0.hs) - v(xmacro.xarray.xs1_2.xc0.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src1) at=$&sampled8
 echo cell 1 8 $&hold $&source
 let held = v(xmacro.xarray.xs1_2.xc1.hs) - v(xmacro.xarray.xs1_2.xc1.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src1) at=$&sampled9
 echo cell 1 9 $&hold $&source
 let held = v(xmacro.xarray.xs1_2.xc2.hs) - v(xmacro.xarray.xs1_2.xc2.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src1) at=$&sampled10
 echo cell 1 10 $&hold $&source
 let held = v(xmacro.xarray.xs1_2.xc3.hs) - v(xmacro.xarray.xs1_2.xc3.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src1) at=$&sampled11
 echo cell 1 11 $&hold $&source
 let held = v(xmacro.xarray.xs1_3.xc0.hs) - v(xmacro.xarray.xs1_3.xc0.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src1) at=$&sampled12
 echo cell 1 12 $&hold $&source
 let held = v(xmacro.xarray.xs1_3.xc1.hs) - v(xmacro.xarray.xs1_3.xc1.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src1) at=$&sampled13
 echo cell 1 13 $&hold $&source
 let held = v(xmacro.xarray.xs1_3.xc2.hs) - v(xmacro.xarray.xs1_3.xc2.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src1) at=$&sampled14
 echo cell 1 14 $&hold $&source
 let held = v(xmacro.xarray.xs1_3.xc3.hs) - v(xmacro.xarray.xs1_3.xc3.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src1) at=$&sampled15
 echo cell 1 15 $&hold $&source
 let held = v(xmacro.xarray.xs2_0.xc0.hs) - v(xmacro.xarray.xs2_0.xc0.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src2) at=$&sampled0
 echo cell 2 0 $&hold $&source
 let held = v(xmacro.xarray.xs2_0.xc1.hs) - v(xmacro.xarray.xs2_0.xc1.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src2) at=$&sampled1
 echo cell 2 1 $&hold $&source
 let held = v(xmacro.xarray.xs2_0.xc2.hs) - v(xmacro.xarray.xs2_0.xc2.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src2) at=$&sampled2
 echo cell 2 2 $&hold $&source
 let held = v(xmacro.xarray.xs2_0.xc3.hs) - v(xmacro.xarray.xs2_0.xc3.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src2) at=$&sampled3
 echo cell 2 3 $&hold $&source
 let held = v(xmacro.xarray.xs2_1.xc0.hs) - v(xmacro.xarray.xs2_1.xc0.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src2) at=$&sampled4
 echo cell 2 4 $&hold $&source
 let held = v(xmacro.xarray.xs2_1.xc1.hs) - v(xmacro.xarray.xs2_1.xc1.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src2) at=$&sampled5
 echo cell 2 5 $&hold $&source
 let held = v(xmacro.xarray.xs2_1.xc2.hs) - v(xmacro.xarray.xs2_1.xc2.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src2) at=$&sampled6
 echo cell 2 6 $&hold $&source
 let held = v(xmacro.xarray.xs2_1.xc3.hs) - v(xmacro.xarray.xs2_1.xc3.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src2) at=$&sampled7
 echo cell 2 7 $&hold $&source
 let held = v(xmacro.xarray.xs2_2.xc0.hs) - v(xmacro.xarray.xs2_2.xc0.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src2) at=$&sampled8
 echo cell 2 8 $&hold $&source
 let held = v(xmacro.xarray.xs2_2.xc1.hs) - v(xmacro.xarray.xs2_2.xc1.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src2) at=$&sampled9
 echo cell 2 9 $&hold $&source
 let held = v(xmacro.xarray.xs2_2.xc2.hs) - v(xmacro.xarray.xs2_2.xc2.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src2) at=$&sampled10
 echo cell 2 10 $&hold $&source
 let held = v(xmacro.xarray.xs2_2.xc3.hs) - v(xmacro.xarray.xs2_2.xc3.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src2) at=$&sampled11
 echo cell 2 11 $&hold $&source
 let held = v(xmacro.xarray.xs2_3.xc0.hs) - v(xmacro.xarray.xs2_3.xc0.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src2) at=$&sampled12
 echo cell 2 12 $&hold $&source
 let held = v(xmacro.xarray.xs2_3.xc1.hs) - v(xmacro.xarray.xs2_3.xc1.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src2) at=$&sampled13
 echo cell 2 13 $&hold $&source
 let held = v(xmacro.xarray.xs2_3.xc2.hs) - v(xmacro.xarray.xs2_3.xc2.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src2) at=$&sampled14
 echo cell 2 14 $&hold $&source
 let held = v(xmacro.xarray.xs2_3.xc3.hs) - v(xmacro.xarray.xs2_3.xc3.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src2) at=$&sampled15
 echo cell 2 15 $&hold $&source
 let held = v(xmacro.xarray.xs3_0.xc0.hs) - v(xmacro.xarray.xs3_0.xc0.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src3) at=$&sampled0
 echo cell 3 0 $&hold $&source
 let held = v(xmacro.xarray.xs3_0.xc1.hs) - v(xmacro.xarray.xs3_0.xc1.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src3) at=$&sampled1
 echo cell 3 1 $&hold $&source
 let held = v(xmacro.xarray.xs3_0.xc2.hs) - v(xmacro.xarray.xs3_0.xc2.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src3) at=$&sampled2
 echo cell 3 2 $&hold $&source
 let held = v(xmacro.xarray.xs3_0.xc3.hs) - v(xmacro.xarray.xs3_0.xc3.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src3) at=$&sampled3
 echo cell 3 3 $&hold $&source
 let held = v(xmacro.xarray.xs3_1.xc0.hs) - v(xmacro.xarray.xs3_1.xc0.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src3) at=$&sampled4
 echo cell 3 4 $&hold $&source
 let held = v(xmacro.xarray.xs3_1.xc1.hs) - v(xmacro.xarray.xs3_1.xc1.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src3) at=$&sampled5
 echo cell 3 5 $&hold $&source
 let held = v(xmacro.xarray.xs3_1.xc2.hs) - v(xmacro.xarray.xs3_1.xc2.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src3) at=$&sampled6
 echo cell 3 6 $&hold $&source
 let held = v(xmacro.xarray.xs3_1.xc3.hs) - v(xmacro.xarray.xs3_1.xc3.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src3) at=$&sampled7
 echo cell 3 7 $&hold $&source
 let held = v(xmacro.xarray.xs3_2.xc0.hs) - v(xmacro.xarray.xs3_2.xc0.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src3) at=$&sampled8
 echo cell 3 8 $&hold $&source
 let held = v(xmacro.xarray.xs3_2.xc1.hs) - v(xmacro.xarray.xs3_2.xc1.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src3) at=$&sampled9
 echo cell 3 9 $&hold $&source
 let held = v(xmacro.xarray.xs3_2.xc2.hs) - v(xmacro.xarray.xs3_2.xc2.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src3) at=$&sampled10
 echo cell 3 10 $&hold $&source
 let held = v(xmacro.xarray.xs3_2.xc3.hs) - v(xmacro.xarray.xs3_2.xc3.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src3) at=$&sampled11
 echo cell 3 11 $&hold $&source
 let held = v(xmacro.xarray.xs3_3.xc0.hs) - v(xmacro.xarray.xs3_3.xc0.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src3) at=$&sampled12
 echo cell 3 12 $&hold $&source
 let held = v(xmacro.xarray.xs3_3.xc1.hs) - v(xmacro.xarray.xs3_3.xc1.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src3) at=$&sampled13
 echo cell 3 13 $&hold $&source
 let held = v(xmacro.xarray.xs3_3.xc2.hs) - v(xmacro.xarray.xs3_3.xc2.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src3) at=$&sampled14
 echo cell 3 14 $&hold $&source
 let held = v(xmacro.xarray.xs3_3.xc3.hs) - v(xmacro.xarray.xs3_3.xc3.hr)
-meas tran hold find held at=4.5u
+meas tran hold find held at=3.35u
 meas tran source find v(src3) at=$&sampled15
 echo cell 3 15 $&hold $&source
 
@@ -448,5 +471,6 @@ linearize vdiff endout ptr0 ptr1 ptr2 ptr3 csel0 csel1 csel2 csel3 csel4 csel5 c
 set wr_singlescale
 set wr_vecnames
 wrdata pattern.dat vdiff endout ptr0 ptr1 ptr2 ptr3 csel0 csel1 csel2 csel3 csel4 csel5 csel6 csel7 csel8 csel9 csel10 csel11 csel12 csel13 csel14 csel15 rsel0 rsel1 rsel2 rsel3
+rusage all
 .endc
 .end

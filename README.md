@@ -142,9 +142,13 @@ where one moved the reason is given here. Figures are from the schematic, from t
 
 ### Bench simplifications
 
-- The whole-macro decks stop CLKW after 240 periods, once the record is frozen and the scan
-  loaded, and run with reltol 1e-3 (the others with 1e-4). Each CLKW edge costs the whole macro
-  about 30 timepoints, which over the 32 us scan tripled the run. The logic bench runs the clocks free.
+- The whole-macro decks (pattern, power) run CLKW for 30 periods only, from just before the reset
+  reaches the write side until it raises stopped; reset and the writes before the trigger take only
+  as long as the sequencer needs (scan from 5.11 us). After the writes each input is a 125 kHz
+  full-scale sine, so held cells still see their input move but the scan's timepoints follow only
+  the select edges. They run with reltol 1e-3 (the others with 1e-4), a 20 ns maximum step and
+  trtol 3 (`set xtrtol=3`; the XSPICE bridges would set 1). Each CLKW period costs the whole macro
+  about 120 timepoints. The logic bench runs the clocks free.
 - The slice benches load the buses with the other 60 cells' followers as one follower of sixty
   times the widths, which is the same devices in parallel.
 - The cell benches (bandwidth, droop, gain, write_kick, sf1_track) drive WE and WEB from bench
