@@ -16,25 +16,35 @@ RREF vref_src vref 50
 IBIAS vdda ibias 10u
 
 * HOST CLOCKS AND CONTROL
-* CLKW stops after 240 periods (6 us), once the record is frozen and the scan has been loaded: each
-* of its edges costs the whole macro about 30 timepoints, which over the 32 us scan would triple
-* the run. Nothing of the write side acts during the scan in this bench; the logic bench runs the
-* clocks free.
-* TRIG and START high together for 1.2 us reset the sequencer. TRIG rises once the write counter is
-* full; START is one CLKR period long, after the freeze.
-VCLKW clkw 0 pulse(0 {vddd} 0 200p 200p 12.3n 25n 240)
-VCLKR clkr 0 pulse(0 {vddd} 250n 1n 1n 249n 500n)
-VTRIG trig 0 pwl(0 0 1.1u 0 1.101u {vddd} 2.3u {vddd} 2.301u 0 3.9u 0 3.901u {vddd} 4.2u {vddd} 4.201u 0)
-VSTART start 0 pwl(0 0 1.1u 0 1.101u {vddd} 2.3u {vddd} 2.301u 0 4.6u 0 4.601u {vddd} 5.1u {vddd} 5.101u 0)
+* The pattern bench's sequence: TRIG and START high for two CLKR periods reset the sequencer at
+* 2.11 us, 18 writes from 2.675 us, TRIG taken at 3.10 us, START after the freeze, scan from
+* 5.11 us. CLKW runs for the 30 periods from 2.5 us that carry the reset into the write side, make
+* the writes and raise stopped. It reaches only the host's sequencer (RTL and buffers on VHOST): the
+* write enables are static while the macro reads, so CLKW running would not change the figure.
+VCLKW clkw 0 pulse(0 {vddd} 2.5u 200p 200p 12.3n 25n 30)
+VCLKR clkr 0 pulse(0 {vddd} 612.5n 1n 1n 249n 500n)
+VTRIG trig 0 pwl(0 0 0.5u {vddd} 1.3125u {vddd} 1.3135u 0 2.7125u 0 2.7135u {vddd} 2.8125u {vddd} 2.8135u 0)
+VSTART start 0 pwl(0 0 0.5u {vddd} 1.3125u {vddd} 1.3135u 0 3.3125u 0 3.3135u {vddd} 3.8125u {vddd} 3.8135u 0)
 XHOST clkw clkr trig start wel0 wel1 wel2 wel3 wel4 wel5 wel6 wel7 wel8 wel9 wel10 wel11 wel12 wel13 wel14 wel15 csell0 csell1 csell2 csell3 csell4 csell5 csell6 csell7 csell8 csell9 csell10 csell11 csell12 csell13 csell14 csell15 rsell0 rsell1 rsell2 rsell3 endl ptrl0 ptrl1 ptrl2 ptrl3 vhost 0 sequencer_logic
 
 * PATTERN SOURCES, 200 OHMS EACH
-* Channel 0 alternates full scale, 1 is a 20 MHz full-scale sine, 2 the square wave of 14 write
-* periods' half-period, 3 a staircase over the span. Steps fall midway between write edges.
-VIN0 src0 0 pulse(1.6 2.6 11.5n 2n 2n 23n 50n)
-VIN1 src1 0 sin(2.1 0.5 20meg 0 0 45)
-VIN2 src2 0 pulse(1.6 2.6 11.5n 2n 2n 348n 700n)
-VIN3 src3 0 pwl(0 1.6 11.5n 1.6000 13.5n 1.6667 36.5n 1.6667 38.5n 1.7333 61.5n 1.7333 63.5n 1.8000 86.5n 1.8000 88.5n 1.8667 111.5n 1.8667 113.5n 1.9333 136.5n 1.9333 138.5n 2.0000 161.5n 2.0000 163.5n 2.0667 186.5n 2.0667 188.5n 2.1333 211.5n 2.1333 213.5n 2.2000 236.5n 2.2000 238.5n 2.2667 261.5n 2.2667 263.5n 2.3333 286.5n 2.3333 288.5n 2.4000 311.5n 2.4000 313.5n 2.4667 336.5n 2.4667 338.5n 2.5333 361.5n 2.5333 363.5n 2.6000 386.5n 2.6 388.5n 1.6 400n 1.6) r=0
+* While the cells are written (2.6 to 3.2 us), channel 0 alternates full scale, 1 is a 20 MHz
+* full-scale sine, 2 a square wave of 14 write periods' half-period and 3 a staircase of 16 steps.
+* Steps fall midway between write edges. The record holds the writes of 2.775 to 3.15 us.
+* After the freeze each input is a 125 kHz full-scale sine from 3.4 us, one period over a channel's
+* 16 slots, so held cells still see their input move through the off gates. A smooth input keeps
+* the scan's timepoints to the select edges; 2 ns edges every 25 ns would double them.
+VIN0 src0 slow0 pulse(1.6 2.6 2611.5n 2n 2n 23n 50n 12)
+VIN1 src1 stop1 sin(2.1 0.5 20meg 2.6u 0 45)
+* cancels the 20 MHz sine from one of its rising zero crossings on
+VSTOP1 stop1 slow1 sin(0 -0.5 20meg 3193.75n 0 0)
+VIN2 src2 slow2 pwl(0 1.6 2361.5n 1.6 2363.5n 2.6 2711.5n 2.6 2713.5n 1.6 3061.5n 1.6 3063.5n 2.6)
+VIN3 src3 slow3 pwl(0 2.0000 2611.5n 2.0000 2613.5n 2.0667 2636.5n 2.0667 2638.5n 2.1333 2661.5n 2.1333 2663.5n 2.2000 2686.5n 2.2000 2688.5n 2.2667 2711.5n 2.2667 2713.5n 2.3333 2736.5n 2.3333 2738.5n 2.4000 2761.5n 2.4000 2763.5n 2.4667 2786.5n 2.4667 2788.5n 2.5333 2811.5n 2.5333 2813.5n 2.6000 2836.5n 2.6000 2838.5n 1.6000 2861.5n 1.6000 2863.5n 1.6667 2886.5n 1.6667 2888.5n 1.7333 2911.5n 1.7333 2913.5n 1.8000 2936.5n 1.8000 2938.5n 1.8667 2961.5n 1.8667 2963.5n 1.9333 2986.5n 1.9333 2988.5n 2.0000 3011.5n 2.0000 3013.5n 2.0667 3036.5n 2.0667 3038.5n 2.1333 3061.5n 2.1333 3063.5n 2.2000 3086.5n 2.2000 3088.5n 2.2667 3111.5n 2.2667 3113.5n 2.3333 3136.5n 2.3333 3138.5n 2.4000)
+* each starts from zero with the phase that keeps its input within 1.6 to 2.6 V
+VSLOW0 slow0 0 sin(0.5 0.5 125k 3.4u 0 -90)
+VSLOW1 slow1 0 sin(0 0.5 125k 3.4u 0 0)
+VSLOW2 slow2 0 sin(-0.5 -0.5 125k 3.4u 0 -90)
+VSLOW3 slow3 0 sin(-0.3 0.5 125k 3.4u 0 36.87)
 RIN0 src0 vin0 200
 RIN1 src1 vin1 200
 RIN2 src2 vin2 200
@@ -52,18 +62,21 @@ XSARN voutn 0 cap_cmim w=51.6u l=51.6u
 
 .control
 save v(vdda) v(vddd) i(vdda) i(vddd) v(voutp) v(voutn)
-tran 1n 8.5u 0 2n uic
+set xtrtol=3
+tran 1n 6.9u 0 20n uic
 
-* READOUT POWER, SLOTS TWO TO FOUR OF THE SCAN
+* READOUT POWER, SLOTS ONE TO THREE OF THE SCAN
+* From 250 ns into the first slot over three CLKR periods, as the landed deck measured.
 let panalog = -v(vdda) * i(vdda)
 let plogic = -v(vddd) * i(vddd)
-meas tran analog_w avg panalog from=6.5u to=8u
-meas tran logic_w avg plogic from=6.5u to=8u
+meas tran analog_w avg panalog from=5.3625u to=6.8625u
+meas tran logic_w avg plogic from=5.3625u to=6.8625u
 let p_read_mw = (analog_w + logic_w) * 1e3
 let p_logic_mw = logic_w * 1e3
 let p_analog_mw = analog_w * 1e3
 echo "p_analog_mw = $&p_analog_mw"
 echo "p_logic_mw = $&p_logic_mw"
 echo "p_read_mw = $&p_read_mw"
+rusage all
 .endc
 .end
