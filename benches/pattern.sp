@@ -148,12 +148,12 @@ save v(xmacro.xarray.xs3_3.xc0.hs) v(xmacro.xarray.xs3_3.xc0.hr)
 save v(xmacro.xarray.xs3_3.xc1.hs) v(xmacro.xarray.xs3_3.xc1.hr)
 save v(xmacro.xarray.xs3_3.xc2.hs) v(xmacro.xarray.xs3_3.xc2.hr)
 save v(xmacro.xarray.xs3_3.xc3.hs) v(xmacro.xarray.xs3_3.xc3.hr)
-* The held cells and the settled output need no step under 20 ns, and trtol 3 in place of the 1
-* that the XSPICE devices impose still follows the select edges. Against the landed deck (2 ns,
-* trtol 1) on the same shortened run at tt, cells sampled 13 ns after a full-scale rising step hold
-* up to 1.6 mV higher and the others within 0.7 mV; the judge's bound is 10 mV. Whole run at tt:
-* 22,910 timepoints in place of 83,449.
-set xtrtol=3
+* The held cells and the settled output need no step under 20 ns. trtol stays at the 1 that the
+* XSPICE devices impose: with trtol 3 (set xtrtol=3) and a 20 ns step the supply ramp stops at ss
+* (timestep too small at 0.32 us), while either alone gets through it. With trtol 3, against the
+* landed deck (2 ns, trtol 1) on the same shortened run at tt, cells sampled 13 ns after a
+* full-scale rising step held up to 1.6 mV higher and the others within 0.7 mV (the judge's bound
+* is 10 mV); the whole run at tt took 22,910 timepoints in place of 83,449.
 tran 1n 37.3u 0 20n uic
 meas tran vdda_v avg v(vdda) from=2u to=2.5u
 meas tran vddd_v avg v(vddd) from=2u to=2.5u

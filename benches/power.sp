@@ -62,7 +62,6 @@ XSARN voutn 0 cap_cmim w=51.6u l=51.6u
 
 .control
 save v(vdda) v(vddd) i(vdda) i(vddd) v(voutp) v(voutn)
-set xtrtol=3
 tran 1n 6.9u 0 20n uic
 
 * READOUT POWER, SLOTS ONE TO THREE OF THE SCAN

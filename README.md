@@ -146,8 +146,9 @@ where one moved the reason is given here. Figures are from the schematic, from t
   reaches the write side until it raises stopped; reset and the writes before the trigger take only
   as long as the sequencer needs (scan from 5.11 us). After the writes each input is a 125 kHz
   full-scale sine, so held cells still see their input move but the scan's timepoints follow only
-  the select edges. They run with reltol 1e-3 (the others with 1e-4), a 20 ns maximum step and
-  trtol 3 (`set xtrtol=3`; the XSPICE bridges would set 1). Each CLKW period costs the whole macro
+  the select edges. They run with reltol 1e-3 (the others with 1e-4) and a 20 ns maximum step;
+  trtol stays at the 1 that the XSPICE bridges set, because trtol 3 with a 20 ns step stops the
+  supply ramp at ss. Each CLKW period costs the whole macro
   about 120 timepoints. The logic bench runs the clocks free.
 - The slice benches load the buses with the other 60 cells' followers as one follower of sixty
   times the widths, which is the same devices in parallel.
