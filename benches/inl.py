@@ -4,9 +4,12 @@ Nine DC levels are written into the slice's four cells at 40 MS/s and read back 
 procedure picks the gain code from a readout at the middle code, the slice is read again at that
 code, and each cell's offset and gain are fitted. At ss and fs the bottom and top codes are read
 and fitted too (trim switches at the ends of their range). The figure is the worst INL.
+
+One ngspice process runs every code in turn: the deck is loaded once in ngspice's pipe mode, and
+each code is a transient run from power-up after the trim pins' sources are altered, so the code
+that the procedure picks from the middle code's readings is run in the same process.
 """
 
-import concurrent.futures
 import os
 import re
 import subprocess
@@ -27,6 +30,7 @@ WRITE_PERIOD_S = 25e-9
 SLOT_S = 500e-9
 SAMPLE_S = 400e-9
 EDGE_S = 0.2e-9
+MAX_STEP_S = 5e-9
 
 
 class BenchError(RuntimeError):
@@ -59,15 +63,15 @@ def schedule():
     return writes, reads
 
 
-def deck(code, vddd):
+def deck(vddd):
+    """The circuit, with the trim pins at the middle code; each run sets them anew."""
     writes, reads = schedule()
     levels = [(0, LEVELS[0])]
     for index, level in enumerate(LEVELS):
         base = START_S + index * LEVEL_S
         levels += [(base - 2e-9, LEVELS[index - 1] if index else LEVELS[0]), (base, level)]
-    bits = [(code >> bit) & 1 for bit in range(4)]
     lines = [
-        f"inl at gain code {code}",
+        "inl of one slice through the readout",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice".replace("$PDK_ROOT", os.environ["PDK_ROOT"]),
@@ -85,16 +89,23 @@ def deck(code, vddd):
         lines.append(f"VCSEL{cell} csell{cell} 0 {pulses(reads[cell], vddd)}")
     lines.append(f"VRSEL rsell 0 {pulses(sorted(window for cell in range(CELLS) for window in reads[cell]), vddd)}")
     for bit in range(4):
-        lines.append(f"VGTRIM{bit} gtrim{bit} 0 {vddd * bits[bit]}")
+        lines.append(f"VGTRIM{bit} gtrim{bit} 0 {vddd * ((MID_CODE >> bit) & 1)}")
     lines.append("XPATH vin vref ibias wel0 wel1 wel2 wel3 csell0 csell1 csell2 csell3 rsell gtrim0 gtrim1 gtrim2 gtrim3 voutp voutn vdda vddd 0 readpath")
-    lines += [".option klu", ".control", "save v(voutp) v(voutn)",
-              f"tran 1n {START_S + len(LEVELS) * LEVEL_S:.6g} 0 5n uic", "let vdiff = v(voutp) - v(voutn)"]
+    lines += [".option klu", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_commands(code, vddd):
+    """The pipe-mode commands of one code's run: trim pins, transient and one reading a cell and level."""
+    _, reads = schedule()
+    lines = [f"alter vgtrim{bit} dc={vddd * ((code >> bit) & 1)}" for bit in range(4)]
+    lines += ["destroy all", f"tran 1n {START_S + len(LEVELS) * LEVEL_S:.6g} 0 {MAX_STEP_S:.6g} uic",
+              "let vdiff = v(voutp) - v(voutn)"]
     for cell in range(CELLS):
         for index, (on, _) in enumerate(reads[cell]):
             lines.append(f"meas tran r{cell}_{index} find vdiff at={on + SAMPLE_S:.6g}")
             lines.append(f"echo reading {cell} {index} $&r{cell}_{index}")
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def parse(text):
@@ -111,14 +122,51 @@ def parse(text):
     return {f"c{cell}": [found[cell, index] for index in range(len(LEVELS))] for cell in range(CELLS)}
 
 
-def simulate(code, folder, vddd):
-    path = folder / f"inl_code{code}.sp"
-    path.write_text(deck(code, vddd))
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"inl_code{code}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"(?m)^Error|failed!$|aborted", run.stdout + run.stderr):
-        raise BenchError(f"ngspice failed at code {code}; see inl_code{code}.log")
-    return {name: np.array(values) for name, values in parse(run.stdout).items()}
+class Ngspice:
+    """One ngspice process in pipe mode, fed commands and read up to a marker echoed after them."""
+
+    MARK = "@@inl-done"
+    FAILED = re.compile(r"(?m)^Error|failed!$|aborted|[Tt]imestep too small")
+
+    def __init__(self, folder, deck_name, log):
+        self.log = log
+        self.process = subprocess.Popen(["ngspice", "-p", deck_name], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+
+    def send(self, lines, what):
+        self.process.stdin.write("\n".join([*lines, f"echo {self.MARK}"]) + "\n")
+        self.process.stdin.flush()
+        out = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(out))
+                raise BenchError(f"ngspice ended during {what}; see inl.log")
+            if line.strip() == self.MARK:
+                break
+            out.append(line)
+        text = "".join(out)
+        self.log.write(text)
+        self.log.flush()
+        if self.FAILED.search(text):
+            raise BenchError(f"ngspice failed during {what}; see inl.log")
+        return text
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+                self.process.wait(timeout=30)
+            except (OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.log.write(self.process.stdout.read() if self.process.stdout else "")
+
+
+def simulate(spice, code, vddd):
+    text = spice.send(run_commands(code, vddd), f"the run at code {code}")
+    return {name: np.array(values) for name, values in parse(text).items()}
 
 
 def main():
@@ -126,18 +174,22 @@ def main():
     vddd = float(os.environ["SIGNOFF_VDDD"])
     corner = os.environ["SIGNOFF_CORNER"]
     ends = [0, 15] if corner in ("ss", "fs") else []
-    try:
-        # the top code is run beside the middle one, because the procedure picks it at most corners
-        with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-            jobs = {code: pool.submit(simulate, code, folder, vddd) for code in dict.fromkeys([MID_CODE, 15, *ends])}
-            readings = {code: job.result() for code, job in jobs.items()}
-        picked = pick_code(readings[MID_CODE], MID_CODE)
-        if picked not in readings:
-            readings[picked] = simulate(picked, folder, vddd)
-        results = {code: inl_pct_fs(fit_cells(readings[code])) for code in sorted({picked, *ends})}
-    except (BenchError, TrimError) as error:
-        print(f"inl: {error}", file=sys.stderr)
-        return 1
+    (folder / "inl.sp").write_text(deck(vddd))
+    with open(folder / "inl.log", "w") as log:
+        spice = Ngspice(folder, "inl.sp", log)
+        try:
+            spice.send(["save v(voutp) v(voutn)"], "loading the deck")
+            readings = {MID_CODE: simulate(spice, MID_CODE, vddd)}
+            picked = pick_code(readings[MID_CODE], MID_CODE)
+            for code in dict.fromkeys([picked, *ends]):
+                if code not in readings:
+                    readings[code] = simulate(spice, code, vddd)
+            results = {code: inl_pct_fs(fit_cells(readings[code])) for code in sorted({picked, *ends})}
+        except (BenchError, TrimError) as error:
+            print(f"inl: {error}", file=sys.stderr)
+            return 1
+        finally:
+            spice.close()
     for code, (inl, cell) in results.items():
         print(f"code {code}: INL {inl:.4f} % of full scale, worst cell {cell}")
     print(f"gain_code = {picked}")
