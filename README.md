@@ -147,9 +147,13 @@ where one moved the reason is given here. Figures are from the schematic, from t
 
 ### Bench simplifications
 
-- The whole-macro decks (pattern, power) run CLKW only while the write side needs it and move
-  their inputs smoothly after the freeze; the scan's maximum step and trtol are set for what it
-  needs. Each change was compared with the deck before it on the same shortened run (R13).
+- The whole-macro decks (pattern, power) run CLKW for 30 periods only, from just before the reset
+  reaches the write side until it raises stopped; reset and the writes before the trigger take only
+  as long as the sequencer needs (scan from 5.11 us). After the writes each input is a 125 kHz
+  full-scale sine, so held cells still see their input move but the scan's timepoints follow only
+  the select edges. They run with reltol 1e-3 (the others with 1e-4) and a 20 ns maximum step;
+  trtol stays at the 1 that the XSPICE bridges set, because trtol 3 with a 20 ns step stops the
+  supply ramp at ss. Each CLKW period costs the whole macro about 120 timepoints. The logic bench runs the clocks free.
 - The slice benches load the buses with the other 60 cells' followers as one follower of sixty
   times the widths, which is the same devices in parallel.
 - The cell benches (bandwidth, droop, gain, write_kick, sf1_track) run one slice with the bias
