@@ -4,13 +4,23 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test pytest signoff main tables plots clean
+.PHONY: all build test pytest signoff main tables plots layout layout-plot clean
 
 all: build
 
 -include mk/cosim.mk
 
-build: cosim
+build: cosim layout
+
+# DRAWN SLICE, its GDS in build/ only
+layout: build/layout/slice.gds
+
+build/layout/slice.gds: layout/slice.py
+	$(PYTHON) layout/slice.py $@
+
+# PICTURE OF THE DRAWN SLICE
+layout-plot: layout
+	$(PYTHON) layout/plot.py build/layout/slice.gds doc/plots/slice_layout.png
 
 # TESTS
 test: build pytest signoff

@@ -10,8 +10,8 @@
 
 * The held cells' hold nodes float at DC: 1 Tohm on every node defines them, about 6e5 times below
 * the admittance of 1 pF at the 100 kHz reference. At ss the operating point still converges only by
-* ngspice's transient fallback; with itl1=1000 gminsteps=20 source stepping converged at 2.1 V and gave
-* the same 53.2246 MHz (layout run of this landing).
+* ngspice's transient fallback; with itl1=1000 gminsteps=20, source stepping converged at 2.1 V and gave
+* the fallback's figure to five digits (53.2246 MHz, first drawn layout, extracted).
 .option rshunt=1e12
 
 * SUPPLIES, REFERENCE AND BIAS
