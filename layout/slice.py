@@ -408,9 +408,11 @@ def slice_cell(library):
                 d.wire(3, n * TILE + 0.5, TRACKS[net], (n + 2) * TILE - 0.5, TRACKS[net], width=0.6)
                 d.label(3, f"{net}{cell}", n * TILE + 1.0, TRACKS[net])
     d.label(1, "VSSA", 0.5, RAIL_LOW)
-    # hold nodes of cell 0, for probes, on the Metal1 line from SF1's gate to the capacitor
-    for n, name in ((0, "xc0_hs"), (1, "xc0_hr")):
-        d.label(1, name, n * TILE + (TILE - 20.0 if MIRRORED[n] else 20.0), HOLD_LINE)
+    # Every hold node, named as in the flattened schematic so that benches can probe it, on the Metal1 line from
+    # SF1's gate to the capacitor
+    for n, (kind, cell) in enumerate(ORDER):
+        if kind != "replica":
+            d.label(1, f"xc{cell}_h{kind.lower()}", n * TILE + (TILE - 20.0 if MIRRORED[n] else 20.0), HOLD_LINE)
     return top
 
 
