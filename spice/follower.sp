@@ -10,8 +10,6 @@ XBOOST BOOSTD VBN VSSA VSSA sg13_hv_nmos w=20u l=4u ng=10
 
 * SECOND FOLLOWER
 XSF2 DRAIN2 S1 BUS BUS sg13_hv_pmos w=40u l=0.4u ng=4         ; gm/ID table, fs: Vsg 1.03 V at 216 uA, bus 2.63 V at 2.6 V in
-* N-well to substrate, estimated for a 14 um x 6 um well
-XWELL BUS VSSA cparasitic c=20f
 
 * ROW AND COLUMN SELECT
 XRSEL DRAIN2 RSEL MIDDLE VSSA sg13_hv_nmos w=8u l=0.45u ng=2

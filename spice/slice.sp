@@ -7,9 +7,4 @@ XC3 VIN VREF WE3 WEB3 VBN RSEL CSEL3 BUSS BUSR VDDA VSSA cell
 
 * REPLICA BIAS
 XREPLICA VREF VBP VBN VDDA VSSA replica
-
-* INPUT WIRES
-* Four cells of 30 um pitch at 0.15 fF/um
-XWIREIN VIN VSSA cparasitic c=18f
-XWIREREF VREF VSSA cparasitic c=18f
 .ends slice
