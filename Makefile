@@ -4,19 +4,27 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test pytest signoff main tables plots crossings layout layout-plot clean
+.PHONY: all build test pytest signoff main tables plots crossings layout extracted layout-plot clean
 
 all: build
 
 -include mk/cosim.mk
 
-build: cosim layout
+build: cosim layout extracted
 
 # DRAWN SLICE, its GDS in build/ only
 layout: build/layout/slice.gds
 
 build/layout/slice.gds: layout/slice.py
 	$(PYTHON) layout/slice.py $@
+
+# EXTRACTED SLICE for the benches of signoff/illstore.toml: Magic's netlist with each transistor's
+# fingers joined
+extracted: build/extracted/slice_merged.spice
+
+build/extracted/slice_merged.spice: build/layout/slice.gds layout/merge.py
+	signoff extract signoff/slice.toml slice
+	$(PYTHON) layout/merge.py build/extracted/slice.spice $@
 
 # PICTURE OF THE DRAWN SLICE
 layout-plot: layout

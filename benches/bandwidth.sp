@@ -23,14 +23,14 @@ XPATH vin vref ibias on on off off off off on on off off off off off off off off
 .option rshunt=1e13
 
 .control
-save v(xpath.xslice.xc0.hs)
+save v(xpath.xslice.xc0_hs)
 let fworst = 1e12
 foreach level 1.6 2.1 2.6
   alter vsource dc=$level
   ac dec 40 1e5 1e10
-  meas ac hs_ref find vdb(xpath.xslice.xc0.hs) at=1e5
+  meas ac hs_ref find vdb(xpath.xslice.xc0_hs) at=1e5
   let hs_3db = hs_ref - 3
-  meas ac hs_f3db when vdb(xpath.xslice.xc0.hs)=hs_3db fall=1
+  meas ac hs_f3db when vdb(xpath.xslice.xc0_hs)=hs_3db fall=1
   echo "level $level f3db $&hs_f3db"
   if hs_f3db < fworst
     let fworst = hs_f3db

@@ -31,11 +31,11 @@ XPATH vin vref ibias we0 we1 we2 we3 web0 web1 web2 web3 off off off off off off
 
 .tran 10n 100.4u
 .control
-save v(xpath.xslice.xc0.hs) v(xpath.xslice.xc0.hr) v(xpath.xslice.xc1.hs) v(xpath.xslice.xc1.hr) v(xpath.xslice.xc2.hs) v(xpath.xslice.xc2.hr)
+save v(xpath.xslice.xc0_hs) v(xpath.xslice.xc0_hr) v(xpath.xslice.xc1_hs) v(xpath.xslice.xc1_hr) v(xpath.xslice.xc2_hs) v(xpath.xslice.xc2_hr)
 run
-let held0 = v(xpath.xslice.xc0.hs) - v(xpath.xslice.xc0.hr)
-let held1 = v(xpath.xslice.xc1.hs) - v(xpath.xslice.xc1.hr)
-let held2 = v(xpath.xslice.xc2.hs) - v(xpath.xslice.xc2.hr)
+let held0 = v(xpath.xslice.xc0_hs) - v(xpath.xslice.xc0_hr)
+let held1 = v(xpath.xslice.xc1_hs) - v(xpath.xslice.xc1_hr)
+let held2 = v(xpath.xslice.xc2_hs) - v(xpath.xslice.xc2_hr)
 meas tran start0 find held0 at=120n
 meas tran end0 find held0 at=100.12u
 meas tran start1 find held1 at=220n

@@ -52,7 +52,7 @@ set vddval = "$&vddv"
 
 * TRACK PHASE, CELL 0 WRITING
 alter vwe0 dc = $vddval
-noise v(xslice.xc0.hs, xslice.xc0.hr) vsource dec 10 1k 100g
+noise v(xslice.xc0_hs, xslice.xc0_hr) vsource dec 10 1k 100g
 setplot noise1
 let trackgain = sqrt(onoise_spectrum[0]^2 / inoise_spectrum[0]^2)
 setplot noise2

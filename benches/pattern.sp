@@ -5,11 +5,13 @@ whole illstore writing and reading a pattern
 .include sequencer_logic.sp
 
 * SUPPLIES
-* The run starts from zero with the supplies ramping over 0.5 us: the whole macro's operating point
-* does not converge, and a ramp is how it powers up anyway.
-VDDA vdda 0 pwl(0 0 0.5u {vdd})
-VDDD vddd 0 pwl(0 0 0.5u {vddd})
-VREF vref_src 0 pwl(0 0 0.5u 2.1)
+* The run starts from zero with the supplies ramping over 1 us: the whole macro's operating point
+* does not converge, and a ramp is how it powers up anyway. Over 0.5 us, with the 20 ns maximum
+* step, the run stopped at ss on 'timestep too small' at 0.35 us (node vref); over 1 us the first
+* 1.3 us ran at all five corners (scratch runs of this landing).
+VDDA vdda 0 pwl(0 0 1u {vdd})
+VDDD vddd 0 pwl(0 0 1u {vddd})
+VREF vref_src 0 pwl(0 0 1u 2.1)
 RREF vref_src vref 50
 IBIAS vdda ibias 10u
 
@@ -84,73 +86,74 @@ save v(xmacro.we12) v(xmacro.csel12)
 save v(xmacro.we13) v(xmacro.csel13)
 save v(xmacro.we14) v(xmacro.csel14)
 save v(xmacro.we15) v(xmacro.csel15)
-save v(xmacro.xarray.xs0_0.xc0.hs) v(xmacro.xarray.xs0_0.xc0.hr)
-save v(xmacro.xarray.xs0_0.xc1.hs) v(xmacro.xarray.xs0_0.xc1.hr)
-save v(xmacro.xarray.xs0_0.xc2.hs) v(xmacro.xarray.xs0_0.xc2.hr)
-save v(xmacro.xarray.xs0_0.xc3.hs) v(xmacro.xarray.xs0_0.xc3.hr)
-save v(xmacro.xarray.xs0_1.xc0.hs) v(xmacro.xarray.xs0_1.xc0.hr)
-save v(xmacro.xarray.xs0_1.xc1.hs) v(xmacro.xarray.xs0_1.xc1.hr)
-save v(xmacro.xarray.xs0_1.xc2.hs) v(xmacro.xarray.xs0_1.xc2.hr)
-save v(xmacro.xarray.xs0_1.xc3.hs) v(xmacro.xarray.xs0_1.xc3.hr)
-save v(xmacro.xarray.xs0_2.xc0.hs) v(xmacro.xarray.xs0_2.xc0.hr)
-save v(xmacro.xarray.xs0_2.xc1.hs) v(xmacro.xarray.xs0_2.xc1.hr)
-save v(xmacro.xarray.xs0_2.xc2.hs) v(xmacro.xarray.xs0_2.xc2.hr)
-save v(xmacro.xarray.xs0_2.xc3.hs) v(xmacro.xarray.xs0_2.xc3.hr)
-save v(xmacro.xarray.xs0_3.xc0.hs) v(xmacro.xarray.xs0_3.xc0.hr)
-save v(xmacro.xarray.xs0_3.xc1.hs) v(xmacro.xarray.xs0_3.xc1.hr)
-save v(xmacro.xarray.xs0_3.xc2.hs) v(xmacro.xarray.xs0_3.xc2.hr)
-save v(xmacro.xarray.xs0_3.xc3.hs) v(xmacro.xarray.xs0_3.xc3.hr)
-save v(xmacro.xarray.xs1_0.xc0.hs) v(xmacro.xarray.xs1_0.xc0.hr)
-save v(xmacro.xarray.xs1_0.xc1.hs) v(xmacro.xarray.xs1_0.xc1.hr)
-save v(xmacro.xarray.xs1_0.xc2.hs) v(xmacro.xarray.xs1_0.xc2.hr)
-save v(xmacro.xarray.xs1_0.xc3.hs) v(xmacro.xarray.xs1_0.xc3.hr)
-save v(xmacro.xarray.xs1_1.xc0.hs) v(xmacro.xarray.xs1_1.xc0.hr)
-save v(xmacro.xarray.xs1_1.xc1.hs) v(xmacro.xarray.xs1_1.xc1.hr)
-save v(xmacro.xarray.xs1_1.xc2.hs) v(xmacro.xarray.xs1_1.xc2.hr)
-save v(xmacro.xarray.xs1_1.xc3.hs) v(xmacro.xarray.xs1_1.xc3.hr)
-save v(xmacro.xarray.xs1_2.xc0.hs) v(xmacro.xarray.xs1_2.xc0.hr)
-save v(xmacro.xarray.xs1_2.xc1.hs) v(xmacro.xarray.xs1_2.xc1.hr)
-save v(xmacro.xarray.xs1_2.xc2.hs) v(xmacro.xarray.xs1_2.xc2.hr)
-save v(xmacro.xarray.xs1_2.xc3.hs) v(xmacro.xarray.xs1_2.xc3.hr)
-save v(xmacro.xarray.xs1_3.xc0.hs) v(xmacro.xarray.xs1_3.xc0.hr)
-save v(xmacro.xarray.xs1_3.xc1.hs) v(xmacro.xarray.xs1_3.xc1.hr)
-save v(xmacro.xarray.xs1_3.xc2.hs) v(xmacro.xarray.xs1_3.xc2.hr)
-save v(xmacro.xarray.xs1_3.xc3.hs) v(xmacro.xarray.xs1_3.xc3.hr)
-save v(xmacro.xarray.xs2_0.xc0.hs) v(xmacro.xarray.xs2_0.xc0.hr)
-save v(xmacro.xarray.xs2_0.xc1.hs) v(xmacro.xarray.xs2_0.xc1.hr)
-save v(xmacro.xarray.xs2_0.xc2.hs) v(xmacro.xarray.xs2_0.xc2.hr)
-save v(xmacro.xarray.xs2_0.xc3.hs) v(xmacro.xarray.xs2_0.xc3.hr)
-save v(xmacro.xarray.xs2_1.xc0.hs) v(xmacro.xarray.xs2_1.xc0.hr)
-save v(xmacro.xarray.xs2_1.xc1.hs) v(xmacro.xarray.xs2_1.xc1.hr)
-save v(xmacro.xarray.xs2_1.xc2.hs) v(xmacro.xarray.xs2_1.xc2.hr)
-save v(xmacro.xarray.xs2_1.xc3.hs) v(xmacro.xarray.xs2_1.xc3.hr)
-save v(xmacro.xarray.xs2_2.xc0.hs) v(xmacro.xarray.xs2_2.xc0.hr)
-save v(xmacro.xarray.xs2_2.xc1.hs) v(xmacro.xarray.xs2_2.xc1.hr)
-save v(xmacro.xarray.xs2_2.xc2.hs) v(xmacro.xarray.xs2_2.xc2.hr)
-save v(xmacro.xarray.xs2_2.xc3.hs) v(xmacro.xarray.xs2_2.xc3.hr)
-save v(xmacro.xarray.xs2_3.xc0.hs) v(xmacro.xarray.xs2_3.xc0.hr)
-save v(xmacro.xarray.xs2_3.xc1.hs) v(xmacro.xarray.xs2_3.xc1.hr)
-save v(xmacro.xarray.xs2_3.xc2.hs) v(xmacro.xarray.xs2_3.xc2.hr)
-save v(xmacro.xarray.xs2_3.xc3.hs) v(xmacro.xarray.xs2_3.xc3.hr)
-save v(xmacro.xarray.xs3_0.xc0.hs) v(xmacro.xarray.xs3_0.xc0.hr)
-save v(xmacro.xarray.xs3_0.xc1.hs) v(xmacro.xarray.xs3_0.xc1.hr)
-save v(xmacro.xarray.xs3_0.xc2.hs) v(xmacro.xarray.xs3_0.xc2.hr)
-save v(xmacro.xarray.xs3_0.xc3.hs) v(xmacro.xarray.xs3_0.xc3.hr)
-save v(xmacro.xarray.xs3_1.xc0.hs) v(xmacro.xarray.xs3_1.xc0.hr)
-save v(xmacro.xarray.xs3_1.xc1.hs) v(xmacro.xarray.xs3_1.xc1.hr)
-save v(xmacro.xarray.xs3_1.xc2.hs) v(xmacro.xarray.xs3_1.xc2.hr)
-save v(xmacro.xarray.xs3_1.xc3.hs) v(xmacro.xarray.xs3_1.xc3.hr)
-save v(xmacro.xarray.xs3_2.xc0.hs) v(xmacro.xarray.xs3_2.xc0.hr)
-save v(xmacro.xarray.xs3_2.xc1.hs) v(xmacro.xarray.xs3_2.xc1.hr)
-save v(xmacro.xarray.xs3_2.xc2.hs) v(xmacro.xarray.xs3_2.xc2.hr)
-save v(xmacro.xarray.xs3_2.xc3.hs) v(xmacro.xarray.xs3_2.xc3.hr)
-save v(xmacro.xarray.xs3_3.xc0.hs) v(xmacro.xarray.xs3_3.xc0.hr)
-save v(xmacro.xarray.xs3_3.xc1.hs) v(xmacro.xarray.xs3_3.xc1.hr)
-save v(xmacro.xarray.xs3_3.xc2.hs) v(xmacro.xarray.xs3_3.xc2.hr)
-save v(xmacro.xarray.xs3_3.xc3.hs) v(xmacro.xarray.xs3_3.xc3.hr)
+save v(xmacro.xarray.xs0_0.xc0_hs) v(xmacro.xarray.xs0_0.xc0_hr)
+save v(xmacro.xarray.xs0_0.xc1_hs) v(xmacro.xarray.xs0_0.xc1_hr)
+save v(xmacro.xarray.xs0_0.xc2_hs) v(xmacro.xarray.xs0_0.xc2_hr)
+save v(xmacro.xarray.xs0_0.xc3_hs) v(xmacro.xarray.xs0_0.xc3_hr)
+save v(xmacro.xarray.xs0_1.xc0_hs) v(xmacro.xarray.xs0_1.xc0_hr)
+save v(xmacro.xarray.xs0_1.xc1_hs) v(xmacro.xarray.xs0_1.xc1_hr)
+save v(xmacro.xarray.xs0_1.xc2_hs) v(xmacro.xarray.xs0_1.xc2_hr)
+save v(xmacro.xarray.xs0_1.xc3_hs) v(xmacro.xarray.xs0_1.xc3_hr)
+save v(xmacro.xarray.xs0_2.xc0_hs) v(xmacro.xarray.xs0_2.xc0_hr)
+save v(xmacro.xarray.xs0_2.xc1_hs) v(xmacro.xarray.xs0_2.xc1_hr)
+save v(xmacro.xarray.xs0_2.xc2_hs) v(xmacro.xarray.xs0_2.xc2_hr)
+save v(xmacro.xarray.xs0_2.xc3_hs) v(xmacro.xarray.xs0_2.xc3_hr)
+save v(xmacro.xarray.xs0_3.xc0_hs) v(xmacro.xarray.xs0_3.xc0_hr)
+save v(xmacro.xarray.xs0_3.xc1_hs) v(xmacro.xarray.xs0_3.xc1_hr)
+save v(xmacro.xarray.xs0_3.xc2_hs) v(xmacro.xarray.xs0_3.xc2_hr)
+save v(xmacro.xarray.xs0_3.xc3_hs) v(xmacro.xarray.xs0_3.xc3_hr)
+save v(xmacro.xarray.xs1_0.xc0_hs) v(xmacro.xarray.xs1_0.xc0_hr)
+save v(xmacro.xarray.xs1_0.xc1_hs) v(xmacro.xarray.xs1_0.xc1_hr)
+save v(xmacro.xarray.xs1_0.xc2_hs) v(xmacro.xarray.xs1_0.xc2_hr)
+save v(xmacro.xarray.xs1_0.xc3_hs) v(xmacro.xarray.xs1_0.xc3_hr)
+save v(xmacro.xarray.xs1_1.xc0_hs) v(xmacro.xarray.xs1_1.xc0_hr)
+save v(xmacro.xarray.xs1_1.xc1_hs) v(xmacro.xarray.xs1_1.xc1_hr)
+save v(xmacro.xarray.xs1_1.xc2_hs) v(xmacro.xarray.xs1_1.xc2_hr)
+save v(xmacro.xarray.xs1_1.xc3_hs) v(xmacro.xarray.xs1_1.xc3_hr)
+save v(xmacro.xarray.xs1_2.xc0_hs) v(xmacro.xarray.xs1_2.xc0_hr)
+save v(xmacro.xarray.xs1_2.xc1_hs) v(xmacro.xarray.xs1_2.xc1_hr)
+save v(xmacro.xarray.xs1_2.xc2_hs) v(xmacro.xarray.xs1_2.xc2_hr)
+save v(xmacro.xarray.xs1_2.xc3_hs) v(xmacro.xarray.xs1_2.xc3_hr)
+save v(xmacro.xarray.xs1_3.xc0_hs) v(xmacro.xarray.xs1_3.xc0_hr)
+save v(xmacro.xarray.xs1_3.xc1_hs) v(xmacro.xarray.xs1_3.xc1_hr)
+save v(xmacro.xarray.xs1_3.xc2_hs) v(xmacro.xarray.xs1_3.xc2_hr)
+save v(xmacro.xarray.xs1_3.xc3_hs) v(xmacro.xarray.xs1_3.xc3_hr)
+save v(xmacro.xarray.xs2_0.xc0_hs) v(xmacro.xarray.xs2_0.xc0_hr)
+save v(xmacro.xarray.xs2_0.xc1_hs) v(xmacro.xarray.xs2_0.xc1_hr)
+save v(xmacro.xarray.xs2_0.xc2_hs) v(xmacro.xarray.xs2_0.xc2_hr)
+save v(xmacro.xarray.xs2_0.xc3_hs) v(xmacro.xarray.xs2_0.xc3_hr)
+save v(xmacro.xarray.xs2_1.xc0_hs) v(xmacro.xarray.xs2_1.xc0_hr)
+save v(xmacro.xarray.xs2_1.xc1_hs) v(xmacro.xarray.xs2_1.xc1_hr)
+save v(xmacro.xarray.xs2_1.xc2_hs) v(xmacro.xarray.xs2_1.xc2_hr)
+save v(xmacro.xarray.xs2_1.xc3_hs) v(xmacro.xarray.xs2_1.xc3_hr)
+save v(xmacro.xarray.xs2_2.xc0_hs) v(xmacro.xarray.xs2_2.xc0_hr)
+save v(xmacro.xarray.xs2_2.xc1_hs) v(xmacro.xarray.xs2_2.xc1_hr)
+save v(xmacro.xarray.xs2_2.xc2_hs) v(xmacro.xarray.xs2_2.xc2_hr)
+save v(xmacro.xarray.xs2_2.xc3_hs) v(xmacro.xarray.xs2_2.xc3_hr)
+save v(xmacro.xarray.xs2_3.xc0_hs) v(xmacro.xarray.xs2_3.xc0_hr)
+save v(xmacro.xarray.xs2_3.xc1_hs) v(xmacro.xarray.xs2_3.xc1_hr)
+save v(xmacro.xarray.xs2_3.xc2_hs) v(xmacro.xarray.xs2_3.xc2_hr)
+save v(xmacro.xarray.xs2_3.xc3_hs) v(xmacro.xarray.xs2_3.xc3_hr)
+save v(xmacro.xarray.xs3_0.xc0_hs) v(xmacro.xarray.xs3_0.xc0_hr)
+save v(xmacro.xarray.xs3_0.xc1_hs) v(xmacro.xarray.xs3_0.xc1_hr)
+save v(xmacro.xarray.xs3_0.xc2_hs) v(xmacro.xarray.xs3_0.xc2_hr)
+save v(xmacro.xarray.xs3_0.xc3_hs) v(xmacro.xarray.xs3_0.xc3_hr)
+save v(xmacro.xarray.xs3_1.xc0_hs) v(xmacro.xarray.xs3_1.xc0_hr)
+save v(xmacro.xarray.xs3_1.xc1_hs) v(xmacro.xarray.xs3_1.xc1_hr)
+save v(xmacro.xarray.xs3_1.xc2_hs) v(xmacro.xarray.xs3_1.xc2_hr)
+save v(xmacro.xarray.xs3_1.xc3_hs) v(xmacro.xarray.xs3_1.xc3_hr)
+save v(xmacro.xarray.xs3_2.xc0_hs) v(xmacro.xarray.xs3_2.xc0_hr)
+save v(xmacro.xarray.xs3_2.xc1_hs) v(xmacro.xarray.xs3_2.xc1_hr)
+save v(xmacro.xarray.xs3_2.xc2_hs) v(xmacro.xarray.xs3_2.xc2_hr)
+save v(xmacro.xarray.xs3_2.xc3_hs) v(xmacro.xarray.xs3_2.xc3_hr)
+save v(xmacro.xarray.xs3_3.xc0_hs) v(xmacro.xarray.xs3_3.xc0_hr)
+save v(xmacro.xarray.xs3_3.xc1_hs) v(xmacro.xarray.xs3_3.xc1_hr)
+save v(xmacro.xarray.xs3_3.xc2_hs) v(xmacro.xarray.xs3_3.xc2_hr)
+save v(xmacro.xarray.xs3_3.xc3_hs) v(xmacro.xarray.xs3_3.xc3_hr)
 * The held cells and the settled output need no step under 20 ns. trtol stays at the 1 that the
-* XSPICE devices impose: with trtol 3 (set xtrtol=3) and a 20 ns step the supply ramp stops at ss
-* (timestep too small at 0.32 us), while either alone gets through it. With trtol 3, against the
+* XSPICE devices impose: with trtol 3 (set xtrtol=3) and a 20 ns step the 0.5 us supply ramp
+* stopped at ss (timestep too small at 0.32 us), and with trtol 1 it stopped too (0.35 us); the
+* ramp is now 1 us (SUPPLIES). With trtol 3, against the
 * landed deck (2 ns, trtol 1) on the same shortened run at tt, cells sampled 13 ns after a
 * full-scale rising step held up to 1.6 mV higher and the others within 0.7 mV (the judge's bound
 * is 10 mV); the whole run at tt took 22,910 timepoints in place of 83,449.
@@ -183,259 +186,259 @@ meas tran sampled14 when v(xmacro.we14)=$&half fall=last
 meas tran sampled15 when v(xmacro.we15)=$&half fall=last
 
 * HOLD VOLTAGES BEFORE THE SCAN, AND THE SOURCES WHEN SAMPLED
-let held = v(xmacro.xarray.xs0_0.xc0.hs) - v(xmacro.xarray.xs0_0.xc0.hr)
+let held = v(xmacro.xarray.xs0_0.xc0_hs) - v(xmacro.xarray.xs0_0.xc0_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src0) at=$&sampled0
 echo cell 0 0 $&hold $&source
-let held = v(xmacro.xarray.xs0_0.xc1.hs) - v(xmacro.xarray.xs0_0.xc1.hr)
+let held = v(xmacro.xarray.xs0_0.xc1_hs) - v(xmacro.xarray.xs0_0.xc1_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src0) at=$&sampled1
 echo cell 0 1 $&hold $&source
-let held = v(xmacro.xarray.xs0_0.xc2.hs) - v(xmacro.xarray.xs0_0.xc2.hr)
+let held = v(xmacro.xarray.xs0_0.xc2_hs) - v(xmacro.xarray.xs0_0.xc2_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src0) at=$&sampled2
 echo cell 0 2 $&hold $&source
-let held = v(xmacro.xarray.xs0_0.xc3.hs) - v(xmacro.xarray.xs0_0.xc3.hr)
+let held = v(xmacro.xarray.xs0_0.xc3_hs) - v(xmacro.xarray.xs0_0.xc3_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src0) at=$&sampled3
 echo cell 0 3 $&hold $&source
-let held = v(xmacro.xarray.xs0_1.xc0.hs) - v(xmacro.xarray.xs0_1.xc0.hr)
+let held = v(xmacro.xarray.xs0_1.xc0_hs) - v(xmacro.xarray.xs0_1.xc0_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src0) at=$&sampled4
 echo cell 0 4 $&hold $&source
-let held = v(xmacro.xarray.xs0_1.xc1.hs) - v(xmacro.xarray.xs0_1.xc1.hr)
+let held = v(xmacro.xarray.xs0_1.xc1_hs) - v(xmacro.xarray.xs0_1.xc1_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src0) at=$&sampled5
 echo cell 0 5 $&hold $&source
-let held = v(xmacro.xarray.xs0_1.xc2.hs) - v(xmacro.xarray.xs0_1.xc2.hr)
+let held = v(xmacro.xarray.xs0_1.xc2_hs) - v(xmacro.xarray.xs0_1.xc2_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src0) at=$&sampled6
 echo cell 0 6 $&hold $&source
-let held = v(xmacro.xarray.xs0_1.xc3.hs) - v(xmacro.xarray.xs0_1.xc3.hr)
+let held = v(xmacro.xarray.xs0_1.xc3_hs) - v(xmacro.xarray.xs0_1.xc3_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src0) at=$&sampled7
 echo cell 0 7 $&hold $&source
-let held = v(xmacro.xarray.xs0_2.xc0.hs) - v(xmacro.xarray.xs0_2.xc0.hr)
+let held = v(xmacro.xarray.xs0_2.xc0_hs) - v(xmacro.xarray.xs0_2.xc0_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src0) at=$&sampled8
 echo cell 0 8 $&hold $&source
-let held = v(xmacro.xarray.xs0_2.xc1.hs) - v(xmacro.xarray.xs0_2.xc1.hr)
+let held = v(xmacro.xarray.xs0_2.xc1_hs) - v(xmacro.xarray.xs0_2.xc1_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src0) at=$&sampled9
 echo cell 0 9 $&hold $&source
-let held = v(xmacro.xarray.xs0_2.xc2.hs) - v(xmacro.xarray.xs0_2.xc2.hr)
+let held = v(xmacro.xarray.xs0_2.xc2_hs) - v(xmacro.xarray.xs0_2.xc2_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src0) at=$&sampled10
 echo cell 0 10 $&hold $&source
-let held = v(xmacro.xarray.xs0_2.xc3.hs) - v(xmacro.xarray.xs0_2.xc3.hr)
+let held = v(xmacro.xarray.xs0_2.xc3_hs) - v(xmacro.xarray.xs0_2.xc3_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src0) at=$&sampled11
 echo cell 0 11 $&hold $&source
-let held = v(xmacro.xarray.xs0_3.xc0.hs) - v(xmacro.xarray.xs0_3.xc0.hr)
+let held = v(xmacro.xarray.xs0_3.xc0_hs) - v(xmacro.xarray.xs0_3.xc0_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src0) at=$&sampled12
 echo cell 0 12 $&hold $&source
-let held = v(xmacro.xarray.xs0_3.xc1.hs) - v(xmacro.xarray.xs0_3.xc1.hr)
+let held = v(xmacro.xarray.xs0_3.xc1_hs) - v(xmacro.xarray.xs0_3.xc1_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src0) at=$&sampled13
 echo cell 0 13 $&hold $&source
-let held = v(xmacro.xarray.xs0_3.xc2.hs) - v(xmacro.xarray.xs0_3.xc2.hr)
+let held = v(xmacro.xarray.xs0_3.xc2_hs) - v(xmacro.xarray.xs0_3.xc2_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src0) at=$&sampled14
 echo cell 0 14 $&hold $&source
-let held = v(xmacro.xarray.xs0_3.xc3.hs) - v(xmacro.xarray.xs0_3.xc3.hr)
+let held = v(xmacro.xarray.xs0_3.xc3_hs) - v(xmacro.xarray.xs0_3.xc3_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src0) at=$&sampled15
 echo cell 0 15 $&hold $&source
-let held = v(xmacro.xarray.xs1_0.xc0.hs) - v(xmacro.xarray.xs1_0.xc0.hr)
+let held = v(xmacro.xarray.xs1_0.xc0_hs) - v(xmacro.xarray.xs1_0.xc0_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src1) at=$&sampled0
 echo cell 1 0 $&hold $&source
-let held = v(xmacro.xarray.xs1_0.xc1.hs) - v(xmacro.xarray.xs1_0.xc1.hr)
+let held = v(xmacro.xarray.xs1_0.xc1_hs) - v(xmacro.xarray.xs1_0.xc1_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src1) at=$&sampled1
 echo cell 1 1 $&hold $&source
-let held = v(xmacro.xarray.xs1_0.xc2.hs) - v(xmacro.xarray.xs1_0.xc2.hr)
+let held = v(xmacro.xarray.xs1_0.xc2_hs) - v(xmacro.xarray.xs1_0.xc2_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src1) at=$&sampled2
 echo cell 1 2 $&hold $&source
-let held = v(xmacro.xarray.xs1_0.xc3.hs) - v(xmacro.xarray.xs1_0.xc3.hr)
+let held = v(xmacro.xarray.xs1_0.xc3_hs) - v(xmacro.xarray.xs1_0.xc3_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src1) at=$&sampled3
 echo cell 1 3 $&hold $&source
-let held = v(xmacro.xarray.xs1_1.xc0.hs) - v(xmacro.xarray.xs1_1.xc0.hr)
+let held = v(xmacro.xarray.xs1_1.xc0_hs) - v(xmacro.xarray.xs1_1.xc0_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src1) at=$&sampled4
 echo cell 1 4 $&hold $&source
-let held = v(xmacro.xarray.xs1_1.xc1.hs) - v(xmacro.xarray.xs1_1.xc1.hr)
+let held = v(xmacro.xarray.xs1_1.xc1_hs) - v(xmacro.xarray.xs1_1.xc1_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src1) at=$&sampled5
 echo cell 1 5 $&hold $&source
-let held = v(xmacro.xarray.xs1_1.xc2.hs) - v(xmacro.xarray.xs1_1.xc2.hr)
+let held = v(xmacro.xarray.xs1_1.xc2_hs) - v(xmacro.xarray.xs1_1.xc2_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src1) at=$&sampled6
 echo cell 1 6 $&hold $&source
-let held = v(xmacro.xarray.xs1_1.xc3.hs) - v(xmacro.xarray.xs1_1.xc3.hr)
+let held = v(xmacro.xarray.xs1_1.xc3_hs) - v(xmacro.xarray.xs1_1.xc3_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src1) at=$&sampled7
 echo cell 1 7 $&hold $&source
-let held = v(xmacro.xarray.xs1_2.xc0.hs) - v(xmacro.xarray.xs1_2.xc0.hr)
+let held = v(xmacro.xarray.xs1_2.xc0_hs) - v(xmacro.xarray.xs1_2.xc0_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src1) at=$&sampled8
 echo cell 1 8 $&hold $&source
-let held = v(xmacro.xarray.xs1_2.xc1.hs) - v(xmacro.xarray.xs1_2.xc1.hr)
+let held = v(xmacro.xarray.xs1_2.xc1_hs) - v(xmacro.xarray.xs1_2.xc1_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src1) at=$&sampled9
 echo cell 1 9 $&hold $&source
-let held = v(xmacro.xarray.xs1_2.xc2.hs) - v(xmacro.xarray.xs1_2.xc2.hr)
+let held = v(xmacro.xarray.xs1_2.xc2_hs) - v(xmacro.xarray.xs1_2.xc2_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src1) at=$&sampled10
 echo cell 1 10 $&hold $&source
-let held = v(xmacro.xarray.xs1_2.xc3.hs) - v(xmacro.xarray.xs1_2.xc3.hr)
+let held = v(xmacro.xarray.xs1_2.xc3_hs) - v(xmacro.xarray.xs1_2.xc3_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src1) at=$&sampled11
 echo cell 1 11 $&hold $&source
-let held = v(xmacro.xarray.xs1_3.xc0.hs) - v(xmacro.xarray.xs1_3.xc0.hr)
+let held = v(xmacro.xarray.xs1_3.xc0_hs) - v(xmacro.xarray.xs1_3.xc0_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src1) at=$&sampled12
 echo cell 1 12 $&hold $&source
-let held = v(xmacro.xarray.xs1_3.xc1.hs) - v(xmacro.xarray.xs1_3.xc1.hr)
+let held = v(xmacro.xarray.xs1_3.xc1_hs) - v(xmacro.xarray.xs1_3.xc1_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src1) at=$&sampled13
 echo cell 1 13 $&hold $&source
-let held = v(xmacro.xarray.xs1_3.xc2.hs) - v(xmacro.xarray.xs1_3.xc2.hr)
+let held = v(xmacro.xarray.xs1_3.xc2_hs) - v(xmacro.xarray.xs1_3.xc2_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src1) at=$&sampled14
 echo cell 1 14 $&hold $&source
-let held = v(xmacro.xarray.xs1_3.xc3.hs) - v(xmacro.xarray.xs1_3.xc3.hr)
+let held = v(xmacro.xarray.xs1_3.xc3_hs) - v(xmacro.xarray.xs1_3.xc3_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src1) at=$&sampled15
 echo cell 1 15 $&hold $&source
-let held = v(xmacro.xarray.xs2_0.xc0.hs) - v(xmacro.xarray.xs2_0.xc0.hr)
+let held = v(xmacro.xarray.xs2_0.xc0_hs) - v(xmacro.xarray.xs2_0.xc0_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src2) at=$&sampled0
 echo cell 2 0 $&hold $&source
-let held = v(xmacro.xarray.xs2_0.xc1.hs) - v(xmacro.xarray.xs2_0.xc1.hr)
+let held = v(xmacro.xarray.xs2_0.xc1_hs) - v(xmacro.xarray.xs2_0.xc1_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src2) at=$&sampled1
 echo cell 2 1 $&hold $&source
-let held = v(xmacro.xarray.xs2_0.xc2.hs) - v(xmacro.xarray.xs2_0.xc2.hr)
+let held = v(xmacro.xarray.xs2_0.xc2_hs) - v(xmacro.xarray.xs2_0.xc2_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src2) at=$&sampled2
 echo cell 2 2 $&hold $&source
-let held = v(xmacro.xarray.xs2_0.xc3.hs) - v(xmacro.xarray.xs2_0.xc3.hr)
+let held = v(xmacro.xarray.xs2_0.xc3_hs) - v(xmacro.xarray.xs2_0.xc3_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src2) at=$&sampled3
 echo cell 2 3 $&hold $&source
-let held = v(xmacro.xarray.xs2_1.xc0.hs) - v(xmacro.xarray.xs2_1.xc0.hr)
+let held = v(xmacro.xarray.xs2_1.xc0_hs) - v(xmacro.xarray.xs2_1.xc0_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src2) at=$&sampled4
 echo cell 2 4 $&hold $&source
-let held = v(xmacro.xarray.xs2_1.xc1.hs) - v(xmacro.xarray.xs2_1.xc1.hr)
+let held = v(xmacro.xarray.xs2_1.xc1_hs) - v(xmacro.xarray.xs2_1.xc1_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src2) at=$&sampled5
 echo cell 2 5 $&hold $&source
-let held = v(xmacro.xarray.xs2_1.xc2.hs) - v(xmacro.xarray.xs2_1.xc2.hr)
+let held = v(xmacro.xarray.xs2_1.xc2_hs) - v(xmacro.xarray.xs2_1.xc2_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src2) at=$&sampled6
 echo cell 2 6 $&hold $&source
-let held = v(xmacro.xarray.xs2_1.xc3.hs) - v(xmacro.xarray.xs2_1.xc3.hr)
+let held = v(xmacro.xarray.xs2_1.xc3_hs) - v(xmacro.xarray.xs2_1.xc3_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src2) at=$&sampled7
 echo cell 2 7 $&hold $&source
-let held = v(xmacro.xarray.xs2_2.xc0.hs) - v(xmacro.xarray.xs2_2.xc0.hr)
+let held = v(xmacro.xarray.xs2_2.xc0_hs) - v(xmacro.xarray.xs2_2.xc0_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src2) at=$&sampled8
 echo cell 2 8 $&hold $&source
-let held = v(xmacro.xarray.xs2_2.xc1.hs) - v(xmacro.xarray.xs2_2.xc1.hr)
+let held = v(xmacro.xarray.xs2_2.xc1_hs) - v(xmacro.xarray.xs2_2.xc1_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src2) at=$&sampled9
 echo cell 2 9 $&hold $&source
-let held = v(xmacro.xarray.xs2_2.xc2.hs) - v(xmacro.xarray.xs2_2.xc2.hr)
+let held = v(xmacro.xarray.xs2_2.xc2_hs) - v(xmacro.xarray.xs2_2.xc2_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src2) at=$&sampled10
 echo cell 2 10 $&hold $&source
-let held = v(xmacro.xarray.xs2_2.xc3.hs) - v(xmacro.xarray.xs2_2.xc3.hr)
+let held = v(xmacro.xarray.xs2_2.xc3_hs) - v(xmacro.xarray.xs2_2.xc3_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src2) at=$&sampled11
 echo cell 2 11 $&hold $&source
-let held = v(xmacro.xarray.xs2_3.xc0.hs) - v(xmacro.xarray.xs2_3.xc0.hr)
+let held = v(xmacro.xarray.xs2_3.xc0_hs) - v(xmacro.xarray.xs2_3.xc0_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src2) at=$&sampled12
 echo cell 2 12 $&hold $&source
-let held = v(xmacro.xarray.xs2_3.xc1.hs) - v(xmacro.xarray.xs2_3.xc1.hr)
+let held = v(xmacro.xarray.xs2_3.xc1_hs) - v(xmacro.xarray.xs2_3.xc1_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src2) at=$&sampled13
 echo cell 2 13 $&hold $&source
-let held = v(xmacro.xarray.xs2_3.xc2.hs) - v(xmacro.xarray.xs2_3.xc2.hr)
+let held = v(xmacro.xarray.xs2_3.xc2_hs) - v(xmacro.xarray.xs2_3.xc2_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src2) at=$&sampled14
 echo cell 2 14 $&hold $&source
-let held = v(xmacro.xarray.xs2_3.xc3.hs) - v(xmacro.xarray.xs2_3.xc3.hr)
+let held = v(xmacro.xarray.xs2_3.xc3_hs) - v(xmacro.xarray.xs2_3.xc3_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src2) at=$&sampled15
 echo cell 2 15 $&hold $&source
-let held = v(xmacro.xarray.xs3_0.xc0.hs) - v(xmacro.xarray.xs3_0.xc0.hr)
+let held = v(xmacro.xarray.xs3_0.xc0_hs) - v(xmacro.xarray.xs3_0.xc0_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src3) at=$&sampled0
 echo cell 3 0 $&hold $&source
-let held = v(xmacro.xarray.xs3_0.xc1.hs) - v(xmacro.xarray.xs3_0.xc1.hr)
+let held = v(xmacro.xarray.xs3_0.xc1_hs) - v(xmacro.xarray.xs3_0.xc1_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src3) at=$&sampled1
 echo cell 3 1 $&hold $&source
-let held = v(xmacro.xarray.xs3_0.xc2.hs) - v(xmacro.xarray.xs3_0.xc2.hr)
+let held = v(xmacro.xarray.xs3_0.xc2_hs) - v(xmacro.xarray.xs3_0.xc2_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src3) at=$&sampled2
 echo cell 3 2 $&hold $&source
-let held = v(xmacro.xarray.xs3_0.xc3.hs) - v(xmacro.xarray.xs3_0.xc3.hr)
+let held = v(xmacro.xarray.xs3_0.xc3_hs) - v(xmacro.xarray.xs3_0.xc3_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src3) at=$&sampled3
 echo cell 3 3 $&hold $&source
-let held = v(xmacro.xarray.xs3_1.xc0.hs) - v(xmacro.xarray.xs3_1.xc0.hr)
+let held = v(xmacro.xarray.xs3_1.xc0_hs) - v(xmacro.xarray.xs3_1.xc0_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src3) at=$&sampled4
 echo cell 3 4 $&hold $&source
-let held = v(xmacro.xarray.xs3_1.xc1.hs) - v(xmacro.xarray.xs3_1.xc1.hr)
+let held = v(xmacro.xarray.xs3_1.xc1_hs) - v(xmacro.xarray.xs3_1.xc1_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src3) at=$&sampled5
 echo cell 3 5 $&hold $&source
-let held = v(xmacro.xarray.xs3_1.xc2.hs) - v(xmacro.xarray.xs3_1.xc2.hr)
+let held = v(xmacro.xarray.xs3_1.xc2_hs) - v(xmacro.xarray.xs3_1.xc2_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src3) at=$&sampled6
 echo cell 3 6 $&hold $&source
-let held = v(xmacro.xarray.xs3_1.xc3.hs) - v(xmacro.xarray.xs3_1.xc3.hr)
+let held = v(xmacro.xarray.xs3_1.xc3_hs) - v(xmacro.xarray.xs3_1.xc3_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src3) at=$&sampled7
 echo cell 3 7 $&hold $&source
-let held = v(xmacro.xarray.xs3_2.xc0.hs) - v(xmacro.xarray.xs3_2.xc0.hr)
+let held = v(xmacro.xarray.xs3_2.xc0_hs) - v(xmacro.xarray.xs3_2.xc0_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src3) at=$&sampled8
 echo cell 3 8 $&hold $&source
-let held = v(xmacro.xarray.xs3_2.xc1.hs) - v(xmacro.xarray.xs3_2.xc1.hr)
+let held = v(xmacro.xarray.xs3_2.xc1_hs) - v(xmacro.xarray.xs3_2.xc1_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src3) at=$&sampled9
 echo cell 3 9 $&hold $&source
-let held = v(xmacro.xarray.xs3_2.xc2.hs) - v(xmacro.xarray.xs3_2.xc2.hr)
+let held = v(xmacro.xarray.xs3_2.xc2_hs) - v(xmacro.xarray.xs3_2.xc2_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src3) at=$&sampled10
 echo cell 3 10 $&hold $&source
-let held = v(xmacro.xarray.xs3_2.xc3.hs) - v(xmacro.xarray.xs3_2.xc3.hr)
+let held = v(xmacro.xarray.xs3_2.xc3_hs) - v(xmacro.xarray.xs3_2.xc3_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src3) at=$&sampled11
 echo cell 3 11 $&hold $&source
-let held = v(xmacro.xarray.xs3_3.xc0.hs) - v(xmacro.xarray.xs3_3.xc0.hr)
+let held = v(xmacro.xarray.xs3_3.xc0_hs) - v(xmacro.xarray.xs3_3.xc0_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src3) at=$&sampled12
 echo cell 3 12 $&hold $&source
-let held = v(xmacro.xarray.xs3_3.xc1.hs) - v(xmacro.xarray.xs3_3.xc1.hr)
+let held = v(xmacro.xarray.xs3_3.xc1_hs) - v(xmacro.xarray.xs3_3.xc1_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src3) at=$&sampled13
 echo cell 3 13 $&hold $&source
-let held = v(xmacro.xarray.xs3_3.xc2.hs) - v(xmacro.xarray.xs3_3.xc2.hr)
+let held = v(xmacro.xarray.xs3_3.xc2_hs) - v(xmacro.xarray.xs3_3.xc2_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src3) at=$&sampled14
 echo cell 3 14 $&hold $&source
-let held = v(xmacro.xarray.xs3_3.xc3.hs) - v(xmacro.xarray.xs3_3.xc3.hr)
+let held = v(xmacro.xarray.xs3_3.xc3_hs) - v(xmacro.xarray.xs3_3.xc3_hr)
 meas tran hold find held at=3.35u
 meas tran source find v(src3) at=$&sampled15
 echo cell 3 15 $&hold $&source

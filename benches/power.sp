@@ -5,13 +5,15 @@ power of the whole macro while reading
 .include sequencer_logic.sp
 
 * SUPPLIES
-* The run starts from zero with the supplies ramping over 0.5 us: the whole macro's operating point
-* does not converge, and a ramp is how it powers up anyway.
-VDDA vdda 0 pwl(0 0 0.5u {vdd})
-VDDD vddd 0 pwl(0 0 0.5u {vddd})
+* The run starts from zero with the supplies ramping over 1 us: the whole macro's operating point
+* does not converge, and a ramp is how it powers up anyway. Over 0.5 us, with the 20 ns maximum
+* step, the run stopped at ss on 'timestep too small' at 0.35 us (node vref); over 1 us the first
+* 1.3 us ran at all five corners (scratch runs of this landing).
+VDDA vdda 0 pwl(0 0 1u {vdd})
+VDDD vddd 0 pwl(0 0 1u {vddd})
 * The host's buffers and the RTL have their own supply, outside the macro's power.
-VHOST vhost 0 pwl(0 0 0.5u {vddd})
-VREF vref_src 0 pwl(0 0 0.5u 2.1)
+VHOST vhost 0 pwl(0 0 1u {vddd})
+VREF vref_src 0 pwl(0 0 1u 2.1)
 RREF vref_src vref 50
 IBIAS vdda ibias 10u
 

@@ -38,49 +38,49 @@ VON ON 0 {vdd}
 XPATH VIN VREF IBIAS WE0 WE1 WE2 WE3 WEB0 WEB1 WEB2 WEB3 OFF OFF OFF OFF OFF OFF OFF OFF ON ON ON ON OFF VOUTP VOUTN VDDA 0 slicepath
 
 .control
-save v(xpath.xslice.xc0.hs) v(xpath.xslice.xc0.hr) v(xpath.xslice.xc0.xfs.s1) v(xpath.xslice.xc1.hs) v(xpath.xslice.xc1.hr) v(xpath.xslice.xc1.xfs.s1) v(xpath.xslice.xc2.hs) v(xpath.xslice.xc2.hr) v(xpath.xslice.xc2.xfs.s1) v(xpath.xslice.xc3.hs) v(xpath.xslice.xc3.hr) v(xpath.xslice.xc3.xfs.s1)
+save v(xpath.xslice.xc0_hs) v(xpath.xslice.xc0_hr) v(xpath.xslice.xc0_xfs_s1) v(xpath.xslice.xc1_hs) v(xpath.xslice.xc1_hr) v(xpath.xslice.xc1_xfs_s1) v(xpath.xslice.xc2_hs) v(xpath.xslice.xc2_hr) v(xpath.xslice.xc2_xfs_s1) v(xpath.xslice.xc3_hs) v(xpath.xslice.xc3_hr) v(xpath.xslice.xc3_xfs_s1)
 
 * EQUILIBRIUM OF SF1 WITH THE BOOST ON
 dc vsource 2.0 2.2 0.01
-meas dc equilibrium find v(xpath.xslice.xc0.xfs.s1) at=2.1
-meas dc below find v(xpath.xslice.xc0.xfs.s1) at=2.05
-meas dc above find v(xpath.xslice.xc0.xfs.s1) at=2.15
+meas dc equilibrium find v(xpath.xslice.xc0_xfs_s1) at=2.1
+meas dc below find v(xpath.xslice.xc0_xfs_s1) at=2.05
+meas dc above find v(xpath.xslice.xc0_xfs_s1) at=2.15
 let slope = (above - below) / 0.1
 
 * SINE
 tran 0.1n 270n
-meas tran source0 find v(xpath.xslice.xc0.xfs.s1) at=50n
-meas tran gate0 find v(xpath.xslice.xc0.hs) at=50n
-meas tran closed0 find v(xpath.xslice.xc0.hs) at=50.3n
-meas tran held0 find v(xpath.xslice.xc0.hs) at=90n
-meas tran source1 find v(xpath.xslice.xc1.xfs.s1) at=75n
-meas tran gate1 find v(xpath.xslice.xc1.hs) at=75n
-meas tran closed1 find v(xpath.xslice.xc1.hs) at=75.3n
-meas tran held1 find v(xpath.xslice.xc1.hs) at=115n
-meas tran source2 find v(xpath.xslice.xc2.xfs.s1) at=100n
-meas tran gate2 find v(xpath.xslice.xc2.hs) at=100n
-meas tran closed2 find v(xpath.xslice.xc2.hs) at=100.3n
-meas tran held2 find v(xpath.xslice.xc2.hs) at=140n
-meas tran source3 find v(xpath.xslice.xc3.xfs.s1) at=125n
-meas tran gate3 find v(xpath.xslice.xc3.hs) at=125n
-meas tran closed3 find v(xpath.xslice.xc3.hs) at=125.3n
-meas tran held3 find v(xpath.xslice.xc3.hs) at=165n
-meas tran source4 find v(xpath.xslice.xc0.xfs.s1) at=150n
-meas tran gate4 find v(xpath.xslice.xc0.hs) at=150n
-meas tran closed4 find v(xpath.xslice.xc0.hs) at=150.3n
-meas tran held4 find v(xpath.xslice.xc0.hs) at=190n
-meas tran source5 find v(xpath.xslice.xc1.xfs.s1) at=175n
-meas tran gate5 find v(xpath.xslice.xc1.hs) at=175n
-meas tran closed5 find v(xpath.xslice.xc1.hs) at=175.3n
-meas tran held5 find v(xpath.xslice.xc1.hs) at=215n
-meas tran source6 find v(xpath.xslice.xc2.xfs.s1) at=200n
-meas tran gate6 find v(xpath.xslice.xc2.hs) at=200n
-meas tran closed6 find v(xpath.xslice.xc2.hs) at=200.3n
-meas tran held6 find v(xpath.xslice.xc2.hs) at=240n
-meas tran source7 find v(xpath.xslice.xc3.xfs.s1) at=225n
-meas tran gate7 find v(xpath.xslice.xc3.hs) at=225n
-meas tran closed7 find v(xpath.xslice.xc3.hs) at=225.3n
-meas tran held7 find v(xpath.xslice.xc3.hs) at=265n
+meas tran source0 find v(xpath.xslice.xc0_xfs_s1) at=50n
+meas tran gate0 find v(xpath.xslice.xc0_hs) at=50n
+meas tran closed0 find v(xpath.xslice.xc0_hs) at=50.3n
+meas tran held0 find v(xpath.xslice.xc0_hs) at=90n
+meas tran source1 find v(xpath.xslice.xc1_xfs_s1) at=75n
+meas tran gate1 find v(xpath.xslice.xc1_hs) at=75n
+meas tran closed1 find v(xpath.xslice.xc1_hs) at=75.3n
+meas tran held1 find v(xpath.xslice.xc1_hs) at=115n
+meas tran source2 find v(xpath.xslice.xc2_xfs_s1) at=100n
+meas tran gate2 find v(xpath.xslice.xc2_hs) at=100n
+meas tran closed2 find v(xpath.xslice.xc2_hs) at=100.3n
+meas tran held2 find v(xpath.xslice.xc2_hs) at=140n
+meas tran source3 find v(xpath.xslice.xc3_xfs_s1) at=125n
+meas tran gate3 find v(xpath.xslice.xc3_hs) at=125n
+meas tran closed3 find v(xpath.xslice.xc3_hs) at=125.3n
+meas tran held3 find v(xpath.xslice.xc3_hs) at=165n
+meas tran source4 find v(xpath.xslice.xc0_xfs_s1) at=150n
+meas tran gate4 find v(xpath.xslice.xc0_hs) at=150n
+meas tran closed4 find v(xpath.xslice.xc0_hs) at=150.3n
+meas tran held4 find v(xpath.xslice.xc0_hs) at=190n
+meas tran source5 find v(xpath.xslice.xc1_xfs_s1) at=175n
+meas tran gate5 find v(xpath.xslice.xc1_hs) at=175n
+meas tran closed5 find v(xpath.xslice.xc1_hs) at=175.3n
+meas tran held5 find v(xpath.xslice.xc1_hs) at=215n
+meas tran source6 find v(xpath.xslice.xc2_xfs_s1) at=200n
+meas tran gate6 find v(xpath.xslice.xc2_hs) at=200n
+meas tran closed6 find v(xpath.xslice.xc2_hs) at=200.3n
+meas tran held6 find v(xpath.xslice.xc2_hs) at=240n
+meas tran source7 find v(xpath.xslice.xc3_xfs_s1) at=225n
+meas tran gate7 find v(xpath.xslice.xc3_hs) at=225n
+meas tran closed7 find v(xpath.xslice.xc3_hs) at=225.3n
+meas tran held7 find v(xpath.xslice.xc3_hs) at=265n
 
 * SLOW CAPTURES
 * The same clocking with the input at rest at the levels that the rising and the falling samples
@@ -92,55 +92,55 @@ set fallinglevel = "$&falling"
 echo slow captures at $risinglevel V and $fallinglevel V
 alter @vsource[sin] = [ $risinglevel 0 20Meg ]
 tran 0.1n 270n
-meas tran slowclosed0 find v(xpath.xslice.xc0.hs) at=50.3n
-meas tran slowheld0 find v(xpath.xslice.xc0.hs) at=90n
+meas tran slowclosed0 find v(xpath.xslice.xc0_hs) at=50.3n
+meas tran slowheld0 find v(xpath.xslice.xc0_hs) at=90n
 let slowmove0 = slowheld0 - slowclosed0
-meas tran slowclosed1 find v(xpath.xslice.xc1.hs) at=75.3n
-meas tran slowheld1 find v(xpath.xslice.xc1.hs) at=115n
+meas tran slowclosed1 find v(xpath.xslice.xc1_hs) at=75.3n
+meas tran slowheld1 find v(xpath.xslice.xc1_hs) at=115n
 let slowmove1 = slowheld1 - slowclosed1
-meas tran slowclosed2 find v(xpath.xslice.xc2.hs) at=100.3n
-meas tran slowheld2 find v(xpath.xslice.xc2.hs) at=140n
+meas tran slowclosed2 find v(xpath.xslice.xc2_hs) at=100.3n
+meas tran slowheld2 find v(xpath.xslice.xc2_hs) at=140n
 let slowmove2 = slowheld2 - slowclosed2
-meas tran slowclosed3 find v(xpath.xslice.xc3.hs) at=125.3n
-meas tran slowheld3 find v(xpath.xslice.xc3.hs) at=165n
+meas tran slowclosed3 find v(xpath.xslice.xc3_hs) at=125.3n
+meas tran slowheld3 find v(xpath.xslice.xc3_hs) at=165n
 let slowmove3 = slowheld3 - slowclosed3
-meas tran slowclosed4 find v(xpath.xslice.xc0.hs) at=150.3n
-meas tran slowheld4 find v(xpath.xslice.xc0.hs) at=190n
+meas tran slowclosed4 find v(xpath.xslice.xc0_hs) at=150.3n
+meas tran slowheld4 find v(xpath.xslice.xc0_hs) at=190n
 let slowmove4 = slowheld4 - slowclosed4
-meas tran slowclosed5 find v(xpath.xslice.xc1.hs) at=175.3n
-meas tran slowheld5 find v(xpath.xslice.xc1.hs) at=215n
+meas tran slowclosed5 find v(xpath.xslice.xc1_hs) at=175.3n
+meas tran slowheld5 find v(xpath.xslice.xc1_hs) at=215n
 let slowmove5 = slowheld5 - slowclosed5
-meas tran slowclosed6 find v(xpath.xslice.xc2.hs) at=200.3n
-meas tran slowheld6 find v(xpath.xslice.xc2.hs) at=240n
+meas tran slowclosed6 find v(xpath.xslice.xc2_hs) at=200.3n
+meas tran slowheld6 find v(xpath.xslice.xc2_hs) at=240n
 let slowmove6 = slowheld6 - slowclosed6
-meas tran slowclosed7 find v(xpath.xslice.xc3.hs) at=225.3n
-meas tran slowheld7 find v(xpath.xslice.xc3.hs) at=265n
+meas tran slowclosed7 find v(xpath.xslice.xc3_hs) at=225.3n
+meas tran slowheld7 find v(xpath.xslice.xc3_hs) at=265n
 let slowmove7 = slowheld7 - slowclosed7
 alter @vsource[sin] = [ $fallinglevel 0 20Meg ]
 tran 0.1n 270n
-meas tran slowclosed0 find v(xpath.xslice.xc0.hs) at=50.3n
-meas tran slowheld0 find v(xpath.xslice.xc0.hs) at=90n
+meas tran slowclosed0 find v(xpath.xslice.xc0_hs) at=50.3n
+meas tran slowheld0 find v(xpath.xslice.xc0_hs) at=90n
 let slowmove0 = slowheld0 - slowclosed0
-meas tran slowclosed1 find v(xpath.xslice.xc1.hs) at=75.3n
-meas tran slowheld1 find v(xpath.xslice.xc1.hs) at=115n
+meas tran slowclosed1 find v(xpath.xslice.xc1_hs) at=75.3n
+meas tran slowheld1 find v(xpath.xslice.xc1_hs) at=115n
 let slowmove1 = slowheld1 - slowclosed1
-meas tran slowclosed2 find v(xpath.xslice.xc2.hs) at=100.3n
-meas tran slowheld2 find v(xpath.xslice.xc2.hs) at=140n
+meas tran slowclosed2 find v(xpath.xslice.xc2_hs) at=100.3n
+meas tran slowheld2 find v(xpath.xslice.xc2_hs) at=140n
 let slowmove2 = slowheld2 - slowclosed2
-meas tran slowclosed3 find v(xpath.xslice.xc3.hs) at=125.3n
-meas tran slowheld3 find v(xpath.xslice.xc3.hs) at=165n
+meas tran slowclosed3 find v(xpath.xslice.xc3_hs) at=125.3n
+meas tran slowheld3 find v(xpath.xslice.xc3_hs) at=165n
 let slowmove3 = slowheld3 - slowclosed3
-meas tran slowclosed4 find v(xpath.xslice.xc0.hs) at=150.3n
-meas tran slowheld4 find v(xpath.xslice.xc0.hs) at=190n
+meas tran slowclosed4 find v(xpath.xslice.xc0_hs) at=150.3n
+meas tran slowheld4 find v(xpath.xslice.xc0_hs) at=190n
 let slowmove4 = slowheld4 - slowclosed4
-meas tran slowclosed5 find v(xpath.xslice.xc1.hs) at=175.3n
-meas tran slowheld5 find v(xpath.xslice.xc1.hs) at=215n
+meas tran slowclosed5 find v(xpath.xslice.xc1_hs) at=175.3n
+meas tran slowheld5 find v(xpath.xslice.xc1_hs) at=215n
 let slowmove5 = slowheld5 - slowclosed5
-meas tran slowclosed6 find v(xpath.xslice.xc2.hs) at=200.3n
-meas tran slowheld6 find v(xpath.xslice.xc2.hs) at=240n
+meas tran slowclosed6 find v(xpath.xslice.xc2_hs) at=200.3n
+meas tran slowheld6 find v(xpath.xslice.xc2_hs) at=240n
 let slowmove6 = slowheld6 - slowclosed6
-meas tran slowclosed7 find v(xpath.xslice.xc3.hs) at=225.3n
-meas tran slowheld7 find v(xpath.xslice.xc3.hs) at=265n
+meas tran slowclosed7 find v(xpath.xslice.xc3_hs) at=225.3n
+meas tran slowheld7 find v(xpath.xslice.xc3_hs) at=265n
 let slowmove7 = slowheld7 - slowclosed7
 
 * ERRORS

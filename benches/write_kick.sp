@@ -62,13 +62,13 @@ XPATH VIN VREF IBIAS WE0 WE1 WE2 WE3 WEB0 WEB1 WEB2 WEB3 OFF OFF OFF OFF OFF OFF
 .tran 0.5n 795n
 .control
 set num_threads=1
-save v(xpath.xslice.xc0.hs) v(xpath.xslice.xc0.hr) v(xpath.xslice.xc1.hs) v(xpath.xslice.xc1.hr) v(xpath.xslice.xc2.hs) v(xpath.xslice.xc2.hr) v(xpath.xslice.xc3.hs) v(xpath.xslice.xc3.hr)
+save v(xpath.xslice.xc0_hs) v(xpath.xslice.xc0_hr) v(xpath.xslice.xc1_hs) v(xpath.xslice.xc1_hr) v(xpath.xslice.xc2_hs) v(xpath.xslice.xc2_hr) v(xpath.xslice.xc3_hs) v(xpath.xslice.xc3_hr)
 run
 rusage totiter traniter tranpoints trancuriters
-let held0 = v(xpath.xslice.xc0.hs) - v(xpath.xslice.xc0.hr)
-let held1 = v(xpath.xslice.xc1.hs) - v(xpath.xslice.xc1.hr)
-let held2 = v(xpath.xslice.xc2.hs) - v(xpath.xslice.xc2.hr)
-let held3 = v(xpath.xslice.xc3.hs) - v(xpath.xslice.xc3.hr)
+let held0 = v(xpath.xslice.xc0_hs) - v(xpath.xslice.xc0_hr)
+let held1 = v(xpath.xslice.xc1_hs) - v(xpath.xslice.xc1_hr)
+let held2 = v(xpath.xslice.xc2_hs) - v(xpath.xslice.xc2_hr)
+let held3 = v(xpath.xslice.xc3_hs) - v(xpath.xslice.xc3_hr)
 * Each held value 40 ns after its host edge, the cell still holding.
 let kick_mv = 0
 meas tran opposite11 find held3 at=365n
