@@ -1,6 +1,7 @@
 # Design failures
 
-Each entry is a failure met in a run, its cause and the fix. All runs are on the schematic.
+Each entry is a failure met in a run, its cause and the fix. Runs are on the schematic unless the
+entry says extracted (the drawn slice, from Magic through signoff).
 
 ## Sampling cell and followers
 
@@ -66,6 +67,34 @@ Each entry is a failure met in a run, its cause and the fix. All runs are on the
   corners; only a lower on-resistance overall does, which the pmos junction's droop at ff (1 mV
   row) forbids at this cap. Reverted; attempt 1 of 3, the row is pending.
 
+## Drawn slice
+
+- **Bus tracks unbalanced** (extracted capacitances of the first drawing): BUSS had 24.6 fF to
+  VDDA, BUSR 19.7 fF to VIN, and the buses 19.7 fF to each other, from the track order. Fix: VSSA
+  shields and the VDDA track between the buses: 20.6 and 19.9 fF to VDDA, 0.28 fF to VIN each,
+  1.08 fF between buses.
+- **Neighbouring cells' hold capacitors 2 um apart** (1.4 fF, and the same across abutting
+  slices): each cell's halves were mirrored with their wiring stacks facing. Fix: mirrored the other
+  way, so a cell's own two capacitors face; coupling between cells at most 0.25 fF, except 0.63 fF
+  from S2 to the replica's control node.
+- **VIN on the lowest track sat above the hold stacks** (1.04 fF to the signal hold node, 0.33 fF
+  to the reference). Fix: a VSSA shield as the lowest track and the VIN riser moved: 0.72 and
+  0.07 fF, the rest from the two-finger gates' Metal1. This coupling moves the 2.1 V cell of the
+  droop bench by 0.52 mV (extracted) against 0.016 mV (schematic); the droop row holds.
+- **Magic's netlist made every slice bench 2.7 times dearer**: it gives each gate finger as its own
+  transistor (214 against 77). Fix: layout/merge.py joins each device's fingers again with their
+  widths, areas and perimeters summed, every wiring capacitor kept (make extracted): droop at ff
+  within 0.5 uV and bandwidth within 0.01 MHz of Magic's netlist at a third of the CPU. On the old
+  supply deck at fs, VIN 2.6 V, it stopped on the supply ramp (timestep too small at 306 ns); the
+  supply bench of this landing runs on it.
+- **The cell benches' probes saved nothing on the extracted slice**: signoff renames a schematic
+  probe to the extracted net only for a slice placed in the deck itself. Fix: the benches probe
+  the extracted names (xc0_hs); listed in signoff/pending as a tool item.
+- **Supply error at fs larger on the extracted slice** (layout helper's runs on the old supply
+  deck: 1.28 mV at the output at VIN 1.6 V against 0.93 mV on the schematic; about 0.77 mV
+  input-referred). Moving every VDDA wiring capacitance to VSSA, or adding 80 fF of well per bus,
+  changed nothing. The cause is open; the supply row is pending.
+
 ## Readout
 
 - **Differential phase margin 30 deg at the top code** (loop bench). The 16 tap switches load each
@@ -98,6 +127,19 @@ Each entry is a failure met in a run, its cause and the fix. All runs are on the
   the sampled part alone is 118.9 uV and the total 257.5 uV (noise bench, schematic).
 
 ## Level shifters and sequencer
+
+- **Select decode could glitch** (design review R17): CSEL and RSEL were decoded from a
+  multi-bit address; a zero-delay RTL bench cannot see the glitch. Fix: registered one-hot
+  outputs, and a yosys test that every select, write-enable, PTR and END bit comes from a
+  flip-flop (it fails on the old RTL).
+- **PTR was checked only during scans**: a PTR driven from the live pointer passed. Fix: the logic
+  bench checks that PTR changes once a record (a scratch patch driving it live gives 1,037,827
+  failures).
+- **The planted counter fault at 16 read no stale cell**: 16 writes cover every cell. Fix: the
+  fault at 15, caught by the own row logic_stale_cells (109 stale slots against 0).
+- **Whole-macro pattern stopped on its supply ramp at ss** ('timestep too small' at 0.32 to
+  0.35 us, node vref) once its maximum step was 20 ns, with trtol 3 and with trtol 1. Fix: the
+  supplies ramp over 1 us; the first 1.3 us then ran at all five corners. trtol stays 1.
 
 - **Select gap 4.85 ns at fs** (lvlshift bench), under the 5 ns bound: with a 10 x 10 um capacitor
   the turn-on RC was too short at the fast corners. Fix: 12 x 12 um, giving at least 6.42 ns over
