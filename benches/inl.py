@@ -6,8 +6,13 @@ code, and each cell's offset and gain are fitted. At ss and fs the bottom and to
 and fitted too (trim switches at the ends of their range). The figure is the worst INL.
 
 One ngspice process runs every code in turn: the deck is loaded once in ngspice's pipe mode, and
-each code is a transient run from power-up after the trim pins' sources are altered, so the code
-that the procedure picks from the middle code's readings is run in the same process.
+each code is a transient run from power-up after the gain code's sources are altered, so the code
+that the procedure picks from the middle code's readings is run in the same process; a picked code
+equal to the middle code takes the middle code's readings, as the tester would.
+
+A run holds its gain code, so the four gain-code shifters never switch: their outputs sit at the
+rails, and sources that follow VDDA stand in for them (G at VDDA for a 1, GB at VDDA for a 0). The
+write-enable and select lines, which switch, keep their kit buffers and shifters.
 """
 
 import os
@@ -24,7 +29,7 @@ from trim import LEVELS, TrimError, fit_cells, inl_pct_fs, pick_code  # noqa: E4
 
 MID_CODE = 8
 CELLS = 4
-START_S = 3e-6           # bias and readout settled after the supply ramp
+START_S = 2e-6           # bias and readout settled after the 0.5 us supply ramp (start-up row: <= 2.2 us from a 1 us ramp)
 LEVEL_S = 2.2e-6         # four writes, then four reads of 500 ns
 WRITE_PERIOD_S = 25e-9
 SLOT_S = 500e-9
@@ -63,8 +68,14 @@ def schedule():
     return writes, reads
 
 
+def stop_s():
+    """The end of a run: just past the last reading."""
+    _, reads = schedule()
+    return max(on for windows in reads.values() for on, _ in windows) + SAMPLE_S + 20e-9
+
+
 def deck(vddd):
-    """The circuit, with the trim pins at the middle code; each run sets them anew."""
+    """The circuit, with the gain code's lines at the middle code; each run sets them anew."""
     writes, reads = schedule()
     levels = [(0, LEVELS[0])]
     for index, level in enumerate(LEVELS):
@@ -89,17 +100,20 @@ def deck(vddd):
         lines.append(f"VCSEL{cell} csell{cell} 0 {pulses(reads[cell], vddd)}")
     lines.append(f"VRSEL rsell 0 {pulses(sorted(window for cell in range(CELLS) for window in reads[cell]), vddd)}")
     for bit in range(4):
-        lines.append(f"VGTRIM{bit} gtrim{bit} 0 {vddd * ((MID_CODE >> bit) & 1)}")
-    lines.append("XPATH vin vref ibias wel0 wel1 wel2 wel3 csell0 csell1 csell2 csell3 rsell gtrim0 gtrim1 gtrim2 gtrim3 voutp voutn vdda vddd 0 readpath")
+        lines.append(f"EG{bit} g{bit} 0 vdda 0 {(MID_CODE >> bit) & 1}")
+        lines.append(f"EGB{bit} gb{bit} 0 vdda 0 {1 - ((MID_CODE >> bit) & 1)}")
+    lines.append("XPATH vin vref ibias wel0 wel1 wel2 wel3 csell0 csell1 csell2 csell3 rsell g0 g1 g2 g3 gb0 gb1 gb2 gb3 voutp voutn vdda vddd 0 readpath")
     lines += [".option klu", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run_commands(code, vddd):
-    """The pipe-mode commands of one code's run: trim pins, transient and one reading a cell and level."""
+def run_commands(code):
+    """The pipe-mode commands of one code's run: gain-code sources, transient and one reading a cell and level."""
     _, reads = schedule()
-    lines = [f"alter vgtrim{bit} dc={vddd * ((code >> bit) & 1)}" for bit in range(4)]
-    lines += ["destroy all", f"tran 1n {START_S + len(LEVELS) * LEVEL_S:.6g} 0 {MAX_STEP_S:.6g} uic",
+    lines = []
+    for bit in range(4):
+        lines += [f"alter eg{bit} gain={(code >> bit) & 1}", f"alter egb{bit} gain={1 - ((code >> bit) & 1)}"]
+    lines += ["destroy all", f"tran 1n {stop_s():.6g} 0 {MAX_STEP_S:.6g} uic", "rusage time tranpoints",
               "let vdiff = v(voutp) - v(voutn)"]
     for cell in range(CELLS):
         for index, (on, _) in enumerate(reads[cell]):
@@ -164,8 +178,8 @@ class Ngspice:
         self.log.write(self.process.stdout.read() if self.process.stdout else "")
 
 
-def simulate(spice, code, vddd):
-    text = spice.send(run_commands(code, vddd), f"the run at code {code}")
+def simulate(spice, code):
+    text = spice.send(run_commands(code), f"the run at code {code}")
     return {name: np.array(values) for name, values in parse(text).items()}
 
 
@@ -179,11 +193,11 @@ def main():
         spice = Ngspice(folder, "inl.sp", log)
         try:
             spice.send(["save v(voutp) v(voutn)"], "loading the deck")
-            readings = {MID_CODE: simulate(spice, MID_CODE, vddd)}
+            readings = {MID_CODE: simulate(spice, MID_CODE)}
             picked = pick_code(readings[MID_CODE], MID_CODE)
             for code in dict.fromkeys([picked, *ends]):
                 if code not in readings:
-                    readings[code] = simulate(spice, code, vddd)
+                    readings[code] = simulate(spice, code)
             results = {code: inl_pct_fs(fit_cells(readings[code])) for code in sorted({picked, *ends})}
         except (BenchError, TrimError) as error:
             print(f"inl: {error}", file=sys.stderr)

@@ -1,8 +1,11 @@
 * One slice of channel 0 with the readout, as the slice benches use it. readpath takes the host's
-* 1.2 V logic through kit buffers and the macro's level shifters; slicepath, which the cell benches
+* 1.2 V write-enable and select logic through kit buffers and the macro's level shifters. The gain
+* code's lines G0..G3 and GB0..GB3 are pins: a run holds its code, and a static shifter's outputs sit
+* at the rails (G at VDDA for a 1 and GB at VDDA for a 0), so the bench drives them from sources that
+* follow VDDA in place of four shifters that never switch. slicepath, which the cell benches
 * drive with their own write and select edges, holds the slice, the other 60 cells' deselected
 * followers on the buses, the bias block, the readout and the SAR's 4 pF per side.
-.subckt readpath VIN VREF IBIAS WEL0 WEL1 WEL2 WEL3 CSELL0 CSELL1 CSELL2 CSELL3 RSELL GTRIM0 GTRIM1 GTRIM2 GTRIM3 VOUTP VOUTN VDDA VDDD VSSA
+.subckt readpath VIN VREF IBIAS WEL0 WEL1 WEL2 WEL3 CSELL0 CSELL1 CSELL2 CSELL3 RSELL G0 G1 G2 G3 GB0 GB1 GB2 GB3 VOUTP VOUTN VDDA VDDD VSSA
 
 * HOST BUFFERS
 XBUFWE0 BWE0 WEL0 VDDD VSSA sg13g2_buf_1
@@ -25,10 +28,6 @@ XSHIFTCSEL1 BCSEL1 CSEL1 CSELB1 VDDD VDDA VSSA lvlshift
 XSHIFTCSEL2 BCSEL2 CSEL2 CSELB2 VDDD VDDA VSSA lvlshift
 XSHIFTCSEL3 BCSEL3 CSEL3 CSELB3 VDDD VDDA VSSA lvlshift
 XSHIFTRSEL BRSEL RSEL RSELB VDDD VDDA VSSA lvlshift
-XSHIFTGTRIM0 GTRIM0 G0 GB0 VDDD VDDA VSSA lvlshift
-XSHIFTGTRIM1 GTRIM1 G1 GB1 VDDD VDDA VSSA lvlshift
-XSHIFTGTRIM2 GTRIM2 G2 GB2 VDDD VDDA VSSA lvlshift
-XSHIFTGTRIM3 GTRIM3 G3 GB3 VDDD VDDA VSSA lvlshift
 
 * SLICE AND READOUT
 XPATH VIN VREF IBIAS WE0 WE1 WE2 WE3 WEB0 WEB1 WEB2 WEB3 RSEL CSEL0 CSEL1 CSEL2 CSEL3 G0 G1 G2 G3 GB0 GB1 GB2 GB3 VOUTP VOUTN VDDA VSSA slicepath
