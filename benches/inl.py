@@ -29,13 +29,17 @@ from trim import LEVELS, TrimError, fit_cells, inl_pct_fs, pick_code  # noqa: E4
 
 MID_CODE = 8
 CELLS = 4
-START_S = 2e-6           # bias and readout settled after the 0.5 us supply ramp (start-up row: <= 2.2 us from a 1 us ramp)
+START_S = 3e-6           # bias and readout settled after the supply ramp (at 2 us, level 1 still read 85 uV apart)
 LEVEL_S = 2.2e-6         # four writes, then four reads of 500 ns
 WRITE_PERIOD_S = 25e-9
 SLOT_S = 500e-9
 SAMPLE_S = 400e-9
 EDGE_S = 0.2e-9
 MAX_STEP_S = 5e-9
+# The truncation-error tolerance, not the maximum step, sets the timepoints (about 1,600 a us at
+# reltol 1e-4 and trtol 7). At tt, trtol 70 took 17,134 timepoints against 37,244 and moved no reading
+# of the middle code by more than 53 uV, most at the first levels; 50 keeps every reading nearer.
+TRTOL = 50
 
 
 class BenchError(RuntimeError):
@@ -103,7 +107,7 @@ def deck(vddd):
         lines.append(f"EG{bit} g{bit} 0 vdda 0 {(MID_CODE >> bit) & 1}")
         lines.append(f"EGB{bit} gb{bit} 0 vdda 0 {1 - ((MID_CODE >> bit) & 1)}")
     lines.append("XPATH vin vref ibias wel0 wel1 wel2 wel3 csell0 csell1 csell2 csell3 rsell g0 g1 g2 g3 gb0 gb1 gb2 gb3 voutp voutn vdda vddd 0 readpath")
-    lines += [".option klu", ".end"]
+    lines += [f".option klu trtol={TRTOL}", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -43,3 +43,15 @@ def test_schedule_writes_before_reads_and_keeps_slots_apart():
             assert read_off - read_on == pytest.approx(490e-9)
     starts = sorted(on for cell in range(4) for on, _ in reads[cell])
     assert min(b - a for a, b in zip(starts, starts[1:])) == pytest.approx(500e-9)
+
+
+def test_each_run_sets_every_gain_line_and_ends_after_its_last_reading():
+    for code in (0, 8, 15):
+        commands = inl.run_commands(code)
+        for bit in range(4):
+            high = (code >> bit) & 1
+            assert f"alter eg{bit} gain={high}" in commands
+            assert f"alter egb{bit} gain={1 - high}" in commands
+    _, reads = inl.schedule()
+    last = max(on for cell in range(4) for on, _ in reads[cell]) + inl.SAMPLE_S
+    assert last < inl.stop_s() <= last + 50e-9
