@@ -37,9 +37,9 @@ SAMPLE_S = 400e-9
 EDGE_S = 0.2e-9
 MAX_STEP_S = 5e-9
 # The truncation-error tolerance, not the maximum step, sets the timepoints (about 1,600 a us at
-# reltol 1e-4 and trtol 7). At tt, trtol 70 took 17,134 timepoints against 37,244 and moved no reading
-# of the middle code by more than 53 uV, most at the first levels; 50 keeps every reading nearer.
-TRTOL = 50
+# reltol 1e-4 and ngspice's trtol 7). trtol stays at 7: at 50 and at 70 a run stops with the timestep
+# too small at node ibias, 8 ns after a select line turns a cell onto the buses (tt code 8 and 15, ss
+# code 8), although at 70 the middle code's readings at tt were within 53 uV of trtol 7's.
 
 
 class BenchError(RuntimeError):
@@ -107,7 +107,7 @@ def deck(vddd):
         lines.append(f"EG{bit} g{bit} 0 vdda 0 {(MID_CODE >> bit) & 1}")
         lines.append(f"EGB{bit} gb{bit} 0 vdda 0 {1 - ((MID_CODE >> bit) & 1)}")
     lines.append("XPATH vin vref ibias wel0 wel1 wel2 wel3 csell0 csell1 csell2 csell3 rsell g0 g1 g2 g3 gb0 gb1 gb2 gb3 voutp voutn vdda vddd 0 readpath")
-    lines += [f".option klu trtol={TRTOL}", ".end"]
+    lines += [".option klu", ".end"]
     return "\n".join(lines) + "\n"
 
 
