@@ -25,57 +25,64 @@ d_cosim (Icarus).
 
 ## Results
 
-All figures are from the schematic; no block is drawn or extracted yet. "CI" is the first run of
-`.ci/run` on a clean clone in this landing (stopped before the end, see below), with the 6 um
-transmission gate; "dev" is `signoff sim` of one bench at one corner (with the 4 um gate unless
-the text says otherwise);
-"helper" is a block-level `signoff sim` run made while the block was designed. The whole `signoff
-run` has not yet finished in one piece, so no verdict line is quoted.
+Figures of this landing come from single-bench runs (`signoff sim`, one corner or a few) made while
+the work went on, named "dev" below, on the netlist as it lands except where the run column says
+otherwise. The whole `.ci/run` was **not run on this landing**: the session ran out before it, so
+no figure here is a CI figure, no verdict line is quoted, and the CI time and CPU budget (design
+review R13; .ci/run now prints both) have no figure yet (pending ci_time). "ext" is the drawn
+slice, extracted (fingers joined, layout/merge.py); "sch" is the schematic slice.
 
-| row | limit | tt | ss | ff | sf | fs | run |
-|---|---|---|---|---|---|---|---|
-| INL after trim (% FS) | <= 0.4 | 0.155 | 0.119 | 0.214 | 0.183 | 0.052 | CI |
-| noise, with kT/C (uV rms, estimate) | <= 300 | 162 | 136 | 199 | 176 | 156 | CI |
-| supply error (mV) | <= 0.5 | 0.426 | 0.496 | 0.352 | 0.389 | **0.658** | CI |
-| supply error, 4 um gate (mV) | <= 0.5 | | | | | **0.555** | dev |
-| settle at 400 ns (% FS) | <= 0.05 | 0.00015 | 0.00004 | 0.00054 | 0.0053 | 0.00006 | CI |
-| first select after idle (% FS) | <= 0.05 | 0.00011 | 0.00004 | 0.00039 | 0.00010 | 0.00002 | helper |
-| droop, 125 C (mV) | <= 1.0 | 0.622 | 0.588 | **1.144** | 0.654 | 0.738 | CI |
-| droop, 125 C, 4 um gate (mV) | <= 1.0 | | | 0.773 | | | dev |
-| sampling bandwidth (MHz) | >= 40 | 105 | 73.3 | 123 | 73.3 | 96.5 | CI |
-| sampling bandwidth, 4 um gate (MHz) | >= 40 | | 53.8 | | | | dev |
-| DM phase margin (deg), own row 60 | >= 45 | 66.6 | 69.8 | 63.7 | 70.9 | | CI (tt, ff), helper |
-| CM phase margin (deg) | >= 45 | 67.8 | 71.6 | 63.2 | 68.7 | | CI (tt, ff), helper |
-| start-up (us) | <= 10 | 1.96 | 2.13 | 1.84 | 2.18 | | helper (ss also dev, 2.13) |
-| gain spread, 30 samples (sigma/mean) | <= 1% (stretch) | 0.046% | | | | | CI |
-| power while reading (mW) | <= 7.5 | 4.46 | | | | | dev |
-| pattern, cells read wrong | 0 | 0 | 0 | | | | dev (tt), CI (ss); re-judged |
-| write kick (mV), own row (R1) | <= 0.3 | 0.014 | 0.013 | | 0.008 | | helper, dev |
-| SF1 tracking (mV), own row (R2) | <= 0.1 | **23.4** | **18.5** | | | **18.3** | helper, dev (fs) |
-| write non-overlap (ns), own row (R1) | >= 1 | 7.73 | 8.55 | 6.61 | 8.69 | 6.52 | helper |
-| select gap (ns), own row | >= 5 | 7.60 | 8.52 | 6.42 | 8.33 | 6.57 | helper |
-| logic bench failures | 0 | 0 | | | | | dev (Icarus) |
-| reset test, unknown outputs | 0 | 0 | | | | | dev (Icarus) |
+| row | limit | figure | corner | run |
+|---|---|---|---|---|
+| pattern, cells read wrong | 0 | 0 (worst 0.214% FS after one offset and gain) | ss | dev, ext, 20 ns step (the landed deck has 5 ns: at 20 ns tt stopped on its ramp) |
+| pattern, cells read wrong | 0 | 0 (worst 0.218% FS) | tt | speed helper's dev run, sch, trtol 3 (not the landed settings) |
+| power while reading (mW) | <= 7.5 | 4.456 | tt | dev, ext |
+| INL after trim (% FS) | <= 0.4 | 0.166 (code 15 picked) | tt | inl helper's dev run, sch |
+| noise, sampled kT/C plus read path (uV rms, estimate) | <= 300 | 257.5 (kT/C part 118.9) | ff | dev, sch |
+| supply error (mV) | <= 0.5 | **0.715** | fs | dev, ext (0.501 sch) |
+| supply error, 10 mismatch samples (mV) | <= 0.5 | **0.511** (0.441 to 0.511) | fs | dev, sch |
+| sampling bandwidth (MHz) | >= 40 | 78.1 / 53.2 | tt / ss | dev, ext |
+| droop, 125 C (mV) | <= 1.0 | 0.773 (sch), 0.523 (ext, layout helper) | ff | dev |
+| droop, 10 mismatch samples (mV) | <= 1.0 | 0.778 (0.760 to 0.778) | ff | dev, sch |
+| DM / CM phase margin (deg), own DM row 60 | >= 45 | 66.6 / 67.8; 69.9 / 71.5 | tt; ss | dev, loop bench with the 4 us pseudo-transient |
+| write kick (mV), own row (R1, R10) | <= 0.3 | 0.092 | ss | dev, sch, through kit buffers and write-enable shifters |
+| write non-overlap (ns), own rows (R1, R10) | 1 to 5 | 2.25 to 3.37 | five corners | dev |
+| select gap (ns), own row | >= 5 | 6.42 to 8.52 | five corners | dev |
+| held 20 MHz sine after one delay (mV), own row (R14) | <= 0.3 | **3.28 / 6.33** (6.46 ext at fs) | ss / fs | dev, sch |
+| SF1 source tracking (mV), own row (R2) | <= 0.1 | **31.6 / 32.1** | ss / fs | dev, sch |
+| slice DRC / LVS / extracted bandwidth | 0 / match / >= 40 MHz | 0 / match / 53.2 to 91.7 MHz | tt, ss, ff | `signoff run signoff/slice.toml`: SIGNOFF PASS |
+| logic bench failures; stale cells; reset unknowns | 0 | 0; 0; 0 | | logic helper's Icarus runs |
 
-The whole macro (64 cells, 40 level shifters, bias and readout as transistors, the sequencer in
-d_cosim) wrote the pattern at tt and read all 64 cells back in order with END and no selects
-overlapping: 0 cells wrong, the worst 0.22% of full scale from its hold voltage after one offset
-and gain (pattern bench, dev run at tt, schematic, 6 um gate, pointer 4). That run took 90
-minutes of wall time on a loaded machine. Its first judging counted the reset's own END pulse, the
-power-up ramp and the hold against the bench source without VREF as errors (50); the judge was
-corrected and the same run's output judged again, with the judged-from line added to its log by
-hand; the figure above is that second judgement. At ss (-40 C, 3.0 V) the pattern run of the stopped CI,
-left to finish and judged the same way, also read 0 cells wrong, worst 0.20% FS; ff, sf and fs
-have not finished a pattern run yet. Power while reading was 4.46 mW at tt (power bench, dev run, schematic: 4.46 mW from
-VDDA, 0.04 uW from the shifters' VDDD; the sequencer's own gates are RTL and not in the figure).
+Figures in bold are missed; each stands in signoff/pending with its attempts (doc/failures.md).
+Not run in this landing: pattern at ff, sf and fs, INL at the other corners, noise, settle,
+startup, gain spread and write_kick at the other corners, the planted faults of illstore.toml.
 
 ![pattern read back at tt](doc/plots/pattern_tt.png)
 
-Figures in bold are missed. The droop miss at ff was mended by the 4 um gate (the dev line below
-it); the supply error and SF1 tracking stand in signoff/pending with their reasons, as do the model, the
-sequencer's flow and the slice layout, which are not built yet. The first CI run was stopped after
-42 minutes, with the whole-macro pattern at five corners still running: on 8 cores shared with
-the other benches it needs well over an hour a corner, against the 30 minutes that CI aims at (R9).
+The pattern plot is the earlier landing's (tt, schematic, 6 um gate); the layout picture is
+doc/plots/slice_layout.png, generated by layout/plot.py.
+
+### Crossings (make crossings, outside CI)
+
+Each block's shortest bench once at four corners that the specification's five do not hold
+(sweeps/crossings.toml): ff_low (ff, 125 C, VDDA 3.0 V), ss_hot (ss, 125 C, 3.0 V), ss_rcbcs
+(ss devices, bcs resistors and capacitors, -40 C, 3.0 V) and ff_rcwcs (ff devices, wcs passives,
+125 C, 3.6 V). One run of this landing, on the schematic slice (before the drawn slice was
+merged); every row met:
+
+| row | limit | worst | at |
+|---|---|---|---|
+| sampling bandwidth (MHz) | >= 40 | 43.3 | ss_hot |
+| droop, 125 C (mV) | <= 1.0 | 0.639 | ff_rcwcs |
+| write non-overlap (ns), own rows | 1 to 5 | 1.73 to 3.73 | ss_rcbcs, ff_rcwcs |
+| select gap (ns), own row | >= 5 | 5.88 | ss_rcbcs |
+| start-up (us) | <= 10 | 2.23 | ss_hot |
+| settle at 400 ns (% FS) | <= 0.05 | 0.0060 | ss_hot |
+| DM phase margin (deg), own row 60 | >= 45 | 61.8 | ss_rcbcs |
+| CM phase margin (deg) | >= 45 | 63.1 | ff_low |
+
+The stretch row droop_low (0.5 mV) is missed at two of the four (0.639 mV at most). The
+bandwidth at ss_hot keeps the least margin (8%).
 
 ## Commands
 

@@ -1,7 +1,7 @@
 # Review evidence
 
 The design review (doc/design_review.rst) lists each fault found in the plan. This table names the
-run that shows each fix and its figure. Figures are from the schematic (no block is drawn yet);
+run that shows each fix and its figure. Rows R1 to S6 were written at the earlier landing, from the schematic; R10 to R20 and this landing's figures are in the design review and the README's results (dev runs).
 the corner and the run are named with each. Rows with no figure yet say why.
 
 | id | run | figure | result |
@@ -11,9 +11,9 @@ the corner and the run are named with each. Rows with no figure yet say why.
 | R3 | settle at every corner; loop bench | settle.err_pct_fs; loop.pm_dm_deg (own row, at least 60 deg) | settle at most 0.0053% FS (CI, five corners); PM 63.7 to 70.9 deg (CI tt and ff, helper ss and sf) |
 | R4 | settle bench: 4 pF per side precharged to the opposite extreme through a kit switch | settle.err_pct_fs | as R3 |
 | R5 | inl at ss and fs with the bottom and top codes as well as the picked code | inl.inl_pct_fs (worst of the codes) | 0.05 to 0.21% FS at five corners (CI) |
-| R6 | logic_reset, logic_bench (Icarus, two and four macros cascaded) | logic_reset.unknown_outputs, logic_bench.failures | 0 and 0 (make logic-reset, make logic-bench) |
+| R6 | logic_reset (Icarus, two macros cascaded), logic_bench (cascades of two and four) | logic_reset.unknown_outputs, logic_bench.failures | 0 and 0 (make logic-reset, make logic-bench) |
 | R7 | logic_bench TRIG-phase sweep, 42 steps | logic_bench.failures | 0 |
-| R8 | logic_bench cases; pattern bench (first capture after reset) | logic_bench.failures, pattern.errors | logic 0; the planted fault (counter full at 16) gives 126 failures |
+| R8 | logic_bench cases; pattern bench (first capture after reset) | logic_bench.failures, logic_bench.stale_cells, pattern.errors | logic 0; the planted fault (counter full at 15) reads 109 stale slots (logic helper's run of this landing) |
 | R9 | CI | the whole run's time | missed: the whole-macro pattern alone takes over an hour a corner (pending ci_time) |
 | S1 | pattern bench: slots mapped to cells from PTR alone | pattern.errors | 0 at tt (dev run, re-judged, pointer 4); other corners not run yet |
 | S2 | supply bench at VIN 1.6, 2.1 and 2.6 V, ripple phase stepped over 180 deg | supply.err_in_mv | 0.35 to 0.50 mV at four corners, 0.66 mV at fs (CI); 0.555 mV at fs with the 4 um gate (dev). Pending |
