@@ -39,6 +39,7 @@ slice, extracted (fingers joined, layout/merge.py); "sch" is the schematic slice
 | power while reading (mW) | <= 7.5 | 4.456 | tt | dev, ext |
 | INL after trim (% FS) | <= 0.4 | 0.166 (code 15 picked) | tt | inl helper's dev run, sch |
 | noise, sampled kT/C plus read path (uV rms, estimate) | <= 300 | 257.5 (kT/C part 118.9) | ff | dev, sch |
+| noise, sampled kT/C plus read path (uV rms, estimate) | <= 300 | 209.9 | tt | dev on a clean clone of this landing, ext |
 | supply error (mV) | <= 0.5 | **0.715** | fs | dev, ext (0.501 sch) |
 | supply error, 10 mismatch samples (mV) | <= 0.5 | **0.511** (0.441 to 0.511) | fs | dev, sch |
 | sampling bandwidth (MHz) | >= 40 | 78.1 / 53.2 | tt / ss | dev, ext |
