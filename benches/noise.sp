@@ -45,9 +45,9 @@ XSARN voutn 0 cap_cmim w=51.6u l=51.6u
 .control
 set num_threads=1
 
-* THE CORNER'S VDDA, FOR THE CONTROLS BELOW
-op
-let vddv = v(vdda)
+* THE CORNER'S VDDA, FOR THE CONTROLS BELOW, READ FROM A TRIM SOURCE (each .noise finds its own
+* operating point)
+let vddv = @vgb0[dc]
 set vddval = "$&vddv"
 
 * TRACK PHASE, CELL 0 WRITING
