@@ -18,6 +18,11 @@ BRIPPLE vdda vddaline v = 'ripple * ((time > 5.75u && time < 11.75u) ? sin(6.283
 VDDD vddd 0 pwl(0 0 0.5u {vddd})
 VREF vref 0 pwl(0 0 0.5u 2.1)
 IBIAS vddaline ibias 10u
+* The IBIAS pin's route to the bias block, estimated until the macro is drawn: about 1 mm of
+* Metal3, 200 fF. Without it, sample 8 of the mismatch row stopped at fs on 'timestep too small'
+* at node ibias (3.31 us, the select edge; CI run of the last landing); with it that sample gave
+* 0.683 mV, as with a 10 ns maximum step (0.682 mV) or trtol 1 (0.682 mV) (dev runs).
+XCPIN ibias 0 cparasitic c=200f
 * the level steps 200 ns before a block starts, after the last read of the one before
 VSOURCE source 0 pwl(0 0 0.5u 1.6 12.05u 1.6 12.06u 2.1 21.8u 2.1 21.81u 2.6)
 RSOURCE source vin 200

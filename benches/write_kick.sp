@@ -17,8 +17,13 @@ IBIAS VDDA IBIAS 10u
 * INPUT
 * 2.6 V, then 1.6 V from sample 9, then 2.6 V from sample 19. Each step falls 12 ns after the
 * host's write edge, past the shifters' turn-off, so the sample before it is clean.
-* Samples 11 to 14 are written after their cells held 2.6 V (the opposite extreme), 15 to 18 after
-* 1.6 V (the same level); 21 to 24 after 1.6 V, 25 to 28 after 2.6 V.
+* Sample n is written on cell n mod 4, which held sample n-4, and while it tracks, the cell that
+* opens beside it holds sample n-3. Samples 9 and 19 close 13 ns after a step and are not compared.
+* Opposite extreme: 10, 11 and 12 (1.6 V) held 2.6 V before, as did the opening cell for 10 and 11;
+* 20, 21 and 22 (2.6 V) held 1.6 V, as did the opening cell for 20 and 21. Same level: 14, 15 and
+* 16 and 24, 25 and 26, where the cell and its opening neighbour held the level being written.
+* Each pair is on one cell and is read with the input at the same level, so the input's
+* feedthrough onto the holding cell stays out of the kick figure; it is printed on its own.
 VSOURCE SOURCE 0 pwl(0 2.6 262n 2.6 263n 1.6 512n 1.6 513n 2.6)
 RSOURCE SOURCE VIN 200
 
@@ -71,6 +76,13 @@ let held2 = v(xpath.xslice.xc2_hs) - v(xpath.xslice.xc2_hr)
 let held3 = v(xpath.xslice.xc3_hs) - v(xpath.xslice.xc3_hr)
 * Each held value 40 ns after its host edge, the cell still holding.
 let kick_mv = 0
+meas tran opposite10 find held2 at=340n
+meas tran same14 find held2 at=440n
+let difference = abs(opposite10 - same14) * 1e3
+echo "cell 2 sample 10 against 14: $&difference mV"
+if difference > kick_mv
+  let kick_mv = difference
+end
 meas tran opposite11 find held3 at=365n
 meas tran same15 find held3 at=465n
 let difference = abs(opposite11 - same15) * 1e3
@@ -85,17 +97,10 @@ echo "cell 0 sample 12 against 16: $&difference mV"
 if difference > kick_mv
   let kick_mv = difference
 end
-meas tran opposite13 find held1 at=415n
-meas tran same17 find held1 at=515n
-let difference = abs(opposite13 - same17) * 1e3
-echo "cell 1 sample 13 against 17: $&difference mV"
-if difference > kick_mv
-  let kick_mv = difference
-end
-meas tran opposite14 find held2 at=440n
-meas tran same18 find held2 at=540n
-let difference = abs(opposite14 - same18) * 1e3
-echo "cell 2 sample 14 against 18: $&difference mV"
+meas tran opposite20 find held0 at=590n
+meas tran same24 find held0 at=690n
+let difference = abs(opposite20 - same24) * 1e3
+echo "cell 0 sample 20 against 24: $&difference mV"
 if difference > kick_mv
   let kick_mv = difference
 end
@@ -113,20 +118,13 @@ echo "cell 2 sample 22 against 26: $&difference mV"
 if difference > kick_mv
   let kick_mv = difference
 end
-meas tran opposite23 find held3 at=665n
-meas tran same27 find held3 at=765n
-let difference = abs(opposite23 - same27) * 1e3
-echo "cell 3 sample 23 against 27: $&difference mV"
-if difference > kick_mv
-  let kick_mv = difference
-end
-meas tran opposite24 find held0 at=690n
-meas tran same28 find held0 at=790n
-let difference = abs(opposite24 - same28) * 1e3
-echo "cell 0 sample 24 against 28: $&difference mV"
-if difference > kick_mv
-  let kick_mv = difference
-end
 echo "kick_mv = $&kick_mv"
+* Input feedthrough, printed and not a row: cell 1 holds sample 17 (1.6 V) while the input steps
+* back to 2.6 V at 512 ns; its held value 7 ns before the step against 11 ns after it, before the
+* cell reopens for sample 21 (WEL1 rises at 525 ns).
+meas tran held_before find held1 at=505n
+meas tran held_after find held1 at=523n
+let feedthrough_mv = abs(held_after - held_before) * 1e3
+echo "feedthrough_mv = $&feedthrough_mv"
 .endc
 .end

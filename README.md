@@ -41,12 +41,13 @@ slice, extracted (fingers joined, layout/merge.py); "sch" is the schematic slice
 | noise, sampled kT/C plus read path (uV rms, estimate) | <= 300 | 257.5 (kT/C part 118.9) | ff | dev, sch |
 | noise, sampled kT/C plus read path (uV rms, estimate) | <= 300 | 209.9 | tt | dev on a clean clone of this landing, ext |
 | supply error (mV) | <= 0.5 | **0.715** | fs | dev, ext (0.501 sch) |
-| supply error, 10 mismatch samples (mV) | <= 0.5 | **0.511** (0.441 to 0.511) | fs | dev, sch |
+| supply error, 10 mismatch samples (mV) | <= 0.5 | **0.511** (0.441 to 0.511); **0.683** in sample 8 | fs | dev, sch; sample 8 dev, ext |
 | sampling bandwidth (MHz) | >= 40 | 78.1 / 53.2 | tt / ss | dev, ext |
 | droop, 125 C (mV) | <= 1.0 | 0.773 (sch), 0.523 (ext, layout helper) | ff | dev |
 | droop, 10 mismatch samples (mV) | <= 1.0 | 0.778 (0.760 to 0.778) | ff | dev, sch |
 | DM / CM phase margin (deg), own DM row 60 | >= 45 | 66.6 / 67.8; 69.9 / 71.5 | tt; ss | dev, loop bench with the 4 us pseudo-transient |
-| write kick (mV), own row (R1, R10) | <= 0.3 | 0.092 | ss | dev, sch, through kit buffers and write-enable shifters |
+| write kick (mV), own row (R1, R10) | <= 0.3 | 0.0052 / 0.0492 | ff / ss | dev, ext, through kit buffers and write-enable shifters, each pair at one input level |
+| input feedthrough onto a held cell, 1 V step (mV), no row yet (R21) | architecture's budget 0.3 | **0.658 / 0.556** | ff / ss | dev, ext (write_kick bench) |
 | write non-overlap (ns), own rows (R1, R10) | 1 to 5 | 2.25 to 3.37 | five corners | dev |
 | select gap (ns), own row | >= 5 | 6.42 to 8.52 | five corners | dev |
 | held 20 MHz sine after one delay (mV), own row (R14) | <= 0.3 | **3.28 / 6.33** (6.46 ext at fs) | ss / fs | dev, sch |

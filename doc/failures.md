@@ -121,6 +121,22 @@ entry says extracted (the drawn slice, from Magic through signoff).
   (samples 11 to 28). 151 CPU-seconds at ss, kick 0.092 mV.
 - **write_kick on the readpath stopped at its operating point** ('Transient op failed'): every
   cell holds at t = 0, so the hold nodes float. Fix: rshunt 10 Tohm, as in the bandwidth bench.
+- **write_kick failed at every corner in CI, 0.575 to 0.745 mV** (the last landing's CI run, on
+  the extracted slice): two 'same level' samples were read after the input stepped back to 2.6 V,
+  so the drawn slice's input feedthrough went into the kick, and the bench called samples
+  'opposite' whose cell or opening neighbour had held the level being written. The dev run at ss
+  (0.092 mV) had been on the schematic slice, which lacks the coupling. Fix: each pair is one cell
+  at one input level (samples 10/14, 11/15, 12/16 at 1.6 V, 20/24, 21/25, 22/26 at 2.6 V), 5.2 uV
+  at ff; the feedthrough is printed on its own, 0.66 mV for the 1 V step at ff (write_kick bench,
+  extracted slice, dev run), and is open (design review R21, pending input_feedthrough).
+- **supply_mismatch sample 8 stopped at fs in CI** ('timestep too small' at node ibias, 3.31 us,
+  the select edge): the IBIAS pin was an ideal current source into the bias diode's gates alone.
+  Fix: the pin's estimated route, 200 fF (kit cparasitic), in both supply benches; that sample then
+  gave 0.683 mV, as a 10 ns maximum step (0.682 mV) and trtol 1 (0.682 mV) did without it (dev runs
+  of the CI deck, extracted slice).
+- **CI printed 0.0 CPU-minutes**: .ci/run read bash's `times` through a process substitution,
+  a subshell that had waited for nothing. Fix: `times` writes to a file from the script's own
+  shell.
 - **The noise figure held only about 8% of the sampled kT/C** (design review R11): the read-path
   .noise passed the hold nodes' noise through the readout's 8 MHz filter. Fix: a .noise of the
   track phase at the hold nodes, integrated to 100 GHz, is added in power at the DC gain; at ff
