@@ -15,6 +15,52 @@ VREF vref_src 0 pwl(0 0 1u 2.1)
 RREF vref_src vref 50
 IBIAS vdda ibias 10u
 
+* STEP GUARD OF THE POWER-UP
+* A 1 mV triangle with a corner every 5 ns over the first 2 us, loaded by 1 Mohm and tied to
+* nothing else: each corner is a breakpoint, so the supplies' ramp and the level shifters' settling
+* run at steps of at most 5 ns, and the rest of the run at the 20 ns maximum step.
+VSTEP step 0 pwl(0n 0 5n 0.001 10n 0 15n 0.001 20n 0 25n 0.001 30n 0 35n 0.001 40n 0 45n 0.001
++ 50n 0 55n 0.001 60n 0 65n 0.001 70n 0 75n 0.001 80n 0 85n 0.001 90n 0 95n 0.001 100n 0 105n 0.001
++ 110n 0 115n 0.001 120n 0 125n 0.001 130n 0 135n 0.001 140n 0 145n 0.001 150n 0 155n 0.001
++ 160n 0 165n 0.001 170n 0 175n 0.001 180n 0 185n 0.001 190n 0 195n 0.001 200n 0 205n 0.001
++ 210n 0 215n 0.001 220n 0 225n 0.001 230n 0 235n 0.001 240n 0 245n 0.001 250n 0 255n 0.001
++ 260n 0 265n 0.001 270n 0 275n 0.001 280n 0 285n 0.001 290n 0 295n 0.001 300n 0 305n 0.001
++ 310n 0 315n 0.001 320n 0 325n 0.001 330n 0 335n 0.001 340n 0 345n 0.001 350n 0 355n 0.001
++ 360n 0 365n 0.001 370n 0 375n 0.001 380n 0 385n 0.001 390n 0 395n 0.001 400n 0 405n 0.001
++ 410n 0 415n 0.001 420n 0 425n 0.001 430n 0 435n 0.001 440n 0 445n 0.001 450n 0 455n 0.001
++ 460n 0 465n 0.001 470n 0 475n 0.001 480n 0 485n 0.001 490n 0 495n 0.001 500n 0 505n 0.001
++ 510n 0 515n 0.001 520n 0 525n 0.001 530n 0 535n 0.001 540n 0 545n 0.001 550n 0 555n 0.001
++ 560n 0 565n 0.001 570n 0 575n 0.001 580n 0 585n 0.001 590n 0 595n 0.001 600n 0 605n 0.001
++ 610n 0 615n 0.001 620n 0 625n 0.001 630n 0 635n 0.001 640n 0 645n 0.001 650n 0 655n 0.001
++ 660n 0 665n 0.001 670n 0 675n 0.001 680n 0 685n 0.001 690n 0 695n 0.001 700n 0 705n 0.001
++ 710n 0 715n 0.001 720n 0 725n 0.001 730n 0 735n 0.001 740n 0 745n 0.001 750n 0 755n 0.001
++ 760n 0 765n 0.001 770n 0 775n 0.001 780n 0 785n 0.001 790n 0 795n 0.001 800n 0 805n 0.001
++ 810n 0 815n 0.001 820n 0 825n 0.001 830n 0 835n 0.001 840n 0 845n 0.001 850n 0 855n 0.001
++ 860n 0 865n 0.001 870n 0 875n 0.001 880n 0 885n 0.001 890n 0 895n 0.001 900n 0 905n 0.001
++ 910n 0 915n 0.001 920n 0 925n 0.001 930n 0 935n 0.001 940n 0 945n 0.001 950n 0 955n 0.001
++ 960n 0 965n 0.001 970n 0 975n 0.001 980n 0 985n 0.001 990n 0 995n 0.001 1000n 0 1005n 0.001
++ 1010n 0 1015n 0.001 1020n 0 1025n 0.001 1030n 0 1035n 0.001 1040n 0 1045n 0.001 1050n 0 1055n 0.001
++ 1060n 0 1065n 0.001 1070n 0 1075n 0.001 1080n 0 1085n 0.001 1090n 0 1095n 0.001 1100n 0 1105n 0.001
++ 1110n 0 1115n 0.001 1120n 0 1125n 0.001 1130n 0 1135n 0.001 1140n 0 1145n 0.001 1150n 0 1155n 0.001
++ 1160n 0 1165n 0.001 1170n 0 1175n 0.001 1180n 0 1185n 0.001 1190n 0 1195n 0.001 1200n 0 1205n 0.001
++ 1210n 0 1215n 0.001 1220n 0 1225n 0.001 1230n 0 1235n 0.001 1240n 0 1245n 0.001 1250n 0 1255n 0.001
++ 1260n 0 1265n 0.001 1270n 0 1275n 0.001 1280n 0 1285n 0.001 1290n 0 1295n 0.001 1300n 0 1305n 0.001
++ 1310n 0 1315n 0.001 1320n 0 1325n 0.001 1330n 0 1335n 0.001 1340n 0 1345n 0.001 1350n 0 1355n 0.001
++ 1360n 0 1365n 0.001 1370n 0 1375n 0.001 1380n 0 1385n 0.001 1390n 0 1395n 0.001 1400n 0 1405n 0.001
++ 1410n 0 1415n 0.001 1420n 0 1425n 0.001 1430n 0 1435n 0.001 1440n 0 1445n 0.001 1450n 0 1455n 0.001
++ 1460n 0 1465n 0.001 1470n 0 1475n 0.001 1480n 0 1485n 0.001 1490n 0 1495n 0.001 1500n 0 1505n 0.001
++ 1510n 0 1515n 0.001 1520n 0 1525n 0.001 1530n 0 1535n 0.001 1540n 0 1545n 0.001 1550n 0 1555n 0.001
++ 1560n 0 1565n 0.001 1570n 0 1575n 0.001 1580n 0 1585n 0.001 1590n 0 1595n 0.001 1600n 0 1605n 0.001
++ 1610n 0 1615n 0.001 1620n 0 1625n 0.001 1630n 0 1635n 0.001 1640n 0 1645n 0.001 1650n 0 1655n 0.001
++ 1660n 0 1665n 0.001 1670n 0 1675n 0.001 1680n 0 1685n 0.001 1690n 0 1695n 0.001 1700n 0 1705n 0.001
++ 1710n 0 1715n 0.001 1720n 0 1725n 0.001 1730n 0 1735n 0.001 1740n 0 1745n 0.001 1750n 0 1755n 0.001
++ 1760n 0 1765n 0.001 1770n 0 1775n 0.001 1780n 0 1785n 0.001 1790n 0 1795n 0.001 1800n 0 1805n 0.001
++ 1810n 0 1815n 0.001 1820n 0 1825n 0.001 1830n 0 1835n 0.001 1840n 0 1845n 0.001 1850n 0 1855n 0.001
++ 1860n 0 1865n 0.001 1870n 0 1875n 0.001 1880n 0 1885n 0.001 1890n 0 1895n 0.001 1900n 0 1905n 0.001
++ 1910n 0 1915n 0.001 1920n 0 1925n 0.001 1930n 0 1935n 0.001 1940n 0 1945n 0.001 1950n 0 1955n 0.001
++ 1960n 0 1965n 0.001 1970n 0 1975n 0.001 1980n 0 1985n 0.001 1990n 0 1995n 0.001 2000n 0)
+RSTEP step 0 1meg
+
 * HOST CLOCKS AND CONTROL
 * TRIG and START rise with the logic supply and stay high for two CLKR periods, which resets the
 * sequencer at the fourth CLKR edge (2.11 us); END is high until 2.61 us. CLKR edges fall midway
@@ -150,17 +196,18 @@ save v(xmacro.xarray.xs3_3.xc0_hs) v(xmacro.xarray.xs3_3.xc0_hr)
 save v(xmacro.xarray.xs3_3.xc1_hs) v(xmacro.xarray.xs3_3.xc1_hr)
 save v(xmacro.xarray.xs3_3.xc2_hs) v(xmacro.xarray.xs3_3.xc2_hr)
 save v(xmacro.xarray.xs3_3.xc3_hs) v(xmacro.xarray.xs3_3.xc3_hr)
-* The maximum step is 5 ns: at 20 ns and at 10 ns the run stopped at tt on 'timestep too small'
-* (node vref, 0.517 us) where the logic supply passes about 0.6 V and the level shifters settle;
-* with 5 ns it ran on past it (scratch runs of the exact deck, this landing). At 20 ns the held
-* cells and the settled output would need no smaller step. trtol stays at the 1 that the
+* The maximum step is 20 ns, and 5 ns over the first 2 us (STEP GUARD): with 20 ns throughout, and
+* with 10 ns, the run stopped at tt on 'timestep too small' (node vref, 0.517 us) where the logic
+* supply passes about 0.6 V and the level shifters settle; 5 ns throughout ran (the last landing's
+* CI run), and so does the guard: 0 cells wrong, worst 0.242% FS, 3,245 CPU-seconds at tt (dev run,
+* extracted slices). The held cells and the settled output need no smaller step than 20 ns. trtol stays at the 1 that the
 * XSPICE devices impose: with trtol 3 (set xtrtol=3) and a 20 ns step the 0.5 us supply ramp
 * stopped at ss (timestep too small at 0.32 us), and with trtol 1 it stopped too (0.35 us); the
 * ramp is now 1 us (SUPPLIES). With trtol 3, against the
 * landed deck (2 ns, trtol 1) on the same shortened run at tt, cells sampled 13 ns after a
 * full-scale rising step held up to 1.6 mV higher and the others within 0.7 mV (the judge's bound
 * is 10 mV); the whole run at tt took 22,910 timepoints in place of 83,449.
-tran 1n 37.3u 0 5n uic
+tran 1n 37.3u 0 20n uic
 meas tran vdda_v avg v(vdda) from=2u to=2.5u
 meas tran vddd_v avg v(vddd) from=2u to=2.5u
 let half = vdda_v / 2
