@@ -134,6 +134,10 @@ entry says extracted (the drawn slice, from Magic through signoff).
   Fix: the pin's estimated route, 200 fF (kit cparasitic), in both supply benches; that sample then
   gave 0.683 mV, as a 10 ns maximum step (0.682 mV) and trtol 1 (0.682 mV) did without it (dev runs
   of the CI deck, extracted slice).
+- **held_sine_error ran at ss and fs only**, on the reason that the track lag's error peaks there;
+  in the CI run on a clean clone of this landing the same bench gave 16.6 mV at tt against 6.46 mV
+  at fs (sf1_track runs at every corner for the SF1 row). Fix: the row runs at every corner; it
+  stays pending, missed.
 - **CI printed 0.0 CPU-minutes**: .ci/run read bash's `times` through a process substitution,
   a subshell that had waited for nothing. Fix: `times` writes to a file from the script's own
   shell.

@@ -6,7 +6,7 @@ the corner and the run are named with each. Rows with no figure yet say why.
 
 | id | run | figure | result |
 |---|---|---|---|
-| R1 | write_kick, lvlshift and pattern benches | write_kick.kick_mv (own row, at most 0.3 mV); lvlshift.overlap_ns (own row, at least 1 ns) | kick 0.008 to 0.014 mV (tt, ss, sf); non-overlap 6.5 to 8.7 ns at five corners; the pattern's square-wave channel read back within 1% at tt |
+| R1 | write_kick, lvlshift and pattern benches | write_kick.kick_mv (own row, at most 0.3 mV); lvlshift.overlap_ns (own row, at least 1 ns) | this landing, extracted slice, each pair on one cell at one input level: kick 5.2 uV at ff and 49 uV at ss (dev runs); the earlier bench, which read two samples after an input step, failed at every corner in the last landing's CI run (0.575 to 0.745 mV, the input's feedthrough, R21). Earlier landing, schematic: kick 0.008 to 0.014 mV (tt, ss, sf); non-overlap 6.5 to 8.7 ns at five corners; the pattern's square-wave channel read back within 1% at tt |
 | R2 | sf1_track bench; the pattern bench's sine channel | sf1_track.sf1_err_mv (own row, at most 0.1 mV) | missed, 18 to 23 mV: the boosted follower's 0.4 ns lag. Pending, see doc/failures.md |
 | R3 | settle at every corner; loop bench | settle.err_pct_fs; loop.pm_dm_deg (own row, at least 60 deg) | settle at most 0.0053% FS (CI, five corners); PM 63.7 to 70.9 deg (CI tt and ff, helper ss and sf) |
 | R4 | settle bench: 4 pF per side precharged to the opposite extreme through a kit switch | settle.err_pct_fs | as R3 |
