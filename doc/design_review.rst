@@ -141,16 +141,18 @@ missing, the row says so and the item is on the pending list.
      - Fewer timepoints in the whole-macro decks (clocks only while needed, smooth sources after the
        freeze, a maximum step and trtol the scan can take), one ngspice process a signoff job, a
        pseudo-transient operating point where Newton fails.
-     - .ci/run prints the whole run's wall and CPU time; pending row ci_time until both hold.
+     - .ci/run prints the whole run's wall and CPU time: 102 min and 730.1 CPU-minutes in the
+       clean-clone run of this landing, missed; pending row ci_time until both hold.
    * - R14
      - The SF1 row measured a first-order lag that an aperture delay absorbs, not the error of the
        held value.
      - medium
      - Own row held_sine_error: the held 20 MHz full-scale sine read back through slow captures at
-       the held levels, after one delay fitted over all samples, at most 0.3 mV at ss and fs. The
+       the held levels, after one delay fitted over all samples, at most 0.3 mV at every corner. The
        old row sf1_tracking stays pending.
-     - sf1_track bench at ss and fs. Missed (3.28 and 6.33 mV): the track phase's lag differs
-       between rising and falling samples (doc/failures.md); pending.
+     - sf1_track bench at every corner. Missed, 2.28 to 16.6 mV, worst at tt (clean-clone CI run
+       of this landing, extracted slice): the track phase's lag differs between rising and
+       falling samples (doc/failures.md); pending.
    * - R15
      - A cascade misaligned when TRIG followed the last END by less than about 0.5 us.
      - high

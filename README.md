@@ -25,39 +25,48 @@ d_cosim (Icarus).
 
 ## Results
 
-Figures of this landing come from single-bench runs (`signoff sim`, one corner or a few) made while
-the work went on, named "dev" below, on the netlist as it lands except where the run column says
-otherwise. The whole `.ci/run` was **not run on this landing**: the session ran out before it, so
-no figure here is a CI figure, no verdict line is quoted, and the CI time and CPU budget (design
-review R13; .ci/run now prints both) have no figure yet (pending ci_time). "ext" is the drawn
-slice, extracted (fingers joined, layout/merge.py); "sch" is the schematic slice.
+Figures below come from one run of `.ci/run` on a clean clone of this landing (commit 89b84a1,
+8 cores, HOME empty), read from each run's log in build/signoff/illstore/spec; every row is on the
+drawn slice, extracted with its fingers joined (layout/merge.py), except the logic rows. That run
+ended **SIGNOFF FAIL** for illstore on one item alone: a pending row whose key ran into its reason
+(supply_error_mismatch), so the row it meant was not listed; the key was mended afterwards
+(fef05e6) and the whole run was not repeated. Every other failing item was a listed one.
+`signoff run signoff/slice.toml` ended SIGNOFF PASS in the same run. The run took **6,172 s
+(102 min) of wall time and 730.1 CPU-minutes**, against 40 minutes and 200 CPU-minutes (pending
+ci_time). The per-item report of that run was emptied by a later signoff call, so the droop
+mismatch row and the logic rows give their verdict only, as the run printed it.
 
-| row | limit | figure | corner | run |
-|---|---|---|---|---|
-| pattern, cells read wrong | 0 | 0 (worst 0.214% FS after one offset and gain) | ss | dev, ext, 20 ns step (the landed deck has 5 ns: at 20 ns tt stopped on its ramp) |
-| pattern, cells read wrong | 0 | 0 (worst 0.218% FS) | tt | speed helper's dev run, sch, trtol 3 (not the landed settings) |
-| power while reading (mW) | <= 7.5 | 4.456 | tt | dev, ext |
-| INL after trim (% FS) | <= 0.4 | 0.166 (code 15 picked) | tt | inl helper's dev run, sch |
-| noise, sampled kT/C plus read path (uV rms, estimate) | <= 300 | 257.5 (kT/C part 118.9) | ff | dev, sch |
-| noise, sampled kT/C plus read path (uV rms, estimate) | <= 300 | 209.9 | tt | dev on a clean clone of this landing, ext |
-| supply error (mV) | <= 0.5 | **0.715** | fs | dev, ext (0.501 sch) |
-| supply error, 10 mismatch samples (mV) | <= 0.5 | **0.511** (0.441 to 0.511); **0.683** in sample 8 | fs | dev, sch; sample 8 dev, ext |
-| sampling bandwidth (MHz) | >= 40 | 78.1 / 53.2 | tt / ss | dev, ext |
-| droop, 125 C (mV) | <= 1.0 | 0.773 (sch), 0.523 (ext, layout helper) | ff | dev |
-| droop, 10 mismatch samples (mV) | <= 1.0 | 0.778 (0.760 to 0.778) | ff | dev, sch |
-| DM / CM phase margin (deg), own DM row 60 | >= 45 | 66.6 / 67.8; 69.9 / 71.5 | tt; ss | dev, loop bench with the 4 us pseudo-transient |
-| write kick (mV), own row (R1, R10) | <= 0.3 | 0.0052 / 0.0492 | ff / ss | dev, ext, through kit buffers and write-enable shifters, each pair at one input level |
-| input feedthrough onto a held cell, 1 V step (mV), no row yet (R21) | architecture's budget 0.3 | **0.658 / 0.556** | ff / ss | dev, ext (write_kick bench) |
-| write non-overlap (ns), own rows (R1, R10) | 1 to 5 | 2.25 to 3.37 | five corners | dev |
-| select gap (ns), own row | >= 5 | 6.42 to 8.52 | five corners | dev |
-| held 20 MHz sine after one delay (mV), own row (R14) | <= 0.3 | **3.28 / 6.33** (6.46 ext at fs) | ss / fs | dev, sch |
-| SF1 source tracking (mV), own row (R2) | <= 0.1 | **31.6 / 32.1** | ss / fs | dev, sch |
-| slice DRC / LVS / extracted bandwidth | 0 / match / >= 40 MHz | 0 / match / 53.2 to 91.7 MHz | tt, ss, ff | `signoff run signoff/slice.toml`: SIGNOFF PASS |
-| logic bench failures; stale cells; reset unknowns | 0 | 0; 0; 0 | | logic helper's Icarus runs |
+| row | limit | figure (worst, and spread over the corners) | worst at |
+|---|---|---|---|
+| function: cells read wrong, whole macro | 0 | 0 at all five corners; worst cell 0.161 to 0.284% FS after one offset and gain | sf |
+| power while reading (mW) | <= 7.5 | 4.456 | tt |
+| INL after trim (% FS) | <= 0.4 | 0.209 (0.076 to 0.209) | ff |
+| noise, sampled kT/C plus read path (uV rms, estimate) | <= 300 | 256.8 (176.4 to 256.8) | ff |
+| supply error (mV) | <= 0.5 | **0.789** (0.535 to 0.789) | ff |
+| supply error, 10 mismatch samples (mV) | <= 0.5 | **0.725** (0.646 to 0.725) | fs |
+| settle at 400 ns (% FS) | <= 0.05 | 0.0053 | sf |
+| droop, 125 C (mV) | <= 1.0 | 0.531 (0.438 to 0.531) | ff |
+| droop, 10 mismatch samples (mV) | <= 1.0 | met (figure not kept) | ff |
+| sampling bandwidth (MHz) | >= 40 | 53.0 (53.0 to 91.7) | sf |
+| DM phase margin (deg), own row 60 | >= 45 | 61.5 (61.5 to 70.9) | fs |
+| start-up (us) | <= 10 | 2.23 (1.86 to 2.23) | sf |
+| write kick (mV), own row (R1, R10) | <= 0.3 | 0.058 (0.005 to 0.058) | sf |
+| input feedthrough onto a held cell, 1 V step (mV), no row yet (R21) | architecture's budget 0.3 | **0.665** (0.552 to 0.665) | fs |
+| write non-overlap (ns), own rows (R1, R10) | 1 to 5 | 2.25 to 3.37 | fs, sf |
+| select gap (ns), own row | >= 5 | 6.42 (6.42 to 8.52) | ff |
+| held 20 MHz sine after one delay (mV), own row (R14) | <= 0.3 | **16.6** (2.28 to 16.6) | tt |
+| SF1 source tracking (mV), own row (R2) | <= 0.1 | **42.3** (29.0 to 42.3) | ff |
+| gain spread, 30 samples (sigma/mean), stretch | <= 0.01 | 0.00149 | tt |
+| droop, 125 C (mV), stretch | <= 0.5 | **0.531** (two corners over) | ff |
+| logic bench stale cells; logic bench, reset | 0 | met | RTL |
+| planted fault tests/faults/write_counter_15.patch | caught | caught (logic_stale_cells) | |
+| slice DRC / LVS / extracted bandwidth | 0 / match / >= 40 MHz | 0 / match / 53.2 to 91.7 MHz | slice.toml |
 
 Figures in bold are missed; each stands in signoff/pending with its attempts (doc/failures.md).
-Not run in this landing: pattern at ff, sf and fs, INL at the other corners, noise, settle,
-startup, gain spread and write_kick at the other corners, the planted faults of illstore.toml.
+The held-sine row ran at ss and fs only in that run, on a reason that its tt figure disproves; it
+now runs at every corner. The whole-macro pattern bench costs 61 to 66 CPU-minutes a corner in CI
+(54 at tt on an idle machine, dev run) and starts about 32 minutes into the run, so it sets the
+wall time.
 
 ![pattern read back at tt](doc/plots/pattern_tt.png)
 

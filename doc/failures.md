@@ -138,6 +138,17 @@ entry says extracted (the drawn slice, from Magic through signoff).
   in the CI run on a clean clone of this landing the same bench gave 16.6 mV at tt against 6.46 mV
   at fs (sf1_track runs at every corner for the SF1 row). Fix: the row runs at every corner; it
   stays pending, missed.
+- **CI over its budget (design review R13)**: 6,172 s (102 min) of wall time and 730.1
+  CPU-minutes on 8 cores in the clean-clone run of this landing, against 40 minutes and 200
+  CPU-minutes; the landing before took 96 min. The whole-macro pattern runs at all five corners
+  (the function row), 61 to 66 CPU-minutes each, and signoff starts it about 32 minutes in, after
+  the rows listed before it; INL about 20 to 40 CPU-minutes a corner and supply about 9 to 15 (process listings taken during the run). Attempts:
+  (1) CLKW stopped after the freeze and reltol 1e-3 (earlier landing); (2) the whole-macro
+  schedule cut and INL in one process (speed and inl helpers); (3) the cell benches cut
+  (write_kick, loop, supply in one transient); (4) the pattern's maximum step back at 20 ns with a
+  5 ns step guard over the power-up only (54 CPU-minutes at tt on an idle machine, dev run; the
+  5 ns deck's cost was not measured alone). Still missed, pending ci_time: the pattern bench would
+  need to fall to about a third.
 - **CI printed 0.0 CPU-minutes**: .ci/run read bash's `times` through a process substitution,
   a subshell that had waited for nothing. Fix: `times` writes to a file from the script's own
   shell.
