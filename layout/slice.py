@@ -220,6 +220,13 @@ def sink_gate_line(d, x0, x1):
         x += 0.5
 
 
+def sink_to_sf1(d, sink, sf1):
+    """The sink's drain up to the Metal3 line under row 3, and SF1's source down to it."""
+    d.wire(2, sink.drains[0], sink.middle, sink.drains[0], LINE_LOW)
+    d.via(sink.drains[0], LINE_LOW, 2, 3)
+    d.via(sf1.drains[0], sf1.source_y, 1, 3, flat=True)
+
+
 def half(library, name, signal):
     """One half of a cell: transmission gate, hold capacitor and follower. signal picks VIN and BUSS."""
     d = Drawing(gdstk.Cell(name))
@@ -253,9 +260,7 @@ def half(library, name, signal):
     well_tap(d, library, "well_tap_short", tap_p, ROW3 + 5.0)
 
     # S1: sink, SF1's source, SF2's gate, the boost switch
-    d.wire(2, sink.drains[0], sink.middle, sink.drains[0], LINE_LOW)
-    d.via(sink.drains[0], LINE_LOW, 2, 3)
-    d.via(sf1.drains[0], sf1.source_y, 1, 3, flat=True)
+    sink_to_sf1(d, sink, sf1)
     d.via(3.0, sf2.gate_y, 1, 3, flat=True)
     d.wire(2, switch.drains[0], switch.middle, switch.drains[0], LINE_LOW)
     d.via(switch.drains[0], LINE_LOW, 2, 3)
@@ -340,9 +345,7 @@ def replica(library):
     well_tap(d, library, "well_tap_short", tap, ROW3 + 5.0)
 
     # SOURCE: the sink's copy to SF1's copy
-    d.wire(2, sink.drains[0], sink.middle, sink.drains[0], LINE_LOW)
-    d.via(sink.drains[0], LINE_LOW, 2, 3)
-    d.via(sf1.drains[0], sf1.source_y, 1, 3, flat=True)
+    sink_to_sf1(d, sink, sf1)
     d.box(METAL[3], sink.drains[0] - 0.2, LINE_LOW - 0.35, sf1.drains[0] + 0.2, LINE_LOW + 0.35)
 
     # CONTROL: SF1's drain, the unit's drain, the shifter's gate, the top plate
