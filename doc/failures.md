@@ -149,7 +149,7 @@ entry says extracted (the drawn slice, from Magic through signoff).
   5 ns step guard over the power-up only (54 CPU-minutes at tt on an idle machine, dev run; the
   5 ns deck's cost was not measured alone); (5) that deck with trtol 3 for the whole run
   (`set xtrtol=3`), tried after the CI run: at ss it stopped on 'timestep too small' at node vref
-  at 20.1 us, in the scan, after 25.7 CPU-minutes (dev run), so it is not taken. Still missed,
+  at 20.1 us, in the scan, after 25.7 CPU-minutes (dev run), while at tt it ran in 40.4 CPU-minutes against 54 (0 wrong, worst 0.242% FS); it is not taken. Still missed,
   pending ci_time: the pattern bench would need to fall to about a third.
 - **CI printed 0.0 CPU-minutes**: .ci/run read bash's `times` through a process substitution,
   a subshell that had waited for nothing. Fix: `times` writes to a file from the script's own
