@@ -200,8 +200,8 @@ save v(xmacro.xarray.xs3_3.xc3_hs) v(xmacro.xarray.xs3_3.xc3_hr)
 * with 10 ns, the run stopped at tt on 'timestep too small' (node vref, 0.517 us) where the logic
 * supply passes about 0.6 V and the level shifters settle; 5 ns throughout ran (the last landing's
 * CI run), and so does the guard: 0 cells wrong, worst 0.242% FS, 3,245 CPU-seconds at tt (dev run,
-* extracted slices). The held cells and the settled output need no smaller step than 20 ns. trtol stays at the 1 that the
-* XSPICE devices impose: with trtol 3 (set xtrtol=3) and a 20 ns step the 0.5 us supply ramp
+* extracted slices). The held cells and the settled output need no smaller step than 20 ns.
+* trtol stays at the 1 that the XSPICE devices impose: with trtol 3 (set xtrtol=3) and a 20 ns step the 0.5 us supply ramp
 * stopped at ss (timestep too small at 0.32 us), and with trtol 1 it stopped too (0.35 us); the
 * ramp is now 1 us (SUPPLIES). With trtol 3, against the
 * landed deck (2 ns, trtol 1) on the same shortened run at tt, cells sampled 13 ns after a
