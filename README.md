@@ -131,7 +131,9 @@ from, and per-cell trim could not be applied (design review S1).
 
 The first-cut sizes come from the gm/ID tables (`make tables`, tables/mos.py) and the
 level-shifter delay table (tables/delay.py). The plan's budgets were checked against them, and
-where one moved the reason is given here. Figures are from the schematic, from the runs named.
+where one moved the reason is given here. Figures here are from the schematic slice, from sizing
+runs of this and earlier landings where no bench is named, and were not re-run on the extracted
+slice; the Results table above holds this landing's figures, each with its run.
 
 - **Headroom.** At fs, -40 C, 3.0 V and VIN 2.6 V the bus sits at 2.63 V by the table (SF2 at a
   pessimistic 216 uA) and 2.51 V in a DC run, inside the plan's VDDA - 0.3 V = 2.7 V. At sf and
@@ -147,7 +149,7 @@ where one moved the reason is given here. Figures are from the schematic, from t
   middle diffusion: droop and bandwidth are in the results table.
 - **SF1 tracking and the held sine (open).** The boosted SF1 follows a 20 MHz full-scale input
   with a first-order lag of about 0.4 ns, so its source is 18 to 32 mV from equilibrium at the
-  sampling instant, far from the plan's 0.1 mV; a common aperture delay absorbs such a lag (design
+  sampling instant (29.0 to 42.3 mV on the extracted slice, Results), far from the plan's 0.1 mV; a common aperture delay absorbs such a lag (design
   review R14). The restated row, the held sine after one fitted delay, is missed too: the track
   phase's lag is larger on one slope than the other, because the gate's on-resistance differs at
   the two hold levels (doc/failures.md). Both rows are pending.
