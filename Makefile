@@ -9,6 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: build
 
 -include mk/cosim.mk
+-include mk/model.mk
 
 build: cosim layout extracted
 
