@@ -9,8 +9,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: build
 
 -include mk/cosim.mk
+-include mk/flow.mk
 
-build: cosim layout extracted
+build: cosim layout extracted flow
 
 # DRAWN SLICE, its GDS in build/ only
 layout: build/layout/slice.gds
