@@ -10,8 +10,9 @@ all: build
 
 -include mk/cosim.mk
 -include mk/model.mk
+-include mk/flow.mk
 
-build: cosim layout extracted
+build: cosim layout extracted flow
 
 # DRAWN SLICE, its GDS in build/ only
 layout: build/layout/slice.gds
