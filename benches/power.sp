@@ -20,10 +20,10 @@ IBIAS vdda ibias 10u
 * HOST CLOCKS AND CONTROL
 * The pattern bench's sequence: TRIG and START high for two CLKR periods reset the sequencer at
 * 2.11 us, 18 writes from 2.675 us, TRIG taken at 3.10 us, START after the freeze, scan from
-* 5.11 us. CLKW runs for the 30 periods from 2.5 us that carry the reset into the write side, make
-* the writes and raise stopped. It reaches only the host's sequencer (RTL and buffers on VHOST): the
-* write enables are static while the macro reads, so CLKW running would not change the figure.
-VCLKW clkw 0 pulse(0 {vddd} 2.5u 200p 200p 12.3n 25n 30)
+* 5.11 us. CLKW runs free from 2.5 us, as the host runs it: it reaches the macro only through the
+* sequencer (RTL in d_cosim, whose power the post script adds from the flow's report), and the
+* write enables stay static while the macro reads.
+VCLKW clkw 0 pulse(0 {vddd} 2.5u 200p 200p 12.3n 25n)
 VCLKR clkr 0 pulse(0 {vddd} 612.5n 1n 1n 249n 500n)
 VTRIG trig 0 pwl(0 0 0.5u {vddd} 1.3125u {vddd} 1.3135u 0 2.7125u 0 2.7135u {vddd} 2.8125u {vddd} 2.8135u 0)
 VSTART start 0 pwl(0 0 0.5u {vddd} 1.3125u {vddd} 1.3135u 0 3.3125u 0 3.3135u {vddd} 3.8125u {vddd} 3.8135u 0)
@@ -72,12 +72,12 @@ let panalog = -v(vdda) * i(vdda)
 let plogic = -v(vddd) * i(vddd)
 meas tran analog_w avg panalog from=5.3625u to=6.8625u
 meas tran logic_w avg plogic from=5.3625u to=6.8625u
-let p_read_mw = (analog_w + logic_w) * 1e3
+let p_macro_mw = (analog_w + logic_w) * 1e3
 let p_logic_mw = logic_w * 1e3
 let p_analog_mw = analog_w * 1e3
 echo "p_analog_mw = $&p_analog_mw"
 echo "p_logic_mw = $&p_logic_mw"
-echo "p_read_mw = $&p_read_mw"
+echo "p_macro_mw = $&p_macro_mw"
 rusage all
 .endc
 .end

@@ -167,8 +167,8 @@ slice; the Results table above holds this landing's figures, each with its run.
 
 ### Bench simplifications
 
-- The whole-macro decks (pattern, power) run CLKW for 30 periods only, from just before the reset
-  reaches the write side until it raises stopped; reset and the writes before the trigger take only
+- The pattern deck runs CLKW for 30 periods only, from just before the reset reaches the write
+  side until it raises stopped (the power deck runs it free, as the host does); reset and the writes before the trigger take only
   as long as the sequencer needs (scan from 5.11 us). After the writes each input is a 125 kHz
   full-scale sine, so held cells still see their input move but the scan's timepoints follow only
   the select edges. They run with reltol 1e-3 (the others with 1e-4) and a 20 ns maximum step;
@@ -188,6 +188,68 @@ slice; the Results table above holds this landing's figures, each with its run.
   goes straight to a 4 us pseudo-transient (ngspice's optran), which gives the same phase margins
   as the default 10 us one.
 
+## Cell model
+
+The package model/ is the cell model. A cell holding input v for a time t reads
+
+    vout = offset + gain x + square x^2 + cube x^3 - droop t,   x = v - VREF
+
+plus Gaussian noise of the noise estimate's input-referred sigma and the VDDA ripple times the
+supply coupling, both referred to the output by the gain. The square term stays because the signal
+half moves against a reference held at 2.1 V, so even orders do not cancel.
+
+The model bench (benches/model_bench.py, row model_agreement, every corner) takes the parameters
+from short block simulations at the corner it runs at, in one ngspice process: each of the slice's
+four cells' DC transfer through the readout (read as while reading, the pmos alone holding the hold
+node on the source), a cubic fit of it at the code that the trim picks from the model's readings,
+a .noise of the track phase and of the read path, and an .ac from VDDA at 1 MHz. A second deck
+holds one cell for 10 us for the droop. The transistors' INL comes from a transient of the slice
+on the inl bench's schedule at the same code, with the write and select lines driven by sources
+with 0.3 ns edges; the figure is the largest difference of a cell's INL after offset and gain
+trim. It costs about 2.2 CPU-minutes a corner. In dev runs on the extracted slice it gave 0.0285
+(tt), 0.044 (ss), 0.0099 (ff), 0.0406 (sf) and 0.0511 % FS (fs) against 0.1.
+
+The model's supply coupling is the small-signal path alone, about 1e-4 (that is, 5 uV for the
+supply row's 50 mV). The supply bench measures 0.54 to 0.79 mV in the transient, a hundred times
+more, and its cause is not yet known (pending supply_error), so the model understates the supply
+error by that factor.
+
+Make targets outside CI use the model; each needs a model bench run
+(`signoff sim signoff/illstore.toml model --corner tt`, or PARAMS=FILE) and the mismatch table:
+
+| target | what it does |
+|---|---|
+| `make model-mismatch` | offset and gain of one cell through the readout at code 8 in 30 fixed-seed mismatch samples (sweeps/model.toml, about 13 CPU-seconds a sample), into build/model/mismatch_tt.csv |
+| `make model-linearity` | INL of all 64 model cells over 41 levels after each cell's nine-level trim |
+| `make model-sine` | SNDR and dynamic range of a 2^14-sample full-scale sine through the model, without and with 50 mV at 1 MHz on VDDA |
+| `make model-trim` | the production trim on the model's readings, `python3 -m trim pick` and `fit` as the tester runs them |
+
+## Sequencer flow
+
+`make flow` (part of `make build`) runs flow/run.sh, which takes rtl/sequencer.sv through the
+stock OpenROAD-flow-scripts flow ($FLOW_HOME, platform ihp-sg13g2, sg13g2_stdcell) into build/flow
+on 2 threads. Synthesis uses yosys's read_slang. Repairs run at the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) corners with 0.1 ns setup and hold margins, and the tree is repaired after it is
+built. flow/constraint.sdc sets CLKW to 25 ns and CLKR to 500 ns with a 5% early and late derate.
+The crossings between the two asynchronous clocks are held to one CLKW period of data path, with
+hold unchecked, since the synchronisers resolve whichever edge they see. The routed block is then
+timed at each corner in its own OpenROAD session (flow/report.tcl), and its power at tt (1.2 V,
+25 C) comes from the switching of one readout scan simulated on the routed netlist
+(flow/scan_tb.v, CLKW running). benches/flow.py reads these reports, and benches/power.py adds the
+sequencer's power to the power deck's figure, which runs the sequencer as RTL. Both read the
+flow's parasitics from its single extraction, the same at every corner.
+
+## Planted faults
+
+Each is a patch that signoff applies to a copy of the project, and each must fail the row named:
+
+| patch | slip | caught by |
+|---|---|---|
+| tests/faults/write_counter_15.patch | the write counter saturates at 15, not 18 | logic_stale_cells |
+| tests/faults/miller_quarter.patch | the OTA's Miller capacitors drawn at a quarter of their area | cm_phase_margin |
+| tests/faults/bus_source_dropped_zero.patch | the bus sources drawn at a tenth of their width (a dropped zero) | model_agreement |
+| tests/faults/slice_gate_contacts.patch (slice.toml) | the gate straps one contact short on every finger | LVS of the slice |
+
 ## Layout of the project
 
 | folder | contents |
@@ -197,6 +259,8 @@ slice; the Results table above holds this landing's figures, each with its run.
 | benches/ | ngspice decks, the d_cosim wrapper, the pattern judge and the INL command bench |
 | tables/ | gm/ID and level-shifter delay tables (make tables; output in tables/out, not committed) |
 | trim/ | the production trim procedure |
+| model/ | the cell model and its make targets' code (mk/model.mk) |
+| flow/ | the sequencer's OpenROAD flow script, settings and constraints (mk/flow.mk) |
 | tests/ | pytest of the trim and the pattern judge; cases in tests/cases |
 | signoff/ | the configuration, the locked limits' copy and the pending list |
 | doc/ | the design review, the review evidence, design failures, plots |
