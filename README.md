@@ -105,6 +105,8 @@ signed off (SIGNOFF OPEN means that everything that failed is on signoff/pending
 | main job: the whole macro at tt, printing the pattern read back (over an hour) | `make main` |
 | tests: pytest, then `signoff run` on each configuration in signoff/ | `make test` |
 | sizing tables (gm/ID, level-shifter delay) | `make tables` |
+| the sequencer through the stock OpenROAD flow (part of `make build`, about 2 minutes) | `make flow` |
+| the cell model's long records (outside CI) | `make model-mismatch`, `model-linearity`, `model-sine`, `model-trim` |
 | crossings: each block's shortest bench at four corners outside the specification's five (outside CI) | `make crossings` |
 
 CI runs `.ci/run`, which installs the Python packages of requirements.txt, builds the Icarus image
