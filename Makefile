@@ -11,6 +11,7 @@ all: build
 -include mk/cosim.mk
 -include mk/model.mk
 -include mk/flow.mk
+-include mk/plots.mk
 
 build: cosim layout extracted flow
 

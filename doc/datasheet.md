@@ -1,0 +1,290 @@
+# illstore datasheet
+
+illstore is a four-channel, sixteen-deep, fully differential analog waveform memory for an
+ultrasonic flaw-detection receiver, delivered as a hard macro in IHP SG13G2. Each of its 64 cells
+samples one input and the shared 2.1 V reference at the same instant on a pair of 1 pF cap_cmim
+capacitors, so pedestal, charge injection and supply coupling arrive as common mode. The array is
+written at 40 MS/s until a trigger freezes it, and the record is then played back at 2 MS/s into a
+12-bit differential SAR. A production trim, run by the tester, picks the global gain code and fits
+each cell's offset and gain for correction after the ADC.
+
+The analog blocks are hand-written SPICE subcircuits on the kit's sg13_hv devices, cap_cmim and
+rsil. The sequencer is synthesisable SystemVerilog (sg13g2_stdcell) and runs with the circuit in
+ngspice through d_cosim.
+
+## Block diagram
+
+```
+ VIN0..3 --200 ohm--+      +------------- array: 4 channels x 16 cells (16 slices of 4 cells + replica) -------------+
+ VREF 2.1 V --------+----->| cell: signal and reference halves, each a transmission gate onto 1 pF cap_cmim,        |
+                           |  SF1 nmos (2 uA from the replica's VBN, +20 uA boost while writing),                    |
+                           |  SF2 pmos in its own well onto BUSS / BUSR, its drain to VSSA through RSEL[c] and CSEL[k] |
+                           +-------------------------------------------------------------------------------------------+
+ CLKW CLKR TRIG START --> sequencer.sv --> WE[15:0] CSEL[15:0] RSEL[3:0] --> level shifters (1.2 V to VDDA)
+                            |--> END, PTR[3:0]        GTRIM[3:0] --> level shifters --> trim switches
+ IBIAS 10 uA --> bias mirror --> replicas, bus sources, OTA
+ BUSS, BUSR --> readout: 200 uA bus sources, Rin 10 kohm with dummy switch, fully differential two-stage
+                Miller OTA with CMFB to 1.50 V, Rf 18 to 27 kohm in 16 codes --> VOUTP / VOUTN (SAR, 4 pF each)
+```
+
+A cell conducts onto the buses only when its row (RSEL) and column (CSEL) are both selected, and
+no switch sits in the readout's signal path. The readout turns the two follower outputs into
+currents through Rin and back into a differential voltage through Rf, so the gain is Rf/Rin and
+the switch resistance of the trim legs cancels against the dummy switch in series with Rin.
+
+The drawn part is one slice, which holds four cells of one channel and their replica with the
+signal and reference halves interleaved. Its picture below is made by make layout-plot.
+
+![the drawn slice](plots/slice_layout.png)
+
+## Ports
+
+| port | direction | level | use |
+|---|---|---|---|
+| VIN0..VIN3 | analog in | 1.6 to 2.6 V from 200 ohms | one input a channel |
+| VREF | analog in | 2.1 V | sampled by every reference half, and divided to the 1.50 V output common mode |
+| IBIAS | analog in | 10 uA into the pin | sunk by the bias mirror's diode |
+| CLKW | logic in | 40 MHz, 1.2 V | write clock, free-running |
+| CLKR | logic in | 2 MHz, 1.2 V | read clock, free-running |
+| TRIG | logic in | 1.2 V | rising edge freezes writing |
+| START | logic in | 1.2 V | read request, one CLKR period; END of the previous macro in a cascade |
+| GTRIM[3:0] | logic in | 1.2 V | global gain code, Rf = 18 kohm + 600 ohm per LSB over Rin = 10 kohm; static during a readout |
+| VOUTP, VOUTN | analog out | 1.50 V common mode | differential readout into the SAR's 4 pF per side |
+| END | logic out | 1.2 V | one CLKR period after the last slot, and high during reset |
+| PTR[3:0] | logic out | 1.2 V | frozen write pointer p: slot i of channel c is column (p + i) mod 16 |
+| VDDA, VSSA | supply | 3.0 to 3.6 V | analog, sg13_hv |
+| VDDD, VSSD | supply | 1.08 to 1.32 V | logic, sg13g2_stdcell |
+
+The specification's temperature range is -40 to 125 C. There is no reset pin: TRIG and START high together reset the
+sequencer (see Timing).
+
+## Timing
+
+The latencies below are counted from rtl/sequencer.sv. The non-overlap and select gap are the
+level-shifter figures of the Results.
+
+**Write.** The write pointer steps on every rising CLKW edge. At each edge the write enable of the
+pointer's cell falls, so that cell samples, and the cell two places on opens after the
+level shifters' non-overlap (1 to 5 ns at every corner). Each cell therefore tracks for two CLKW
+periods (50 ns), and two cells track at any time. A write counter, cleared at reset and re-arm,
+counts openings and saturates at 18.
+
+**Freeze.** TRIG is synchronised by two CLKW flip-flops and its rising edge is held as pending.
+Once the counter is full, no further cell opens. The two open cells close on the next two edges,
+so the last sample is taken four to five CLKW periods (100 to 125 ns) after the TRIG edge and the
+16 cells hold 16 distinct instants, the oldest in column p. An edge that arrives before 18 writes
+waits for the counter; edges while the array is frozen are discarded. The write side then raises
+its stopped flag, but only once the read side's done flag of the previous record is low.
+
+**Read.** The read side synchronises stopped with two CLKR flip-flops and loads p, which PTR
+shows from then until the next load. START is synchronised the same way and edge-detected; a
+request is held pending until the record is frozen. The scan then runs 64 slots of one CLKR
+period (500 ns each, 32 us in all): channel 0 to 3, and within a channel column (p + i) mod 16,
+oldest first. RSEL and CSEL are registered one-hot outputs rotated once a slot, so no decode
+glitch reaches a shifter and no readout addresses two cells at once. A read select rises at least
+5 ns after the previous one fell. The output settles within 0.05% of full scale 400 ns after the
+select edge, when the SAR samples it.
+
+**End and re-arm.** After slot 63 the selects fall and END is high for one CLKR period. The read
+side's done flag crosses to the write side (two CLKW flip-flops), which drops stopped, clears the
+counter and starts writing again; done falls once the read side sees stopped low. A new TRIG is
+taken only after 18 writes (450 ns) of the new record.
+
+**Cascade.** END of each macro drives START of the next, and TRIG is shared. The host raises TRIG
+no sooner than 1 us after the last macro's END falls, after a scan or after a reset, so every
+macro has re-armed and filled its counter (design review, R15 and R16).
+
+**Reset.** TRIG and START seen high on two consecutive CLKR edges, after their synchronisers,
+reset the read side; the write side follows through two CLKW flip-flops. END is held high for as
+long as reset lasts, so each macro resets the next in turn, and the host holds both pins high for
+4N - 2 CLKR periods for N macros. After reset, TRIG and START are taken only once they have been
+seen low.
+
+## Specification table
+
+> **To be refreshed.** The figures below are those of the README's Results: one run of `.ci/run`
+> on a clean clone (commit 89b84a1, 8 cores, empty HOME), which ended SIGNOFF FAIL for illstore on
+> a mis-keyed pending row alone. That README kept the worst figure and the spread over the five
+> corners, not every corner's figure, so the corner columns are filled only where a record of
+> that run gives them. The table is to be refreshed from the next CI run's spec/values.csv.
+
+Corners: tt (3.3 V, 27 C), ss (3.0 V, -40 C), ff (3.6 V, 125 C), sf (3.0 V, 125 C), fs (3.0 V,
+-40 C), with VDDD at 1.2, 1.08, 1.32, 1.08 and 1.08 V. The margin is the worst figure's distance
+from the limit, as a share of the limit, and a negative margin is a miss. In the netlist column, "extracted" means that the drawn
+slice is simulated from its extracted netlist (fingers joined, every wiring capacitor kept) and the
+other blocks from their schematics, and "schematic" marks a bench that holds no drawn cell. The
+README's Results describe every analog row as extracted, but the settle, loop and level-shifter
+benches instantiate no slice, so their rows are schematic figures.
+
+| row | limit | tt | ss | ff | sf | fs | worst | margin | netlist | status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| function, whole macro (cells read wrong) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met | extracted | met; worst cell 0.161 to 0.284% FS after one offset and gain, worst at sf |
+| power while reading (mW) | <= 7.5 | 4.456 | | | | | 4.456 | 41% | extracted | met (tt only) |
+| INL after trim (% FS) | <= 0.4 | | | 0.209 | | | 0.209 (from 0.076) | 48% | extracted | met |
+| noise, kT/C plus read path (uV rms, estimate) | <= 300 | | | 256.8 | | | 256.8 (from 176.4) | 14% | extracted | met |
+| supply error (mV) | <= 0.5 | | | 0.789 | | | 0.789 (from 0.535) | -58% | extracted | **missed**, pending |
+| supply error, 10 mismatch samples (mV) | <= 0.5 | | | | | 0.725 | 0.725 (from 0.646) | -45% | extracted | **missed**, pending |
+| settle at 400 ns (% FS) | <= 0.05 | | | | 0.0053 | | 0.0053 | 89% | schematic | met |
+| droop over 100 us, 125 C (mV) | <= 1.0 | | | 0.531 | | | 0.531 (from 0.438) | 47% | extracted | met |
+| droop, 10 mismatch samples (mV) | <= 1.0 | | | met | | | figure not kept | | extracted | met |
+| sampling bandwidth (MHz) | >= 40 | | | | 53.0 | | 53.0 (to 91.7) | 33% | extracted | met |
+| DM phase margin (deg) | >= 45 | | | | | 61.5 | 61.5 (to 70.9) | 37% | schematic | met |
+| DM phase margin, own row (deg) | >= 60 | | | | | 61.5 | 61.5 | 2.5% | schematic | met |
+| CM phase margin (deg) | >= 45 | | | | | | not in the README | | schematic | figure not kept; see the dev runs below |
+| start-up (us) | <= 10 | | | | 2.23 | | 2.23 (from 1.86) | 78% | extracted | met |
+| model agreement (% FS) | <= 0.1 | | | | | | not in that run | | extracted | pending (the bench was not yet built); dev runs below |
+| write kick, own row (mV) | <= 0.3 | | | | 0.058 | | 0.058 (from 0.005) | 81% | extracted | met |
+| write non-overlap, own rows (ns) | 1 to 5 | | | | 3.37 | 2.25 | 2.25 to 3.37 | 1.25 ns, 1.63 ns | schematic | met |
+| select gap, own row (ns) | >= 5 | | | 6.42 | | | 6.42 (to 8.52) | 28% | schematic | met |
+| held 20 MHz sine after one delay, own row (mV) | <= 0.3 | 16.6 | 3.17 | 4.24 | 2.28 | 6.46 | 16.6 | | extracted | **missed**, pending |
+| SF1 source tracking, own row (mV) | <= 0.1 | | | 42.3 | | | 42.3 (from 29.0) | | extracted | **missed**, pending (out of reach by analysis) |
+| gain spread, 30 samples (sigma/mean), stretch | <= 0.01 | 0.00149 | | | | | 0.00149 | 85% | extracted | met |
+| droop, 125 C (mV), stretch | <= 0.5 | | | 0.531 | | | 0.531 | -6% | extracted | **missed** at two corners, stretch |
+| logic bench (stale cells, failures); reset test | 0 | RTL | | | | | | | RTL | met |
+
+The rows that are missed stand in signoff/pending with these reasons:
+
+- **supply_error.** 0.790 mV at ff on the extracted slice, 0.535 to 0.790 mV over the five
+  corners. Three recorded attempts (doc/failures.md): the 4 um gate, then the gate pmos wells on a
+  clean supply, which moved nothing and so ruled out the n-well path. The error is a gain error of
+  the read chain, larger on the drawn slice, and its cause is not yet measured.
+- **supply_error_mismatch.** 0.646 to 0.725 mV over ten fixed-seed samples at fs. It follows the
+  supply_error row, which is already missed at this corner without mismatch.
+- **held_sine_error (design review R14).** The track phase's lag differs between rising and
+  falling samples, because the gate's on-resistance differs at the two hold levels; that is an
+  even-order error which no single delay absorbs. Attempt 1 of 3, a wider nmos, helped ss and hurt
+  fs.
+- **sf1_tracking (design review R2).** Out of reach by analysis: the boosted SF1 is a 0.4 ns
+  first-order lag, about 20 mV at 63 V/us, and 0.1 mV would need 2 ps. A common aperture delay
+  absorbs the lag, and R14 restates the row as held_sine_error.
+- **droop_low (stretch).** 0.531 mV at ff against 0.5 mV; it gates nothing.
+
+Two more items stand in signoff/pending without a row of their own. The input feedthrough onto a
+held cell of the drawn slice is 0.552 to 0.665 mV for a 1 V input step against the architecture's
+0.3 mV budget (design review R21); the 0.72 fF of wiring from the input to each signal hold node is
+the cause, and the layout fix is not made. CI time was 102 minutes of wall time and 730.1
+CPU-minutes against 40 minutes and 200 CPU-minutes. The two planted circuit faults are not built.
+
+The logic's OpenROAD flow (make flow, outside the clean-clone run above) gave 0 routing and DRC
+violations, a worst setup slack of 19.25 ns at the slow corner and a worst hold slack of 0.123 ns
+at the fast corner with a 5% derate, and 0.134 mW at tt. These are dev-run figures of the flow's
+reports, read by the flow bench.
+
+### Model agreement
+
+The cell model's INL after offset and gain trim is compared with the transistors' at each corner,
+with its parameters from that corner's block simulations (the model bench). The figures below are
+dev runs of `signoff sim signoff/illstore.toml model`, on the extracted slice with the readout and
+bias from their schematics, made before the datasheet's own run (see the dev-run table). The row stands in signoff/pending until the bench lands and a CI run
+gives its figure.
+
+| corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| model against transistors, worst cell (% FS), limit 0.1 | 0.0285 | 0.044 | 0.0099 | 0.0406 | 0.0511 |
+
+The worst is 0.0511% FS at fs, a margin of 49%.
+
+### Dev runs behind the curves
+
+These runs were made for the curves below by `make datasheet-plots` (noise and the first loop run by
+hand with the same command). They agree with the CI run's spread where both exist, and they are not
+a sign-off.
+
+| figure | tt | ss | ff | sf | fs | netlist |
+|---|---|---|---|---|---|---|
+| noise estimate (uV rms), limit 300 | 209.9 | 176.4 | 256.8 | 228.4 | 200.2 | extracted |
+| of it, sampled kT/C of both halves (uV rms) | 96.9 | 81.6 | 117.6 | 106.3 | 90.9 | extracted |
+| DM phase margin, worst code (deg), limit 45, own row 60 | 66.6 | 69.9 | 63.7 | | | schematic |
+| CM phase margin, worst code (deg), limit 45 | 67.8 | 71.5 | 63.2 | | | schematic |
+| settle at 400 ns, worst of four cases (% FS), limit 0.05 | 0.00015 | | | | | schematic |
+| transistors' INL after trim, slice's four cells (% FS) | 0.171 | 0.142 | 0.212 | 0.204 | 0.083 | extracted |
+| model's INL after trim, same cells (% FS) | 0.197 | 0.179 | 0.220 | 0.241 | 0.130 | model |
+| model against transistors (% FS), limit 0.1 | 0.0284 | 0.044 | 0.0099 | 0.0406 | 0.0511 | extracted |
+| model's 64 cells at tt over 41 levels, worst (% FS) | 0.198 | | | | | model |
+
+The model bench picked code 15 at every corner. Its transistors' INL comes from its own transient
+on the inl bench's schedule, with the write and select lines from bench sources, so it is not the
+inl row's figure. The model-against-transistors figures repeat the earlier dev runs except at tt,
+where that run gave 0.0285.
+
+The cost of each run, from build/datasheet/cpu.txt (one ngspice process at a time):
+
+| run | corners | CPU time |
+|---|---|---|
+| noise bench | five | 2.2 min |
+| loop bench | tt alone | 3.2 min |
+| loop bench | tt, ss, ff | 10.0 min |
+| settle bench's copy | tt | 0.5 min |
+| model bench | five | 11.1 min |
+
+## Production trim
+
+The trim is run by the tester with the trim package (`python3 -m trim`). The tester writes nine DC
+levels into every cell (1.6 to 2.6 V in 125 mV steps), reads each back through the readout at a
+known gain code, and passes the readings as CSV with the columns cell, level_v and vout_v, where
+vout_v is the differential output in volts as the SAR converts it. Two steps follow:
+
+```
+python3 -m trim pick READINGS CODE_USED              # prints gain_code = N
+python3 -m trim fit READINGS CODE COEFFICIENTS       # writes cell,gain_code,offset_v,gain
+```
+
+The pick step takes readings at a known code (the middle code, 8, in the inl bench) and returns the highest GTRIM code at which
+the widest-swinging cell still stays inside 95% of the SAR's +-1.2 V range, scaling the readings
+by the designed gain Rf/Rin of each code. The tester then reads all levels again at that code, and
+the fit step gives each cell a least-squares offset and gain over the nine levels and prints the
+worst residual, input-referred, as inl_pct_fs. The correction after the ADC is
+input = (vout - offset_v) / gain + 2.1 V. A missing, repeated, unknown or non-finite level stops
+the trim with an error, as does a non-positive gain or a code that clips even at code 0.
+
+## Curves
+
+Each curve is drawn by its own script in doc/plots/ from the runs that `make datasheet-plots`
+leaves in build/datasheet (mk/plots.mk); the target is outside CI. The title of each picture names
+its run and its netlist.
+
+![INL after trim by cell](plots/inl_cells.png)
+
+INL after offset and gain trim by cell (doc/plots/inl_plot.py). On the left, the slice's four
+cells from the model bench at each corner: the transistors' INL on the extracted slice against the
+model's with that corner's parameters. On the right, the model's 64 cells at tt over 41 levels,
+from the tt run's parameters and the offset and gain spread of `make model-mismatch` (30
+fixed-seed samples at tt), as `make model-linearity` computes them. Model figures are noiseless.
+
+![noise estimate by part](plots/noise_breakdown.png)
+
+The noise estimate by part (doc/plots/noise_plot.py), noise bench at the five corners on the
+extracted slice. The sampled kT/C of both halves is frozen on the hold capacitors and counts at
+the DC gain; the read path is integrated through the readout's own filter at codes 0, 8 and 15.
+The two add in power, and the figure is the largest total. ngspice has no periodic noise analysis,
+so this is an estimate from .noise. The read path dominates at every corner, most at code 0.
+
+![settling after a select edge](plots/settle_tt.png)
+
+The readout's settling after a select edge at tt (doc/plots/settle_plot.py), from a copy of the
+settle bench that writes the SAR capacitors' difference for each of its four cases (full-scale
+steps both ways at codes 15 and 0, and a select after 5 us of idle). The bench holds no drawn cell,
+so this is a schematic figure. The error is against the case's final value, in % of the step.
+
+![loop margins by code](plots/loop_margins.png)
+
+DM and CM phase margin of the readout's loops at each GTRIM code (doc/plots/loop_plot.py), loop
+bench at tt, ss and ff, schematic (the bench holds the readout, bias, replica and two followers).
+The DM margin is lowest at code 0, where the feedback factor is highest.
+
+![pattern read back at tt](plots/pattern_tt.png)
+
+The pattern read back by the whole macro at tt (doc/plots/pattern_plot.py, make plots after make
+main). This picture is an earlier landing's, on the schematic slice with the 6 um transmission
+gate; it has not been redrawn for the present gate or the extracted slice.
+
+## Where each figure comes from
+
+| figure | run | netlist |
+|---|---|---|
+| specification table | clean-clone `.ci/run` of commit 89b84a1, as the README's Results give it | extracted slice, except settle, loop and level-shifter rows (schematic) and the logic rows (RTL) |
+| flow figures | make flow, dev run, read by the flow bench | sequencer netlist from ORFS |
+| model agreement | dev runs of signoff sim signoff/illstore.toml model at five corners | extracted slice |
+| dev-run table, INL, noise, settle and loop curves | make datasheet-plots (build/datasheet, CPU in build/datasheet/cpu.txt) | as each picture's title says |
+| pattern picture | an earlier landing's make main and make plots at tt | schematic slice, 6 um gate |
+| layout picture | make layout-plot from build/layout/slice.gds | drawn slice |
