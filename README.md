@@ -26,8 +26,10 @@ d_cosim (Icarus).
 ## Results
 
 Figures below come from one run of `.ci/run` on a clean clone of this landing (commit 89b84a1,
-8 cores, HOME empty), read from each run's log in build/signoff/illstore/spec; every row is on the
-drawn slice, extracted with its fingers joined (layout/merge.py), except the logic rows. That run
+8 cores, HOME empty), read from each run's log in build/signoff/illstore/spec. Every bench that holds the slice runs
+the drawn slice, extracted with its fingers joined (layout/merge.py); the settle, loop and
+level-shifter benches hold no slice, so those rows are schematic figures, and the logic rows are
+RTL. That run
 ended **SIGNOFF FAIL** for illstore on one item alone: a pending row whose key ran into its reason
 (supply_error_mismatch), so the row it meant was not listed; the key was mended afterwards
 (fef05e6) and the whole run was not repeated. Every other failing item was a listed one.
@@ -225,6 +227,16 @@ Make targets outside CI use the model; each needs a model bench run
 | `make model-linearity` | INL of all 64 model cells over 41 levels after each cell's nine-level trim |
 | `make model-sine` | SNDR and dynamic range of a 2^14-sample full-scale sine through the model, without and with 50 mV at 1 MHz on VDDA |
 | `make model-trim` | the production trim on the model's readings, `python3 -m trim pick` and `fit` as the tester runs them |
+
+On the tt parameters of a model bench dev run (make datasheet-plots, extracted slice, code 15)
+and the 30-sample mismatch table of `make model-mismatch` at tt (offset sigma 11.7 mV, gain
+sigma/mean 0.00157 at code 8), the targets gave (model figures, one run each, all recorded):
+
+| target | result |
+|---|---|
+| model-linearity | INL after trim 0.198 % FS, worst of 64 cells over 41 levels (noiseless) |
+| model-sine | SNDR 49.9 dB, THD -50.0 dB (the square term), noise floor 177 uV rms, dynamic range 5658:1 against 3000:1; 49.9 dB with 50 mV at 1 MHz on VDDA, which the model's small coupling cannot show |
+| model-trim | gain code 15 picked from code 8; INL after trim 0.242 % FS on the noisy readings, 0.220 % FS with those coefficients over 41 noiseless levels |
 
 ## Sequencer flow
 

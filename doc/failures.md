@@ -194,3 +194,16 @@ entry says extracted (the drawn slice, from Magic through signoff).
   judged (after reset), the judge subtracts VREF, and tests cover both.
 - **INL read cells 1 to 3 as zero** (first inl run): the row select's PWL took its windows cell by
   cell, not in time order. Fix: the windows are sorted; the bench's own 116% figure caught it.
+- **The model bench's .noise stopped at once**: ngspice 45 runs no noise analysis under
+  `option klu`. Fix: the model's static deck leaves KLU out; its transient deck keeps it.
+- **The model's supply coupling is a hundredth of the supply bench's error** (open). The .ac from
+  VDDA at 1 MHz gives about 1e-4 input-referred, read phase plus track phase (model bench, five
+  corners, dev runs), so 5 uV for 50 mV of ripple, where the supply bench measures 0.54 to 0.79 mV
+  in the transient. Cause: the error that the transient shows is not a small-signal path; it is
+  the gain error of the read chain that the supply_error row lists, whose cause is not yet
+  measured. Until then the model's sine with ripple (make model-sine) shows no supply error.
+- **The first bus-source fault crashed one corner**: with the bus sources at one finger's width
+  (10 uA in place of 200 uA) a cell's output was flat at fs, the trim found no positive gain and
+  the model bench stopped, which a fault check cannot count as a catch. Fix: the planted fault
+  is the dropped zero (48u, 20 uA), which every corner measures and the model_agreement row misses
+  at each (0.22 to 2.5 % FS, dev runs).
