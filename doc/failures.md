@@ -194,6 +194,9 @@ entry says extracted (the drawn slice, from Magic through signoff).
   judged (after reset), the judge subtracts VREF, and tests cover both.
 - **INL read cells 1 to 3 as zero** (first inl run): the row select's PWL took its windows cell by
   cell, not in time order. Fix: the windows are sorted; the bench's own 116% figure caught it.
+
+## Model and planted faults
+
 - **The model bench's .noise stopped at once**: ngspice 45 runs no noise analysis under
   `option klu`. Fix: the model's static deck leaves KLU out; its transient deck keeps it.
 - **The model's supply coupling is a hundredth of the supply bench's error** (open). The .ac from
