@@ -1,0 +1,78 @@
+"""The datasheet's specification table by corner, from a signoff run's spec/values.csv.
+
+python3 doc/spec_table.py build/signoff/illstore/spec/values.csv > table.md
+"""
+
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+# Benches without the drawn slice in their deck; every other analog bench simulates it extracted.
+SCHEMATIC_BENCHES = {"settle", "loop", "lvlshift"}
+RTL_BENCHES = {"logic_bench", "logic_reset", "flow"}
+
+
+def rows():
+    """Every spec row of the configuration and its included limits, in order."""
+    found = []
+    for path in ("signoff/illstore.limits.toml", "signoff/illstore.toml"):
+        found += tomllib.loads((ROOT / path).read_text()).get("spec", [])
+    return found
+
+
+def values(path):
+    """Figures by row and corner; a mismatch row keeps its worst sample against its bound."""
+    table = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            if record["value"] in ("", None):
+                continue
+            corner = record["where"].split()[0].rstrip(",")
+            table.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
+    return table
+
+
+def worst(row, figures):
+    return max(figures) if "max" in row else min(figures)
+
+
+def margin(row, figure):
+    """The worst figure's distance from the limit as a share of it; a miss says so."""
+    limit = row.get("max", row.get("min"))
+    met = figure <= limit if "max" in row else figure >= limit
+    if limit == 0:
+        return "met" if met else "**missed**"
+    share = (limit - figure) / limit if "max" in row else (figure - limit) / limit
+    if met:
+        return f"{100 * share:.0f}%"
+    return f"**missed**, {figure / limit:.3g} x the limit"
+
+
+def main(path):
+    table = values(path)
+    print("| row | limit | " + " | ".join(CORNERS) + " | worst | margin | netlist |")
+    print("|---|---|" + "---|" * len(CORNERS) + "---|---|---|")
+    for row in rows():
+        figures = table.get(row["name"])
+        if not figures:
+            continue
+        bench = row["figure"].split(".")[0]
+        netlist = "RTL / OpenROAD" if bench in RTL_BENCHES else "schematic" if bench in SCHEMATIC_BENCHES else "extracted slice"
+        limit = f"<= {row['max']:g}" if "max" in row else f">= {row['min']:g}"
+        if row.get("statistic"):
+            limit += f" ({row['statistic']})"
+        by_corner = [f"{worst(row, figures[c]):.4g}" if c in figures else "" for c in CORNERS]
+        every = [value for corner in figures.values() for value in corner]
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        unit = f" ({row['unit']})" if row.get("unit") else ""
+        print(f"| {name}{unit} | {limit} | " + " | ".join(by_corner)
+              + f" | {worst(row, every):.4g} | {margin(row, worst(row, every))} | {netlist} |")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit(__doc__)
+    main(sys.argv[1])

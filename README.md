@@ -25,33 +25,32 @@ d_cosim (Icarus).
 
 ## Results
 
-Figures below come from one run of `.ci/run` on a clean clone of this landing (commit 89b84a1,
-8 cores, HOME empty), read from each run's log in build/signoff/illstore/spec. Every bench that holds the slice runs
-the drawn slice, extracted with its fingers joined (layout/merge.py); the settle, loop and
-level-shifter benches hold no slice, so those rows are schematic figures, and the logic rows are
-RTL. That run
-ended **SIGNOFF FAIL** for illstore on one item alone: a pending row whose key ran into its reason
-(supply_error_mismatch), so the row it meant was not listed; the key was mended afterwards
-(fef05e6) and the whole run was not repeated. Every other failing item was a listed one.
-`signoff run signoff/slice.toml` ended SIGNOFF PASS in the same run. The run took **6,172 s
-(102 min) of wall time and 730.1 CPU-minutes**, against 40 minutes and 200 CPU-minutes (pending
-ci_time). The per-item report of that run was emptied by a later signoff call, so the droop
-mismatch row and the logic rows give their verdict only, as the run printed it.
+Figures below come from one run of `.ci/run` on a clean clone of this landing (commit a2e1c76,
+8 cores, HOME empty), read from the run's spec/values.csv and each bench's log in
+build/signoff/illstore/spec. Every bench that holds the slice runs the drawn slice, extracted with
+its fingers joined (layout/merge.py); the settle, loop and level-shifter benches hold no slice, so
+those rows are schematic figures, and the logic and flow rows come from Icarus and OpenROAD. The
+run ended **SIGNOFF OPEN** for illstore: every item that failed is on signoff/pending, and the
+three planted faults were each caught (741 s). `signoff run signoff/slice.toml` ended SIGNOFF PASS,
+its layout fault caught. The run took **4,646 s (77 min) of wall time and 508.5 CPU-minutes**,
+against 40 minutes and 200 CPU-minutes (pending ci_time).
 
 | row | limit | figure (worst, and spread over the corners) | worst at |
 |---|---|---|---|
 | function: cells read wrong, whole macro | 0 | 0 at all five corners; worst cell 0.161 to 0.284% FS after one offset and gain | sf |
-| power while reading (mW) | <= 7.5 | 4.456 | tt |
+| power while reading, CLKW running (mW) | <= 7.5 | 4.590: the macro's circuit 4.456, the sequencer 0.134 (flow's report at tt) | tt |
 | INL after trim (% FS) | <= 0.4 | 0.209 (0.076 to 0.209) | ff |
 | noise, sampled kT/C plus read path (uV rms, estimate) | <= 300 | 256.8 (176.4 to 256.8) | ff |
 | supply error (mV) | <= 0.5 | **0.789** (0.535 to 0.789) | ff |
 | supply error, 10 mismatch samples (mV) | <= 0.5 | **0.725** (0.646 to 0.725) | fs |
 | settle at 400 ns (% FS) | <= 0.05 | 0.0053 | sf |
 | droop, 125 C (mV) | <= 1.0 | 0.531 (0.438 to 0.531) | ff |
-| droop, 10 mismatch samples (mV) | <= 1.0 | met (figure not kept) | ff |
+| droop, 10 mismatch samples (mV) | <= 1.0 | 0.534 (0.529 to 0.534) | ff |
 | sampling bandwidth (MHz) | >= 40 | 53.0 (53.0 to 91.7) | sf |
 | DM phase margin (deg), own row 60 | >= 45 | 61.5 (61.5 to 70.9) | fs |
+| CM phase margin (deg) | >= 45 | 63.2 (63.2 to 71.5) | ff |
 | start-up (us) | <= 10 | 2.23 (1.86 to 2.23) | sf |
+| model against transistors, INL after trim (% FS) | <= 0.1 | 0.0511 (0.0099 to 0.0511) | fs |
 | write kick (mV), own row (R1, R10) | <= 0.3 | 0.058 (0.005 to 0.058) | sf |
 | input feedthrough onto a held cell, 1 V step (mV), no row yet (R21) | architecture's budget 0.3 | **0.665** (0.552 to 0.665) | fs |
 | write non-overlap (ns), own rows (R1, R10) | 1 to 5 | 2.25 to 3.37 | fs, sf |
@@ -60,15 +59,15 @@ mismatch row and the logic rows give their verdict only, as the run printed it.
 | SF1 source tracking (mV), own row (R2) | <= 0.1 | **42.3** (29.0 to 42.3) | ff |
 | gain spread, 30 samples (sigma/mean), stretch | <= 0.01 | 0.00149 | tt |
 | droop, 125 C (mV), stretch | <= 0.5 | **0.531** (two corners over) | ff |
-| logic bench stale cells; logic bench, reset | 0 | met | RTL |
-| planted fault tests/faults/write_counter_15.patch | caught | caught (logic_stale_cells) | |
+| logic bench failures and stale cells; reset test, unknown outputs | 0 | 0; 0 | RTL |
+| sequencer flow: violations; setup and hold slack, slow and fast, 5% derate (ns) | 0; >= 0 | 0; 19.25 (slow), 0.123 (fast) | OpenROAD |
+| planted faults: write counter 15, Miller quarter, bus source dropped zero | caught | caught (logic_stale_cells, cm_phase_margin, model_agreement) | |
 | slice DRC / LVS / extracted bandwidth | 0 / match / >= 40 MHz | 0 / match / 53.2 to 91.7 MHz | slice.toml |
 
 Figures in bold are missed; each stands in signoff/pending with its attempts (doc/failures.md).
-The held-sine row ran at ss and fs only in that run, on a reason that its tt figure disproves; it
-now runs at every corner. The whole-macro pattern bench costs 61 to 66 CPU-minutes a corner in CI
-(54 at tt on an idle machine, dev run) and starts about 32 minutes into the run, so it sets the
-wall time.
+The whole-macro pattern bench took 36 to 42 minutes of ngspice time a corner in this run (ngspice's
+elapsed time, one process each), the power bench with CLKW running 24 minutes; the pattern sets
+the wall time. The datasheet (doc/datasheet.md) gives the rows by corner.
 
 ![pattern read back at tt](doc/plots/pattern_tt.png)
 

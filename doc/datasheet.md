@@ -102,45 +102,60 @@ seen low.
 
 ## Specification table
 
-> **To be refreshed.** The figures below are those of the README's Results: one run of `.ci/run`
-> on a clean clone (commit 89b84a1, 8 cores, empty HOME), which ended SIGNOFF FAIL for illstore on
-> a mis-keyed pending row alone. That README kept the worst figure and the spread over the five
-> corners, not every corner's figure, so the corner columns are filled only where a record of
-> that run gives them. The table is to be refreshed from the next CI run's spec/values.csv.
+The figures below come from one run of `.ci/run` on a clean clone (commit a2e1c76, 8 cores, empty
+HOME), which ended SIGNOFF OPEN for illstore (every failing item on signoff/pending) and SIGNOFF
+PASS for the slice. The table is generated from that run's spec/values.csv by doc/spec_table.py
+and pasted here; each row is named as in the limits, and the worst figure over every corner and
+sample is judged.
 
 Corners: tt (3.3 V, 27 C), ss (3.0 V, -40 C), ff (3.6 V, 125 C), sf (3.0 V, 125 C), fs (3.0 V,
 -40 C), with VDDD at 1.2, 1.08, 1.32, 1.08 and 1.08 V. The margin is the worst figure's distance
-from the limit, as a share of the limit, and a negative margin is a miss. In the netlist column, "extracted" means that the drawn
-slice is simulated from its extracted netlist (fingers joined, every wiring capacitor kept) and the
-other blocks from their schematics, and "schematic" marks a bench that holds no drawn cell. The
-README's Results describe every analog row as extracted, but the settle, loop and level-shifter
-benches instantiate no slice, so their rows are schematic figures.
+from the limit, as a share of the limit. In the netlist column, "extracted slice" means that the
+drawn slice is simulated from its extracted netlist (fingers joined, every wiring capacitor kept)
+and the other blocks from their schematics, and "schematic" marks a bench that holds no drawn
+cell (settle, loop, level shifters). Rows at one corner are stated there by the specification
+(power) or do not depend on the corner (logic, flow); the mismatch rows run at their named corner.
 
-| row | limit | tt | ss | ff | sf | fs | worst | margin | netlist | status |
-|---|---|---|---|---|---|---|---|---|---|---|
-| function, whole macro (cells read wrong) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met | extracted | met; worst cell 0.161 to 0.284% FS after one offset and gain, worst at sf |
-| power while reading (mW) | <= 7.5 | 4.456 | | | | | 4.456 | 41% | extracted | met (tt only) |
-| INL after trim (% FS) | <= 0.4 | | | 0.209 | | | 0.209 (from 0.076) | 48% | extracted | met |
-| noise, kT/C plus read path (uV rms, estimate) | <= 300 | | | 256.8 | | | 256.8 (from 176.4) | 14% | extracted | met |
-| supply error (mV) | <= 0.5 | | | 0.789 | | | 0.789 (from 0.535) | -58% | extracted | **missed**, pending |
-| supply error, 10 mismatch samples (mV) | <= 0.5 | | | | | 0.725 | 0.725 (from 0.646) | -45% | extracted | **missed**, pending |
-| settle at 400 ns (% FS) | <= 0.05 | | | | 0.0053 | | 0.0053 | 89% | schematic | met |
-| droop over 100 us, 125 C (mV) | <= 1.0 | | | 0.531 | | | 0.531 (from 0.438) | 47% | extracted | met |
-| droop, 10 mismatch samples (mV) | <= 1.0 | | | met | | | figure not kept | | extracted | met |
-| sampling bandwidth (MHz) | >= 40 | | | | 53.0 | | 53.0 (to 91.7) | 33% | extracted | met |
-| DM phase margin (deg) | >= 45 | | | | | 61.5 | 61.5 (to 70.9) | 37% | schematic | met |
-| DM phase margin, own row (deg) | >= 60 | | | | | 61.5 | 61.5 | 2.5% | schematic | met |
-| CM phase margin (deg) | >= 45 | | | | | | not in the README | | schematic | figure not kept; see the dev runs below |
-| start-up (us) | <= 10 | | | | 2.23 | | 2.23 (from 1.86) | 78% | extracted | met |
-| model agreement (% FS) | <= 0.1 | | | | | | not in that run | | extracted | met in dev runs (0.0099 to 0.0511, below); the bench postdates that run |
-| write kick, own row (mV) | <= 0.3 | | | | 0.058 | | 0.058 (from 0.005) | 81% | extracted | met |
-| write non-overlap, own rows (ns) | 1 to 5 | | | | 3.37 | 2.25 | 2.25 to 3.37 | 1.25 ns, 1.63 ns | schematic | met |
-| select gap, own row (ns) | >= 5 | | | 6.42 | | | 6.42 (to 8.52) | 28% | schematic | met |
-| held 20 MHz sine after one delay, own row (mV) | <= 0.3 | 16.6 | 3.17 | 4.24 | 2.28 | 6.46 | 16.6 | | extracted | **missed**, pending |
-| SF1 source tracking, own row (mV) | <= 0.1 | | | 42.3 | | | 42.3 (from 29.0) | | extracted | **missed**, pending (out of reach by analysis) |
-| gain spread, 30 samples (sigma/mean), stretch | <= 0.01 | 0.00149 | | | | | 0.00149 | 85% | extracted | met |
-| droop, 125 C (mV), stretch | <= 0.5 | | | 0.531 | | | 0.531 | -6% | extracted | **missed** at two corners, stretch |
-| logic bench (stale cells, failures); reset test | 0 | RTL | | | | | | | RTL | met |
+| row | limit | tt | ss | ff | sf | fs | worst | margin | netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| inl (% FS) | <= 0.4 | 0.1644 | 0.136 | 0.2094 | 0.1981 | 0.0755 | 0.2094 | 48% | extracted slice |
+| noise (uV rms) | <= 300 | 209.9 | 176.4 | 256.8 | 228.4 | 200.2 | 256.8 | 14% | extracted slice |
+| supply_error (mV) | <= 0.5 | 0.616 | 0.535 | 0.7894 | 0.608 | 0.7149 | 0.7894 | **missed**, 1.58 x the limit | extracted slice |
+| settle (% FS) | <= 0.05 | 0.0001482 | 4.492e-05 | 0.0005896 | 0.005339 | 5.571e-05 | 0.005339 | 89% | schematic |
+| droop (mV) | <= 1 | 0.4794 | 0.4375 | 0.5308 | 0.4555 | 0.5302 | 0.5308 | 47% | extracted slice |
+| bandwidth (MHz) | >= 40 | 78.15 | 53.19 | 91.66 | 53.02 | 70.43 | 53.02 | 33% | extracted slice |
+| power (mW) | <= 7.5 | 4.59 |  |  |  |  | 4.59 | 39% | extracted slice |
+| gain_spread (stretch) | <= 0.01 (sigma/mean) | 0.001489 |  |  |  |  | 0.001489 | 85% | extracted slice |
+| droop_low (stretch) (mV) | <= 0.5 | 0.4794 | 0.4375 | 0.5308 | 0.4555 | 0.5302 | 0.5308 | **missed**, 1.06 x the limit | extracted slice |
+| function_tt | <= 0 | 0 |  |  |  |  | 0 | met | extracted slice |
+| function | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | met | extracted slice |
+| dm_phase_margin (deg) | >= 45 | 66.63 | 69.85 | 63.75 | 70.86 | 61.54 | 61.54 | 37% | schematic |
+| cm_phase_margin (deg) | >= 45 | 67.77 | 71.5 | 63.17 | 68.63 | 66.15 | 63.17 | 40% | schematic |
+| startup (us) | <= 10 | 1.989 | 2.166 | 1.863 | 2.23 | 1.868 | 2.23 | 78% | extracted slice |
+| model_agreement (% FS) | <= 0.1 | 0.0284 | 0.044 | 0.0099 | 0.0406 | 0.0511 | 0.0511 | 49% | extracted slice |
+| logic_bench | <= 0 | 0 |  |  |  |  | 0 | met | RTL / OpenROAD |
+| logic_reset | <= 0 | 0 |  |  |  |  | 0 | met | RTL / OpenROAD |
+| flow_violations | <= 0 | 0 |  |  |  |  | 0 | met | RTL / OpenROAD |
+| flow_setup_slack (ns) | >= 0 | 19.25 |  |  |  |  | 19.25 | met | RTL / OpenROAD |
+| flow_hold_slack (ns) | >= 0 | 0.1227 |  |  |  |  | 0.1227 | met | RTL / OpenROAD |
+| flow_derate (%) | >= 5 | 5 |  |  |  |  | 5 | 0% | RTL / OpenROAD |
+| write_kick (mV) | <= 0.3 | 0.0119 | 0.0492 | 0.0052 | 0.058 | 0.0072 | 0.058 | 81% | extracted slice |
+| sf1_tracking (mV) | <= 0.1 | 34.8 | 29.05 | 42.3 | 38.32 | 29.32 | 42.3 | **missed**, 423 x the limit | extracted slice |
+| held_sine_error (mV) | <= 0.3 | 16.59 | 3.173 | 4.236 | 2.276 | 6.459 | 16.59 | **missed**, 55.3 x the limit | extracted slice |
+| dm_phase_margin_design (deg) | >= 60 | 66.63 | 69.85 | 63.75 | 70.86 | 61.54 | 61.54 | 3% | schematic |
+| write_nonoverlap (ns) | >= 1 | 2.933 | 2.72 | 2.769 | 3.366 | 2.247 | 2.247 | 125% | schematic |
+| write_nonoverlap_max (ns) | <= 5 | 2.941 | 2.735 | 2.772 | 3.374 | 2.26 | 3.374 | 33% | schematic |
+| droop_mismatch (mV) | <= 1 |  |  | 0.5344 |  |  | 0.5344 | 47% | extracted slice |
+| supply_error_mismatch (mV) | <= 0.5 |  |  |  |  | 0.7254 | 0.7254 | **missed**, 1.45 x the limit | extracted slice |
+| select_gap (ns) | >= 5 | 7.604 | 8.525 | 6.416 | 8.329 | 6.57 | 6.416 | 28% | schematic |
+| logic_stale_cells | <= 0 | 0 |  |  |  |  | 0 | met | RTL / OpenROAD |
+
+The power row is the macro's circuit (4.456 mW in the power deck, CLKW running) plus the
+sequencer's 0.134 mW from the flow's power report at tt. The function rows count cells read wrong
+in the whole-macro pattern bench; the worst cell read back was 0.161 to 0.284% of full scale from
+its input after one offset and gain (pattern judge, same run). The flow's slacks are the worst of
+the slow and fast corners, with a 5% derate. The three planted faults of the configuration were
+each caught in the same run (faults check, 741 s), and the slice's layout fault in the slice's.
 
 The rows that are missed stand in signoff/pending with these reasons:
 
@@ -162,27 +177,19 @@ The rows that are missed stand in signoff/pending with these reasons:
 Two more items stand in signoff/pending without a row of their own. The input feedthrough onto a
 held cell of the drawn slice is 0.552 to 0.665 mV for a 1 V input step against the architecture's
 0.3 mV budget (design review R21); the 0.72 fF of wiring from the input to each signal hold node is
-the cause, and the layout fix is not made. CI time was 102 minutes of wall time and 730.1
-CPU-minutes against 40 minutes and 200 CPU-minutes.
+the cause, and the layout fix is not made. The CI run above took 77 minutes of wall time and 508.5
+CPU-minutes against 40 minutes and 200 CPU-minutes (ci_time).
 
-The logic's OpenROAD flow (make flow, outside the clean-clone run above) gave 0 routing and DRC
+The sequencer's OpenROAD flow (make flow, in the CI run's build) gave 0 routing and electrical
 violations, a worst setup slack of 19.25 ns at the slow corner and a worst hold slack of 0.123 ns
-at the fast corner with a 5% derate, and 0.134 mW at tt. These are dev-run figures of the flow's
-reports, read by the flow bench.
+at the fast corner with a 5% derate, and 0.134 mW at tt, as the flow bench read its reports.
 
 ### Model agreement
 
 The cell model's INL after offset and gain trim is compared with the transistors' at each corner,
-with its parameters from that corner's block simulations (the model bench). The figures below are
-dev runs of `signoff sim signoff/illstore.toml model`, on the extracted slice with the readout and
-bias from their schematics, made before the datasheet's own run (see the dev-run table). The clean-clone run above predates
-the bench, so the row has no CI figure there yet.
-
-| corner | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|
-| model against transistors, worst cell (% FS), limit 0.1 | 0.0285 | 0.044 | 0.0099 | 0.0406 | 0.0511 |
-
-The worst is 0.0511% FS at fs, a margin of 49%.
+with its parameters from that corner's block simulations (the model bench, benches/model_bench.py).
+In the CI run above it is 0.0284 (tt), 0.044 (ss), 0.0099 (ff), 0.0406 (sf) and 0.0511 % FS (fs)
+on the extracted slice, against 0.1; the model bench picked code 15 at every corner.
 
 ### Dev runs behind the curves
 
@@ -282,9 +289,9 @@ gate; it has not been redrawn for the present gate or the extracted slice.
 
 | figure | run | netlist |
 |---|---|---|
-| specification table | clean-clone `.ci/run` of commit 89b84a1, as the README's Results give it | extracted slice, except settle, loop and level-shifter rows (schematic) and the logic rows (RTL) |
-| flow figures | make flow, dev run, read by the flow bench | sequencer netlist from ORFS |
-| model agreement | dev runs of signoff sim signoff/illstore.toml model at five corners | extracted slice |
+| specification table | clean-clone `.ci/run` of commit a2e1c76, spec/values.csv through doc/spec_table.py | extracted slice, except settle, loop and level-shifter rows (schematic) and the logic rows (RTL) |
+| flow figures | make flow in the same CI run, read by the flow bench | sequencer netlist from ORFS |
+| model agreement | the model bench in the same CI run, five corners | extracted slice |
 | dev-run table, INL, noise, settle and loop curves | make datasheet-plots (build/datasheet, CPU in build/datasheet/cpu.txt) | as each picture's title says |
 | pattern picture | an earlier landing's make main and make plots at tt | schematic slice, 6 um gate |
 | layout picture | make layout-plot from build/layout/slice.gds | drawn slice |
