@@ -108,6 +108,7 @@ signed off (SIGNOFF OPEN means that everything that failed is on signoff/pending
 | sizing tables (gm/ID, level-shifter delay) | `make tables` |
 | the sequencer through the stock OpenROAD flow (part of `make build`, about 2 minutes) | `make flow` |
 | the cell model's long records (outside CI) | `make model-mismatch`, `model-linearity`, `model-sine`, `model-trim` |
+| the datasheet's curves (outside CI, about 25 CPU-minutes) | `make datasheet-plots` |
 | crossings: each block's shortest bench at four corners outside the specification's five (outside CI) | `make crossings` |
 
 CI runs `.ci/run`, which installs the Python packages of requirements.txt, builds the Icarus image
@@ -269,12 +270,12 @@ Each is a patch that signoff applies to a copy of the project, and each must fai
 |---|---|
 | spice/ | one subcircuit a file: follower, cell, replica, slice, array, lvlshift, bias, ota, readout, illstore |
 | rtl/ | sequencer.sv |
-| benches/ | ngspice decks, the d_cosim wrapper, the pattern judge and the INL command bench |
+| benches/ | ngspice decks, the d_cosim wrapper, the pattern judge, and the inl, model, flow and power command benches |
 | tables/ | gm/ID and level-shifter delay tables (make tables; output in tables/out, not committed) |
 | trim/ | the production trim procedure |
 | model/ | the cell model and its make targets' code (mk/model.mk) |
 | flow/ | the sequencer's OpenROAD flow script, settings and constraints (mk/flow.mk) |
-| tests/ | pytest of the trim and the pattern judge; cases in tests/cases |
+| tests/ | pytest of the trim, the model, the benches' measurements and the flow's report reading; cases in tests/cases; planted faults in tests/faults |
 | signoff/ | the configuration, the locked limits' copy and the pending list |
-| doc/ | the design review, the review evidence, design failures, plots |
-| sweeps/ | the crossings configuration (make crossings, outside CI) |
+| doc/ | the datasheet, the design review, the review evidence, design failures, plots and their scripts |
+| sweeps/ | configurations outside CI: crossings, the model's mismatch runs, the datasheet's plot runs |
