@@ -33,7 +33,9 @@ those rows are schematic figures, and the logic and flow rows come from Icarus a
 run ended **SIGNOFF OPEN** for illstore: every item that failed is on signoff/pending, and the
 three planted faults were each caught (741 s). `signoff run signoff/slice.toml` ended SIGNOFF PASS,
 its layout fault caught. The run took **4,646 s (77 min) of wall time and 508.5 CPU-minutes**,
-against 40 minutes and 200 CPU-minutes (pending ci_time).
+against 40 minutes and 200 CPU-minutes (pending ci_time). A second clean-clone run, of edf63a2
+(documents, one new test file and pending text changed), gave the same figures and verdicts in
+3,847 s (64 min) and 415.0 CPU-minutes.
 
 | row | limit | figure (worst, and spread over the corners) | worst at |
 |---|---|---|---|

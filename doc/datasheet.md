@@ -178,7 +178,8 @@ Two more items stand in signoff/pending without a row of their own. The input fe
 held cell of the drawn slice is 0.552 to 0.665 mV for a 1 V input step against the architecture's
 0.3 mV budget (design review R21); the 0.72 fF of wiring from the input to each signal hold node is
 the cause, and the layout fix is not made. The CI run above took 77 minutes of wall time and 508.5
-CPU-minutes against 40 minutes and 200 CPU-minutes (ci_time).
+CPU-minutes against 40 minutes and 200 CPU-minutes (ci_time); a second run, of edf63a2, took 64
+minutes and 415.0 CPU-minutes with the same figures.
 
 The sequencer's OpenROAD flow (make flow, in the CI run's build) gave 0 routing and electrical
 violations, a worst setup slack of 19.25 ns at the slow corner and a worst hold slack of 0.123 ns
