@@ -50,11 +50,11 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6g} {value}" for time, value in points) + ")"
 
 
-def pulses(windows, high):
-    """A logic PWL high during each (on, off) window, with kit-buffer-like edges."""
-    points = [(0, 0)]
+def pulses(windows, high, low=0, edge=EDGE_S):
+    """A PWL at high during each (on, off) window and at low outside, kit-buffer-like edges by default."""
+    points = [(0, low)]
     for on, off in windows:
-        points += [(on, 0), (on + EDGE_S, high), (off, high), (off + EDGE_S, 0)]
+        points += [(on, low), (on + edge, high), (off, high), (off + edge, low)]
     return pwl(points)
 
 
@@ -72,6 +72,26 @@ def schedule():
     return writes, reads
 
 
+def level_points():
+    """The input's PWL points: each trim level from its level's start, 2 ns steps."""
+    points = [(0, LEVELS[0])]
+    for index, level in enumerate(LEVELS):
+        base = START_S + index * LEVEL_S
+        points += [(base - 2e-9, LEVELS[index - 1] if index else LEVELS[0]), (base, level)]
+    return points
+
+
+def reading_commands():
+    """One measure and one echoed reading a cell and level, 400 ns into its slot."""
+    _, reads = schedule()
+    lines = []
+    for cell in range(CELLS):
+        for index, (on, _) in enumerate(reads[cell]):
+            lines.append(f"meas tran r{cell}_{index} find vdiff at={on + SAMPLE_S:.6g}")
+            lines.append(f"echo reading {cell} {index} $&r{cell}_{index}")
+    return lines
+
+
 def stop_s():
     """The end of a run: just past the last reading."""
     _, reads = schedule()
@@ -81,10 +101,6 @@ def stop_s():
 def deck(vddd):
     """The circuit, with the gain code's lines at the middle code; each run sets them anew."""
     writes, reads = schedule()
-    levels = [(0, LEVELS[0])]
-    for index, level in enumerate(LEVELS):
-        base = START_S + index * LEVEL_S
-        levels += [(base - 2e-9, LEVELS[index - 1] if index else LEVELS[0]), (base, level)]
     lines = [
         "inl of one slice through the readout",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -96,7 +112,7 @@ def deck(vddd):
         "VDDD vddd 0 pwl(0 0 0.5u {vddd})",
         "VREF vref 0 pwl(0 0 0.5u 2.1)",
         "IBIAS vdda ibias 10u",
-        f"VSOURCE source 0 {pwl(levels)}",
+        f"VSOURCE source 0 {pwl(level_points())}",
         "RSOURCE source vin 200",
     ]
     for cell in range(CELLS):
@@ -113,17 +129,12 @@ def deck(vddd):
 
 def run_commands(code):
     """The pipe-mode commands of one code's run: gain-code sources, transient and one reading a cell and level."""
-    _, reads = schedule()
     lines = []
     for bit in range(4):
         lines += [f"alter eg{bit} gain={(code >> bit) & 1}", f"alter egb{bit} gain={1 - ((code >> bit) & 1)}"]
     lines += ["destroy all", f"tran 1n {stop_s():.6g} 0 {MAX_STEP_S:.6g} uic", "rusage time tranpoints",
               "let vdiff = v(voutp) - v(voutn)"]
-    for cell in range(CELLS):
-        for index, (on, _) in enumerate(reads[cell]):
-            lines.append(f"meas tran r{cell}_{index} find vdiff at={on + SAMPLE_S:.6g}")
-            lines.append(f"echo reading {cell} {index} $&r{cell}_{index}")
-    return lines
+    return lines + reading_commands()
 
 
 def parse(text):

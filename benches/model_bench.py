@@ -51,8 +51,8 @@ class BenchError(RuntimeError):
 def hold_nodes(netlist_text):
     """The hold nodes of cell 0 under the extracted names when the slice is drawn, else the schematic's."""
     if "xc0_hs" in netlist_text.lower():
-        return "extracted", "v(xpath.xslice.xc0_hs)", "v(xpath.xslice.xc0_hr)"
-    return "schematic", "v(xpath.xslice.xc0.hs)", "v(xpath.xslice.xc0.hr)"
+        return "extracted", "xpath.xslice.xc0_hs", "xpath.xslice.xc0_hr"
+    return "schematic", "xpath.xslice.xc0.hs", "xpath.xslice.xc0.hr"
 
 
 def includes():
@@ -133,41 +133,23 @@ def transient_deck(code, vdd):
     transistors' INL moved from 0.164 to 0.171 % FS.
     """
     writes, reads = inl.schedule()
-    levels = [(0, LEVELS[0])]
-    for index, level in enumerate(LEVELS):
-        base = inl.START_S + index * inl.LEVEL_S
-        levels += [(base - 2e-9, LEVELS[index - 1] if index else LEVELS[0]), (base, level)]
     lines = ["model transient: one slice through the readout", *includes(),
              f"VDDA vdda 0 pwl(0 0 0.5u {vdd})",
              "VREF vref 0 pwl(0 0 0.5u 2.1)",
              "IBIAS vdda ibias 10u",
-             f"VSOURCE source 0 {inl.pwl(levels)}",
+             f"VSOURCE source 0 {inl.pwl(inl.level_points())}",
              "RSOURCE source vin 200"]
     for cell in range(CELLS):
-        lines.append(f"VWE{cell} we{cell} 0 {lines_pwl(writes[cell], vdd, False)}")
-        lines.append(f"VWEB{cell} web{cell} 0 {lines_pwl(writes[cell], vdd, True)}")
-        lines.append(f"VCSEL{cell} csel{cell} 0 {lines_pwl(reads[cell], vdd, False)}")
+        lines.append(f"VWE{cell} we{cell} 0 {inl.pulses(writes[cell], vdd, edge=EDGE_S)}")
+        lines.append(f"VWEB{cell} web{cell} 0 {inl.pulses(writes[cell], 0, low=vdd, edge=EDGE_S)}")
+        lines.append(f"VCSEL{cell} csel{cell} 0 {inl.pulses(reads[cell], vdd, edge=EDGE_S)}")
     every_read = sorted(window for cell in range(CELLS) for window in reads[cell])
-    lines.append(f"VRSEL rsel 0 {lines_pwl(every_read, vdd, False)}")
+    lines.append(f"VRSEL rsel 0 {inl.pulses(every_read, vdd, edge=EDGE_S)}")
     lines += gain_lines(code, vdd)
     lines += [path_line(), ".option klu", ".control", "set num_threads=1", "save v(voutp) v(voutn)",
               f"tran 1n {inl.stop_s():.6g} 0 {inl.MAX_STEP_S:.6g} uic", "rusage time tranpoints",
-              "let vdiff = v(voutp) - v(voutn)"]
-    for cell in range(CELLS):
-        for index, (on, _) in enumerate(reads[cell]):
-            lines.append(f"meas tran r{cell}_{index} find vdiff at={on + inl.SAMPLE_S:.6g}")
-            lines.append(f"echo reading {cell} {index} $&r{cell}_{index}")
-    lines += [".endc", ".end"]
+              "let vdiff = v(voutp) - v(voutn)", *inl.reading_commands(), ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def lines_pwl(windows, high, inverted):
-    """A VDDA-level line high during each (on, off) window, or low for the complement."""
-    low, top = (high, 0) if inverted else (0, high)
-    points = [(0, low)]
-    for on, off in windows:
-        points += [(on, low), (on + EDGE_S, top), (off, top), (off + EDGE_S, low)]
-    return inl.pwl(points)
 
 
 def code_commands(code, vdd):
@@ -204,7 +186,7 @@ def transfers(spice, folder, code, vdd):
     found = {}
     for cell in range(CELLS):
         name = f"dc_c{cell}_code{code}.txt"
-        spice.send([*code_commands(code, vdd), *select_commands(cell, vdd), "alter vsource dc = 2.1",
+        spice.send([*code_commands(code, vdd), *select_commands(cell, vdd),
                     f"dc vsource {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}",
                     f"wrdata {name} v(voutp)-v(voutn)", "destroy all"], f"the DC transfer of cell {cell} at code {code}")
         table = read_table(folder / name)
@@ -256,7 +238,7 @@ def noise_commands(cell_nodes, vdd):
     return [
         *select_commands(0, vdd),
         f"alter vwe0 dc = {vdd}",
-        f"noise v({signal[2:-1]}, {reference[2:-1]}) vsource dec 10 1k 100g",
+        f"noise v({signal}, {reference}) vsource dec 10 1k 100g",
         "setplot noise1", "let trackgain = sqrt(onoise_spectrum[0]^2 / inoise_spectrum[0]^2)",
         "setplot noise2", "let hold_in = onoise_total / noise1.trackgain",
         "echo holdnoise $&hold_in $&noise1.trackgain",
@@ -278,7 +260,7 @@ def supply_commands(cell_nodes, vdd):
         "let readout = mag(v(voutp) - v(voutn))",
         f"alter vwe0 dc = {vdd}",
         "ac lin 1 1meg 1meg",
-        f"let track = mag({signal} - {reference})",
+        f"let track = mag(v({signal}) - v({reference}))",
         "echo supply $&ac1.readout $&track",
         "destroy all",
         "alter vdda acmag = 0", "alter vsource acmag = 1",

@@ -57,7 +57,7 @@ def test_a_missing_or_garbled_sweep_fails(tmp_path):
 
 def test_hold_nodes_follow_the_netlist():
     assert bench.hold_nodes(".subckt slice\nc1 xc0_hs 0 1f\n")[0] == "extracted"
-    assert bench.hold_nodes(".subckt slice\nXC0 VIN VREF cell\n")[1] == "v(xpath.xslice.xc0.hs)"
+    assert bench.hold_nodes(".subckt slice\nXC0 VIN VREF cell\n")[1] == "xpath.xslice.xc0.hs"
 
 
 def test_power_reads_one_macro_figure():
