@@ -185,7 +185,10 @@ slice; the Results table above holds this landing's figures, each with its run.
 - The cell benches (bandwidth, droop, gain, write_kick, sf1_track) run one slice with the bias
   block, the load replica and the readout (benches/readpath.sp, subcircuit slicepath), no ideal
   element between blocks. write_kick drives WE and WEB from kit buffers through the macro's
-  write-enable shifters; the other benches drive them from bench sources with 0.3 ns edges. Static
+  write-enable shifters; the other benches drive them from bench sources with 0.3 ns edges. The
+  model bench's transient does the same on the inl bench's schedule (2.2 CPU-minutes a corner
+  where the inl bench's own deck, with the kit buffers and shifters, took 7.7 at tt); its
+  transistors' INL at tt moved from 0.164 to 0.171 % FS (dev runs). Static
   select and trim lines are tied to the rails, where a static shifter's output sits.
 - Decks whose cells all hold at t = 0 (bandwidth, write_kick) add 10 Tohm from every node to
   ground, so the floating hold nodes have an operating point; the others start from zero with the
