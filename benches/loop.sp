@@ -4,8 +4,8 @@ loop: readout differential and common-mode loop gain at every trim code
 * SUPPLIES AND LOGIC LEVELS
 VDDA VDDA 0 {vdd}
 VREF VREF 0 2.1
-* Trim lines, one source each; the control block sets each code with alter, so the operating
-* point of one code starts the next and the circuit is built once.
+* Trim lines, one source each; the control block sets each code with alter, so the circuit is
+* built once. Each .ac solves its own operating point from the node sets below.
 VG0 G0 0 0
 VG0B G0B 0 {vdd}
 VG1 G1 0 0
@@ -23,6 +23,7 @@ XBIAS IBIAS VBP VBPR VBNR VDDA VSSA bias
 XREPLICA VREF VBP VBN VDDA VSSA replica
 
 * SELECTED FOLLOWERS AT THE TOP OF THE INPUT RANGE
+* Their gates sit on sources (a held 2.6 V and VREF), so no hold node floats.
 VHOLDS HOLDS VSSA 2.6
 XFOLLOWS HOLDS VBN VSSA VDDA VDDA BUSS VDDA VSSA follower
 XFOLLOWR VREF VBN VSSA VDDA VDDA BUSR VDDA VSSA follower
@@ -38,7 +39,36 @@ XAMPLIFIER VIRTUALS VIRTUALR AMPP AMPN CMS VCMREF VBNR VDDA VSSA ota
 * SAR INPUT
 XSARP LOADP VSSA cap_cmim w=51.6u l=51.6u                    ; 4.0 pF
 XSARN LOADN VSSA cap_cmim w=51.6u l=51.6u
+
+* NODE SETS
+* They only seed Newton; the point is solved and every node released. From all-zero, Newton does
+* not converge: the bias diode is driven by an ideal 10 uA into a device that is off, and every
+* mirror, the OTA's stages and its common-mode loop start at zero current. The point has no second
+* state: seeds with the outputs or the first-stage nodes at either rail reach the same one (tt).
+* With the bias lines, the OTA's nodes and the outputs seeded near their place (VDDA-relative where
+* they hang from VDDA), one copy at code 0 converges in 35 to 80 iterations at the five corners,
+* against 360 to 650 by gmin stepping, which failed at ss.
+.nodeset v(IBIAS)=0.8 v(VBP)={vdd-1.2} v(VBPR)={vdd-0.85} v(VBNR)=0.8 v(VBN)=0.9
+.nodeset v(XREPLICA.CONTROL)=2.0 v(XREPLICA.SOURCE)=1.2 v(BUSS)=2.5 v(BUSR)=2.1
+.nodeset v(XFOLLOWS.S1)=1.6 v(XFOLLOWR.S1)=1.2
+.nodeset v(XAMPLIFIER.CONTROL)={vdd-0.95} v(XAMPLIFIER.MIRROR)={vdd-0.95} v(XAMPLIFIER.CMTAIL)=0.45
+.nodeset v(XAMPLIFIER.FIRSTP)={vdd-0.85} v(XAMPLIFIER.FIRSTN)={vdd-0.85} v(XAMPLIFIER.TAIL)=1.0
+.nodeset v(VIRTUALS)=2.0 v(VIRTUALR)=2.0 v(CMS)=1.5
+.nodeset v(AMPP)=1.5 v(AMPN)=1.5 v(LOADP)=1.5 v(LOADN)=1.5
 .ends loopcopy
+
+* NODES HELD ONLY BY LEAKAGE
+* At every code, some of the trim decoder's four-high nmos stacks have an on device between two off
+* ones (decoder 9 at code 0: G0 and G3 low, G1B and G2B high), so the nodes between them see only
+* the off devices' leakage: 1.6e-14 A at 10 mV at tt, 1.6e-17 A at ss, -40 C (one 2u/0.45u device,
+* Vgs 0), too weak for Newton: with four copies gmin and source stepping failed at every code and
+* ngspice fell back to a transient point; with 1 Tohm to ground gmin stepping converged at code 0
+* but not at codes 1 to 3 (tt), and with the node sets above it still needed gmin stepping at four
+* codes. 100 Gohm from every node to ground defines them (decoder 9's at 7 mV at tt, where leakage
+* alone puts them near 50 mV) and draws at most 36 pA from a node at 3.6 V. Against the old
+* transient point (tt, code 0) only those nodes moved; every other stays within 0.2 mV, Newton's
+* tolerance at reltol 1e-4, and the margins within 0.0003 deg at every code and corner.
+.option rshunt=1e11
 
 * TIAN INJECTIONS
 * Four copies: voltage and current injection, each differential and common mode.
@@ -61,11 +91,6 @@ IZCMIN 0 BICMN dc 0 ac 1 0
 
 .control
 set num_threads=1
-* The closed loops' operating point defeats Newton, gmin and source stepping from a cold start at
-* every code, and ngspice then falls back to a 10 us pseudo-transient. Going to a 4 us one at once
-* gives the same operating point (phase margins equal to 0.0001 deg at codes 0 and 15, tt) at a
-* third of the cost; the bias settles in about 2 us at ss (startup bench).
-optran 0 0 0 50n 4u 0
 let vddv = @vg0b[dc]
 set vddval = "$&vddv"
 set worstdm = 1000

@@ -42,6 +42,35 @@ XREADOUT buss busr voutp voutn g0 g1 g2 g3 gb0 gb1 gb2 gb3 vref vbpr vbnr vdda 0
 XSARP voutp 0 cap_cmim w=51.6u l=51.6u
 XSARN voutn 0 cap_cmim w=51.6u l=51.6u
 
+* HOLD NODES
+* Every cell's pmos gate is on (WEB low) in both phases, so each hold node tracks its source at DC
+* through a real path: cell 0's signal half VIN, every other half VIN or VREF. The busload's
+* followers hold their gates on a 2.1 V source.
+
+* NODE SETS
+* They only seed Newton; each .noise solves its own point with every node released. From all-zero
+* Newton does not converge (the bias diode driven by an ideal 10 uA while off, the mirrors and the
+* OTA at zero current), and gmin and source stepping failed at tt, ss and fs, where ngspice fell
+* back to a transient point; that point left the load replica's VBN 23 mV low (tt, code 0, read
+* phase), which read the noise 0.02% low. Seeded near the solved point (VDDA-relative where a node
+* hangs from VDDA), Newton converges at once.
+.nodeset v(ibias)=0.8 v(vbp)={vdd-1.2} v(vbpr)={vdd-0.85} v(vbnr)=0.8 v(vbnload)=0.9
+.nodeset v(xloadreplica.control)=2.0 v(xloadreplica.source)=1.2 v(buss)=2.1 v(busr)=2.1
+.nodeset v(xreadout.xamplifier.control)={vdd-0.95} v(xreadout.xamplifier.mirror)={vdd-0.95}
+.nodeset v(xreadout.xamplifier.firstp)={vdd-0.85} v(xreadout.xamplifier.firstn)={vdd-0.85}
+.nodeset v(xreadout.xamplifier.tail)=1.0 v(xreadout.xamplifier.cmtail)=0.45
+.nodeset v(xreadout.virtuals)=2.0 v(xreadout.virtualr)=2.0 v(xreadout.cms)=1.5
+.nodeset v(voutp)=1.5 v(voutn)=1.5
+
+* NODES HELD ONLY BY LEAKAGE
+* Nodes between two off nmos see only their leakage (1.6e-14 A at 10 mV at tt, 1.6e-17 A at ss,
+* -40 C, one 2u/0.45u device at Vgs 0), which Newton cannot resolve: in the trim decoder's
+* four-high stacks at every code, and between the busload's select devices. 100 Gohm from every
+* node to ground defines them and draws at most 36 pA from a node at 3.6 V; ngspice adds it as a
+* noiseless conductance, 1e-11 S beside the tracking gates' millisiemens: with the node sets alone
+* the figures at tt are the same to 1 nV.
+.option rshunt=1e11
+
 .control
 set num_threads=1
 

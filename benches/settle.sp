@@ -20,7 +20,8 @@ XBIAS IBIAS VBP VBPR VBNR VDDA 0 bias
 XREPLICA VREF VBP VBN VDDA 0 replica
 
 * TWO CELLS
-* Hold nodes at bench levels; each cell's signal and reference followers share its selects.
+* Hold nodes at bench levels: each is a source standing in for a held capacitor, so none floats.
+* Each cell's signal and reference followers share its selects.
 VHOLDA HOLDA 0 {holda}
 VHOLDB HOLDB 0 {holdb}
 VSELECTA SELECTA 0 pwl(0 {vdd} {tfall} {vdd} {tfall+1n} 0)
@@ -48,6 +49,32 @@ XSWITCHNN VOUTN SARON SARN 0 sg13_hv_nmos w=20u l=0.45u ng=2
 XSWITCHNP VOUTN SAROFF SARN VDDA sg13_hv_pmos w=40u l=0.4u ng=4
 XSARP SARP 0 cap_cmim w=51.6u l=51.6u                        ; 4.0 pF
 XSARN SARN 0 cap_cmim w=51.6u l=51.6u
+
+* NODE SETS
+* They only seed Newton at each case's first point, which is solved with every node released. From
+* all-zero Newton does not converge (the bias diode driven by an ideal 10 uA while off, the mirrors
+* and the OTA at zero current), and gmin and source stepping failed at ss and fs at code 0
+* (case 3). Seeded near the solved point (VDDA-relative where a node hangs from VDDA), Newton
+* converges at once.
+.nodeset v(IBIAS)=0.8 v(VBP)={vdd-1.2} v(VBPR)={vdd-0.85} v(VBNR)=0.8 v(VBN)=0.9
+.nodeset v(XREPLICA.CONTROL)=2.0 v(XREPLICA.SOURCE)=1.2
+.nodeset v(BUSS)={holda-0.1} v(BUSR)=2.1 v(XFOLLOWAS.S1)={holda-1.0} v(XFOLLOWAR.S1)=1.2
+.nodeset v(XREADOUT.XAMPLIFIER.CONTROL)={vdd-0.95} v(XREADOUT.XAMPLIFIER.MIRROR)={vdd-0.95}
+.nodeset v(XREADOUT.XAMPLIFIER.FIRSTP)={vdd-0.85} v(XREADOUT.XAMPLIFIER.FIRSTN)={vdd-0.85}
+.nodeset v(XREADOUT.XAMPLIFIER.TAIL)=1.0 v(XREADOUT.XAMPLIFIER.CMTAIL)=0.45
+.nodeset v(XREADOUT.VIRTUALS)=2.0 v(XREADOUT.VIRTUALR)=2.0 v(XREADOUT.CMS)=1.5
+.nodeset v(VOUTP)=1.5 v(VOUTN)=1.5 v(SARP)=1.5 v(SARN)=1.5
+
+* NODES HELD ONLY BY LEAKAGE
+* Nodes between two off nmos see only their leakage (1.6e-14 A at 10 mV at tt, 1.6e-17 A at ss,
+* -40 C, one 2u/0.45u device at Vgs 0), which Newton cannot resolve: in the trim decoder's
+* four-high stacks at every code, and between cell B's select devices before its select. 100 Gohm
+* from every node to ground defines them and draws at most 36 pA from a node at 3.6 V. On a SAR
+* capacitor holding from 0.3 to 0.505 us it moves the level before the select by under 1 uV, which
+* enters the figure only through its 2 V denominator. The cases' errors moved by at most 1 uV at
+* the output (3 to 2 uV, case 1 at tt), the transient's resolution: with the node sets alone the
+* landed figures return exactly at tt, but ss and fs then need gmin stepping and twice the CPU.
+.option rshunt=1e11
 
 .control
 save v(sarp) v(sarn) v(voutp) v(voutn) v(buss) v(busr) v(xreadout.virtuals) v(xreadout.virtualr)
