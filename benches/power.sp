@@ -20,10 +20,15 @@ IBIAS vdda ibias 10u
 * HOST CLOCKS AND CONTROL
 * The pattern bench's sequence: TRIG and START high for two CLKR periods reset the sequencer at
 * 2.11 us, 18 writes from 2.675 us, TRIG taken at 3.10 us, START after the freeze, scan from
-* 5.11 us. CLKW runs free from 2.5 us, as the host runs it: it reaches the macro only through the
-* sequencer (RTL in d_cosim, whose power the post script adds from the flow's report), and the
-* write enables stay static while the macro reads.
-VCLKW clkw 0 pulse(0 {vddd} 2.5u 200p 200p 12.3n 25n)
+* 5.11 us. CLKW reaches the macro only through the sequencer (RTL in d_cosim, whose power the post
+* script adds from the flow's report), and the write enables stay static while the macro reads.
+* CLKW makes the 30 periods that the writes need from 2.5 us, as in the pattern bench, and runs free
+* again from 5.3 us, in phase, before and through the three slots measured: the power is read with
+* the host's clocks running. From 3.25 to 5.3 us nothing that the row reads is clocked by it, and its
+* 82 edges there cost the run more than the rest of it (4.45596 mW with CLKW free throughout,
+* 4.45555 mW with this schedule, 1,430 and 590 CPU-seconds at tt on a loaded machine, dev runs).
+VCLKW clkw clkwfree pulse(0 {vddd} 2.5u 200p 200p 12.3n 25n 30)
+VCLKWFREE clkwfree 0 pulse(0 {vddd} 5.3u 200p 200p 12.3n 25n)
 VCLKR clkr 0 pulse(0 {vddd} 612.5n 1n 1n 249n 500n)
 VTRIG trig 0 pwl(0 0 0.5u {vddd} 1.3125u {vddd} 1.3135u 0 2.7125u 0 2.7135u {vddd} 2.8125u {vddd} 2.8135u 0)
 VSTART start 0 pwl(0 0 0.5u {vddd} 1.3125u {vddd} 1.3135u 0 3.3125u 0 3.3135u {vddd} 3.8125u {vddd} 3.8135u 0)
@@ -59,12 +64,23 @@ XMACRO vin0 vin1 vin2 vin3 vref ibias wel0 wel1 wel2 wel3 wel4 wel5 wel6 wel7 we
 XSARP voutp 0 cap_cmim w=51.6u l=51.6u
 XSARN voutn 0 cap_cmim w=51.6u l=51.6u
 
-* A 1% check of each cell needs no more than reltol 1e-3, which halves the timepoints.
+* An average over three slots needs no more than reltol 1e-3, which halves the timepoints.
 .option klu reltol=1e-3
 
 .control
 save v(vdda) v(vddd) i(vdda) i(vddd) v(voutp) v(voutn)
+* TRUNCATION TOLERANCE BY PHASE
+* The XSPICE bridges set trtol to 1 for the whole run. The power-up keeps it: the whole macro's
+* operating point comes from the supplies' ramp, and with trtol 7 from the start the run stopped at
+* 0.518 us on 'timestep too small' (node vref), where the logic supply passes 0.6 V (dev run at tt).
+* From 2.5 us, powered up and reset, trtol is ngspice's default 7, set at a stop; the power differed
+* from the trtol 1 run's by 0.01% (above).
+stop when time > 2.5u
 tran 1n 6.9u 0 20n uic
+rusage time traniter tranpoints
+set xtrtol=7
+delete all
+resume
 
 * READOUT POWER, SLOTS ONE TO THREE OF THE SCAN
 * From 250 ns into the first slot over three CLKR periods, as the landed deck measured.
