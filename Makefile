@@ -12,6 +12,7 @@ all: build
 -include mk/model.mk
 -include mk/flow.mk
 -include mk/plots.mk
+-include mk/supply.mk
 
 build: cosim layout extracted flow
 

@@ -6,10 +6,16 @@ supply ripple under mismatch: the supply bench cut to its worst level and phases
 
 * SCHEDULE
 * The supply bench's worst case at fs, the corner where the halves' match matters most: VIN 1.6 V,
-* cell 0 written 200 ns (72 degrees) after the ripple starts and read 1.2 us after it. After 2.5 us
-* of start-up, a clean segment writes the four cells and reads cell 0; from 4.0 us the ripple runs
-* and the same is done again, 1.5 us after the first. Mismatch moves the halves' match, which this
-* one reading against the clean one shows; the whole bench's phases and levels stay in supply.
+* cell 0 written 200 ns (72 degrees) after the ripple starts and read 1.2 us after it. After the
+* supply ramp, the four cells are written once from 1.15 us, so that the clean segment is not the
+* first write after power-up: the drawn slice's neighbouring reference hold nodes couple, and a
+* first write from about 0.3 V to VREF kicks the held neighbour (design review R22). From 2.5 us a
+* clean segment writes cell 0 and reads it; from 4.0 us the ripple runs and the same is done again,
+* 1.5 us after the first. Cells 1 to 3 are not written again: once written, a write of cell 1
+* rewrites its reference hold node with the VREF it holds, and its WE and WEB lines reach cell 0's
+* hold nodes through 2.6 aF (extraction), a few microvolts; each write costs the run about 330
+* timepoints. Mismatch moves the halves' match, which this one reading against the clean one shows;
+* the whole bench's phases and levels stay in supply.
 
 * SUPPLIES
 VDDA vdda 0 pwl(0 0 0.5u {vdd})
@@ -25,11 +31,11 @@ XCPIN ibias 0 cparasitic c=200f
 VSOURCE source 0 pwl(0 0 0.5u 1.6)
 RSOURCE source vin 200
 
-* HOST LOGIC, 1.2 V, TWO SEGMENTS
-VWE0 wel0 0 pulse(0 {vddd} 2650n 0.2n 0.2n 50n 1500n 2)
-VWE1 wel1 0 pulse(0 {vddd} 2775n 0.2n 0.2n 50n 1500n 2)
-VWE2 wel2 0 pulse(0 {vddd} 2900n 0.2n 0.2n 50n 1500n 2)
-VWE3 wel3 0 pulse(0 {vddd} 3025n 0.2n 0.2n 50n 1500n 2)
+* HOST LOGIC, 1.2 V: EVERY CELL WRITTEN ONCE, THEN CELL 0 WRITTEN AND READ TWICE
+VWE0 wel0 0 pulse(0 {vddd} 1150n 0.2n 0.2n 50n 1500n 3)
+VWE1 wel1 0 pulse(0 {vddd} 1275n 0.2n 0.2n 50n 1500n 1)
+VWE2 wel2 0 pulse(0 {vddd} 1400n 0.2n 0.2n 50n 1500n 1)
+VWE3 wel3 0 pulse(0 {vddd} 1525n 0.2n 0.2n 50n 1500n 1)
 VCSEL0 csell0 0 pulse(0 {vddd} 3300n 0.2n 0.2n 490n 1500n 2)
 VCSEL1 csell1 0 0
 VCSEL2 csell2 0 0
@@ -66,6 +72,7 @@ XPATH vin vref ibias we0 we1 we2 we3 web0 web1 web2 web3 rsel csel0 csel1 csel2 
 set num_threads=1
 save v(voutp) v(voutn)
 tran 1n 5.25u 0 20n uic
+rusage totiter traniter tranpoints trantime
 let vdiff = v(voutp) - v(voutn)
 meas tran clean find vdiff at=3.7u
 meas tran rippled find vdiff at=5.2u
