@@ -198,16 +198,36 @@ save v(xmacro.xarray.xs3_3.xc2_hs) v(xmacro.xarray.xs3_3.xc2_hr)
 save v(xmacro.xarray.xs3_3.xc3_hs) v(xmacro.xarray.xs3_3.xc3_hr)
 * The maximum step is 20 ns, and 5 ns over the first 2 us (STEP GUARD): with 20 ns throughout, and
 * with 10 ns, the run stopped at tt on 'timestep too small' (node vref, 0.517 us) where the logic
-* supply passes about 0.6 V and the level shifters settle; 5 ns throughout ran (the last landing's
-* CI run), and so does the guard: 0 cells wrong, worst 0.242% FS, 3,245 CPU-seconds at tt (dev run,
-* extracted slices). The held cells and the settled output need no smaller step than 20 ns.
-* trtol stays at the 1 that the XSPICE devices impose: with trtol 3 (set xtrtol=3) and a 20 ns step the 0.5 us supply ramp
-* stopped at ss (timestep too small at 0.32 us), and with trtol 1 it stopped too (0.35 us); the
-* ramp is now 1 us (SUPPLIES). With trtol 3, against the
-* landed deck (2 ns, trtol 1) on the same shortened run at tt, cells sampled 13 ns after a
-* full-scale rising step held up to 1.6 mV higher and the others within 0.7 mV (the judge's bound
-* is 10 mV); the whole run at tt took 22,910 timepoints in place of 83,449.
+* supply passes about 0.6 V and the level shifters settle. The held cells and the settled output need
+* no smaller step than 20 ns. The guard stays a PWL: as one PULSE with a count (corners every 5 ns,
+* 200 periods) the same run stopped at 0.517 us at tt (doc/failures.md).
+*
+* TRUNCATION TOLERANCE BY PHASE
+* The XSPICE bridges set trtol to 1 for the whole run (ngspice's default is 7). The writes (2.5 to
+* 3.3 us, CLKW running) run at trtol 7, set at a stop (tt: 109,369 iterations for the whole run
+* against the landed deck's 121,537; the writes took 12,370); the power-up, the freeze and the scan
+* keep trtol 1. With trtol 7 from the start the run stopped at 0.518 us at tt; with trtol 7 into the scan
+* it stopped at a slot's first edge at tt (25.6 us) and ff (5.12 us), and with trtol 7 up to 5.11 us
+* or 3.3 us and stops at 5.11 us it stopped at ss at 5.12 us ('timestep too small', node vref;
+* doc/failures.md). This deck ran at all five corners, 0 wrong (dev runs of this landing).
+* With trtol 3 for the whole run, against the landed deck (2 ns, trtol 1) on a shortened run at tt,
+* cells sampled 13 ns after a full-scale rising step held up to 1.6 mV higher and the others within
+* 0.7 mV (the judge's bound is 10 mV).
+stop when time > 2.5u
 tran 1n 37.3u 0 20n uic
+echo phase_end 2.5u
+rusage time traniter tranpoints rejected
+set xtrtol=7
+delete all
+stop when time > 3.3u
+resume
+echo phase_end 3.3u
+rusage time traniter tranpoints rejected
+set xtrtol=1
+delete all
+resume
+echo phase_end 37.3u
+rusage time traniter tranpoints rejected
 meas tran vdda_v avg v(vdda) from=2u to=2.5u
 meas tran vddd_v avg v(vddd) from=2u to=2.5u
 let half = vdda_v / 2

@@ -35,7 +35,8 @@ def main(folder):
     axes[0].plot((read - offset) / gain * 1e3, "x", label="read back, one offset and gain")
     axes[0].set_ylabel("differential, mV")
     axes[0].legend(loc="upper right", fontsize=8)
-    axes[0].set_title(f"illstore pattern at tt, schematic: {errors} cells wrong, worst {worst:.3f}% FS")
+    axes[0].set_title(f"illstore pattern at tt, drawn slices extracted: {errors} cells wrong, worst {worst:.3f}% FS",
+                      fontsize=10)
     axes[1].plot(((read - offset) / gain - held) * 1e3, ".")
     axes[1].axhline(10, color="grey", lw=0.5)
     axes[1].axhline(-10, color="grey", lw=0.5)
