@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed twice by reading it against the specification: once before any design work
 (R1 to R9), once more on the ports, the logic's sequences and the benches (S1 to S6), and a third
-time against the first whole-macro landing (R10 to R21). Each row
+time against the first whole-macro landing (R10 to R21), and a fourth time against the landing of
+the model, the flow and the drawn slice (R22 to R35: R22 to R30 and R35 on the landed design, R31 to
+R34 on the plan's modes and second drawn block). Each row
 gives the failing case, how bad it is, the fix, and the run that covers it. Where a run is still
 missing, the row says so and the item is on the pending list.
 
@@ -199,6 +201,83 @@ missing, the row says so and the item is on the pending list.
        input straps drawn alike on both halves) or a shield between the input straps and the hold
        node. The write_kick bench now compares each pair at one input level.
      - write_kick prints feedthrough_mv; no row judges it yet (pending input_feedthrough).
+   * - R22
+     - The supply row's worst figure was mostly the bench: its clean reference segment was the
+       first write after power-up, when the drawn slice's 0.249 fF between neighbouring reference
+       hold nodes kicks cell 0 as cell 1 is first written (0.51 mV input-referred with no ripple at
+       all, ff). The ripple error that remains is a read-chain term: the bus sources see the ripple
+       on Vds and reach the two buses unequally through SF2s whose currents differ at the range ends.
+     - high
+     - Bench part (this landing): the supply and supply mismatch benches write every cell before
+       their clean segment; the split by supply group is a make target outside CI (make
+       supply-paths). Circuit part (open, next issue): the bus sources' current held against VDDA.
+     - supply and supply_mismatch at every corner and sample (extracted slice); the split's table
+       in the README. The row is still missed at fs and stays pending.
+   * - R23
+     - The model's supply coupling and droop are measured at VIN = VREF, where the halves cancel.
+     - medium
+     - Open: coupling and droop at the trim levels, as functions of the input; the bench's static
+       lines following VDDA.
+     - Not run yet (model bench, next issues); the README notes the model's small-signal coupling.
+   * - R24
+     - The droop row read its cells across an input change, so it measured the off gate's
+       feedthrough (0.200 / 0.531 / 0.502 mV at ff for the 1.6 / 2.1 / 2.6 V cells).
+     - high
+     - The droop bench reads start and end at the sine's rising zero crossings, 1.31 us and
+       101.31 us (input 2.1 V at both); feedthrough keeps its own figure in write_kick.
+     - droop at every corner and droop_mismatch's ten samples (extracted slice); figures in the
+       README and doc/failures.md.
+   * - R25
+     - Input feedthrough onto the signal hold node is differential: 0.655 fF, 0.49 fF of it inside
+       the drawn gate.
+     - high
+     - Open (next issue): a matched metal coupling from VIN onto each reference hold node.
+     - Not built; pending input_feedthrough.
+   * - R26
+     - The held-sine error is the gate's conductance changing with level.
+     - high
+     - Open (issue after next): a track switch whose conductance is flat over the range.
+     - Not built; pending held_sine_error.
+   * - R27
+     - The gain trim picks its top code at every corner: no authority to raise a low-gain part.
+     - high
+     - Open (next issue): Rf's range moved so the typical part picks a middle code.
+     - Not built; the inl bench prints the picked code (15 at every corner so far).
+   * - R28
+     - The replica bias is a feedback loop whose stability was not shown.
+     - medium
+     - Own row replica_phase_margin >= 45 deg: the loop opened by Blackman's impedance formula at
+       VBN with the slice's 88 sink units, WE low and high, the VBP line as in the macro.
+     - replica_loop bench at every corner (extracted slice).
+   * - R29
+     - model_agreement compares two DC-derived INL figures and cannot fail on the terms the model
+       adds.
+     - medium
+     - Open (issue after next): the largest per-level residual difference and the curvature at the
+       range ends.
+     - Not built.
+   * - R30
+     - CI costs 415 to 508 CPU-minutes (64 to 77 minutes on 8 cores); a 2-core machine could land
+       nothing.
+     - high
+     - Each bench given only the schedule its row needs and the whole-macro pattern's iterations
+       cut, each change compared side by side with the landed deck (README, doc/failures.md).
+     - .ci/run prints wall and CPU time; pending ci_time while either budget is missed.
+   * - R31 to R34
+     - Review of the plan's modes and second drawn block: pins taken asynchronously, the record
+       period, the Miller fault in a drawn block, the drawn OTA's cost.
+     - high
+     - Open: these belong to the modes and the drawn OTA, which are not built yet.
+     - Not built (signoff/ota.limits.toml is held, unused until the OTA is drawn).
+   * - R35
+     - Neighbouring hold nodes of the drawn slice couple (0.249 fF between reference nodes of cells
+       0 and 1); a full-scale write could kick a held neighbour on every record across a slice
+       boundary.
+     - medium
+     - Open (next issue): every hold-to-hold capacitance listed from the extraction, a grounded
+       shield where one exceeds 0.1 fF. The supply benches no longer take a first record as their
+       reference (R22).
+     - Not built.
 
 The logic benches cascade two and four macros (logic_bench) and two (logic_reset).
 

@@ -10,9 +10,29 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
-# Benches without the drawn slice in their deck; every other analog bench simulates it extracted.
-SCHEMATIC_BENCHES = {"settle", "loop", "lvlshift"}
-RTL_BENCHES = {"logic_bench", "logic_reset", "flow"}
+# Which blocks each bench simulates extracted and which from their schematics. The slice is the one
+# drawn block: a bench that holds it simulates its extracted netlist (fingers joined), and every
+# other block of the bench is its schematic, which is why signoff labels those figures "on the
+# schematic". A bench missing here fails the table rather than take a guessed label.
+SLICE_PATH = "slice extracted; the other 60 followers, bias, readout schematic"
+WITH_SHIFTERS = "slice extracted; level shifters, kit buffers, the other 60 followers, bias, readout schematic"
+BLOCKS = {
+    "pattern": "16 slices extracted; level shifters, bias, readout, kit buffers schematic; sequencer RTL",
+    "power": "16 slices extracted; level shifters, bias, readout, kit buffers schematic; sequencer RTL",
+    "inl": WITH_SHIFTERS, "supply": WITH_SHIFTERS, "supply_mismatch": WITH_SHIFTERS, "write_kick": WITH_SHIFTERS,
+    "model": SLICE_PATH, "noise": SLICE_PATH, "droop": SLICE_PATH, "bandwidth": SLICE_PATH, "gain": SLICE_PATH,
+    "startup": "slice extracted; bias, readout schematic", "sf1_track": SLICE_PATH,
+    "replica_loop": "slice extracted; bias, other replicas, readout schematic",
+    "settle": "readout schematic, no slice", "loop": "readout schematic, no slice",
+    "lvlshift": "level shifters, kit buffers schematic",
+    "logic_bench": "RTL", "logic_reset": "RTL", "flow": "OpenROAD",
+}
+
+
+def blocks(bench):
+    if bench not in BLOCKS:
+        raise KeyError(f"bench {bench} has no netlist entry in doc/spec_table.py")
+    return BLOCKS[bench]
 
 
 def rows():
@@ -60,7 +80,7 @@ def main(path):
         if not figures:
             continue
         bench = row["figure"].split(".")[0]
-        netlist = "RTL / OpenROAD" if bench in RTL_BENCHES else "schematic" if bench in SCHEMATIC_BENCHES else "extracted slice"
+        netlist = blocks(bench)
         limit = f"<= {row['max']:g}" if "max" in row else f">= {row['min']:g}"
         if row.get("statistic"):
             limit += f" ({row['statistic']})"

@@ -34,3 +34,13 @@ def test_a_garbled_value_fails(tmp_path):
     path.write_text("row,where,value,unit,netlist\ndroop,ff,garbage,mV,schematic\n")
     with pytest.raises(ValueError):
         spec_table.values(path)
+
+
+def test_every_bench_of_a_row_names_its_blocks():
+    for row in spec_table.rows():
+        assert spec_table.blocks(row["figure"].split(".")[0])
+
+
+def test_a_bench_without_an_entry_fails():
+    with pytest.raises(KeyError):
+        spec_table.blocks("nobench")

@@ -193,9 +193,22 @@ slice; the Results table above holds this landing's figures, each with its run.
 - Decks whose cells all hold at t = 0 (bandwidth, write_kick) add 10 Tohm from every node to
   ground, so the floating hold nodes have an operating point; the others start from zero with the
   supplies ramping (uic) or with the cells tracking.
-- The loop bench's operating point defeats Newton, gmin and source stepping at every code, so it
-  goes straight to a 4 us pseudo-transient (ngspice's optran), which gives the same phase margins
-  as the default 10 us one.
+- The loop, settle and noise benches solve their operating points by Newton from node sets on the
+  bias lines, the OTA's nodes and the outputs, and add 100 Gohm from every node to ground for the
+  nodes between two off nmos, which only leakage defines (the trim decoder's stacks, the deselected
+  select pairs). No operating point falls back to ngspice's transient one at any corner (helper's
+  runs of this landing, all five corners; the CI run's logs).
+- The pattern deck runs the writes, the freeze and the START request (2.5 to 5.11 us) at trtol 7
+  and the power-up and the scan at the trtol 1 that the XSPICE bridges impose, set at stops; it
+  prints rusage at the end of each phase. trtol 7 in the scan stopped the run at a slot's first edge
+  at tt and ff (doc/failures.md).
+- The power deck runs CLKW for the writes' 30 periods and again from 5.3 us, through the three slots
+  it measures; in between nothing the row reads is clocked by it. It runs at trtol 7 from 2.5 us.
+- The inl bench writes its levels bottom, top, then rising; the middle code's run, which only picks
+  the gain code from each cell's widest excursions, stops after the first two levels. Its row select
+  stays on through a level's four slots, as the sequencer holds RSEL through a row.
+- The droop bench reads each cell at the input sine's rising zero crossings 100 us apart, so the
+  input is the same at both readings and the figure is leakage, not feedthrough.
 
 ## Cell model
 

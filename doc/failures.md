@@ -151,6 +151,86 @@ entry says extracted (the drawn slice, from Magic through signoff).
   (`set xtrtol=3`), tried after the CI run: at ss it stopped on 'timestep too small' at node vref
   at 20.1 us, in the scan, after 25.7 CPU-minutes (dev run), while at tt it ran in 40.4 CPU-minutes against 54 (0 wrong, worst 0.242% FS); it is not taken. Still missed,
   pending ci_time: the pattern bench would need to fall to about a third.
+- **The pattern's cost, profiled (design review R30)**, landed deck at tt with rusage at a stop at
+  the end of each phase (dev run on a loaded machine, 2,547 CPU-seconds; 0 wrong, worst 0.2420% FS,
+  as in CI):
+
+  | phase | iterations | timepoints (rejected) | analysis s |
+  |---|---|---|---|
+  | power-up and reset, 0 to 2.5 us | 8,382 | 2,817 (281) | 234 |
+  | writes, freeze and START, 2.5 to 5.11 us | 25,939 | 7,285 (1,890) | 857 |
+  | scan, slots 1 to 16 | 21,973 | 6,191 (1,619) | 581 |
+  | scan, slots 17 to 32 | 21,769 | 6,139 (1,598) | 525 |
+  | scan, slots 33 to 48 | 21,241 | 5,997 (1,522) | 583 |
+  | scan, slots 49 to 64 | 22,233 | 6,271 (1,620) | 565 |
+  | whole run | 121,537 | 34,700 (8,530) | 3,345 |
+
+  Where the timepoints go (accepted timepoints of a trtol 7 run, binned within the slot): about 95 a
+  slot in the 20 ns after the CLKR edge (the clock's kit buffer and bridge, the two column selects'
+  bridges, buffers and shifters switching, the next select 7 ns later), about 17 at the CLKR fall,
+  which switches nothing in the macro, and about 30 in the quiet 450 ns, where the 20 ns maximum step
+  sets them; the bus and the readout settle in few. The writes cost about 85 a CLKW period. Raising
+  ngspice's iteration limit (itl4 40) changed nothing to 2.5 us: the rejections are truncation-error
+  ones, not failed Newton solves. Attempts, each side by side with the landed deck:
+  (6) trtol 7 (`set xtrtol=7`) from t = 0: stopped at 0.518 us at tt ('timestep too small', node
+  vref), where the logic supply passes 0.6 V and the TRIG and START buffers cross the bridges'
+  threshold; the PWL guard passed there by chance (same deck to 9 us: 25,554 iterations against
+  45,186); (7) the step guard as one PULSE with a count: stopped at 0.517 us at tt with trtol 1, and
+  at ss and fs with the VREF route below, so the guard stays a PWL; (8) trtol 1 to 2.5 us and 7
+  after: writes 13,108 iterations against 25,939, the scan about 745 a slot against 1,370; it ran at
+  ss (0 wrong, worst 0.2246% FS, 69,667 iterations) but stopped at tt at 25.6 us (node vref) in the
+  scan; trtol 15 after 2.5 us stopped at 5.62 us; (9) the same with the VREF pin's estimated route,
+  300 fF (every stop had named vref, a node of 50 ohm and a few femtofarads): it stopped at ff at
+  5.12 us, the first slot's edge, and with the PULSE guard at tt at 10.12 us in the scan and at ss and
+  fs in the power-up, so the route does not cure it and is not taken; the input buffers of the clock
+  and control pins removed (the bridges reading the pins) stopped at 0.517 us too; (10) trtol 7
+  for the writes, the freeze and START (2.5 to 5.11 us) alone, trtol 1 after, and the same to
+  3.3 us, each with profile stops at 5.11 us: both stopped at ss at 5.122 us, 10 ns into the first
+  slot, where the landed deck runs; (11) trtol 7 for the writes alone (2.5 to 3.3 us, CLKW running),
+  trtol 1 before and after, no stop after 3.3 us: the deck of this landing. It ran at all five
+  corners before CI (dev runs on a loaded machine): tt 109,369 iterations against the landed
+  121,537 (2,024 CPU-seconds), ff 101,127, sf 99,373; 0 wrong at each, worst 0.2422% FS at tt
+  against 0.2420, 0.2655 at ff and 0.2954 at sf (0.284 at sf in the last CI run). Side by side with
+  the landed deck at tt, the largest change of a held value is 2.23 mV and of a reading 3.82 mV,
+  both cell 2 of channel 0, whose input steps full scale midway between samples (the judge's bound
+  is 10 mV); every other cell moved less. It saves a tenth of the run; the scan, two thirds of it,
+  stays at the landed cost. The stops at slot edges with trtol 7, and in the inl bench at reltol
+  1e-3 (below), say that a looser truncation tolerance lets a step land where Newton cannot close
+  on this circuit; their cause is not known, and until it is, the budget is out of reach with the
+  whole-macro pattern at five corners (about 38 CPU-minutes a corner on an idle machine).
+- **The power bench ran CLKW free for 176 periods** of which the three slots it measures need 64:
+  CLKW reaches the macro only through the RTL. Fix: CLKW makes the writes' 30 periods and runs
+  free again from 5.3 us, and trtol is 7 from 2.5 us: 4.45555 mW against 4.45596 mW, 590 against
+  1,430 CPU-seconds at tt (dev runs on a loaded machine).
+- **The inl bench ran a whole nine-level transient at the middle code only to pick the code**:
+  the pick uses each cell's widest excursion, at the bottom and top levels. Fix: the levels are
+  written bottom, top, then rising, the middle code's run stops after the first two, and the picked
+  code runs all nine; the row select stays on through a level's four slots, as the sequencer holds
+  it through a row (it had toggled every slot, twice the select edges). At tt: 0.1651% FS against
+  0.1644, 617 against 1,033 CPU-seconds (dev runs on a loaded machine, extracted slice). The same
+  bench at reltol 1e-3 (the pattern's) stopped in the power-up at code 15 ('timestep too small' at
+  0.26 us, node ibias); the row keeps 1e-4.
+- **The droop row read its cells across an input change (R24)**: the start and end readings fell
+  at different input values, so the figure held the off gate's feedthrough. Fix: both readings at
+  the sine's rising zero crossings, 1.31 us and 101.31 us (input 2.1 V at both), with a 50 ns print
+  and maximum step (10 ns gave the same within 0.5 uV). Restated, extracted slice, 125 C (helper's
+  runs of this landing): 0.531 mV (0.438 to 0.531) became 0.4946 mV (0.3805 to 0.4946), worst at ff;
+  droop_mismatch 0.529 to 0.534 became 0.4886 to 0.5002 mV; the stretch row droop_low, missed at two
+  corners, is met at all five (5.4 uV to spare at ff) and missed at the ff_low crossing (0.534 mV).
+  The 2.1 V cell fell from about 0.5 mV to under 1 uV: both halves leak alike. CPU 73.5 to 20.9 s at
+  tt.
+- **The loop, settle and noise operating points converged only by ngspice's transient fallback**
+  (the loop bench at every code through a 4 us optran; noise in three of its five analyses at tt
+  and ss, two at fs; settle at ss and fs in its code-0 case). Cause: from all-zero, Newton does not
+  converge (the bias diode driven by an ideal 10 uA while off, every mirror and the OTA at zero
+  current), and the trim decoder's stacks leave, at every code, nodes between two off nmos that only
+  leakage defines (1.6e-17 A at ss, -40 C), which defeat the last step of gmin and source stepping.
+  The point has no second state: seeds at either rail reach the same one. Fix: node sets on the
+  bias lines, the OTA's nodes and the outputs, and 100 Gohm from every node to ground (rshunt);
+  Newton converges with no stepping at every corner. The loop margins moved by at most 0.0003 deg;
+  noise by up to 0.02% where the old point was transient (it left the load replica's VBN 23 mV low:
+  209.899 to 209.932 uV at tt); settle in 1 uV steps. CPU at tt: loop 226.9 to 42.6 s, settle 33.0
+  to 32.2 s, noise 46.2 to 4.3 s (helper's runs of this landing, schematic readout).
 - **CI printed 0.0 CPU-minutes**: .ci/run read bash's `times` through a process substitution,
   a subshell that had waited for nothing. Fix: `times` writes to a file from the script's own
   shell.
