@@ -53,7 +53,7 @@ main: build
 # Each block's shortest bench once at the corners of sweeps/crossings.toml; the rows' lines are
 # kept in build/crossings/summary.txt and recorded in the README, misses too.
 CROSSINGS := ff_low,ss_hot,ss_rcbcs,ff_rcwcs
-CROSSING_BENCHES := bandwidth droop lvlshift startup settle loop
+CROSSING_BENCHES := bandwidth droop lvlshift startup settle loop replica_loop
 crossings: build
 	@mkdir -p build/crossings; : > build/crossings/summary.txt; \
 	for bench in $(CROSSING_BENCHES); do \

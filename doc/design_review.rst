@@ -212,7 +212,11 @@ missing, the row says so and the item is on the pending list.
        their clean segment; the split by supply group is a make target outside CI (make
        supply-paths). Circuit part (open, next issue): the bus sources' current held against VDDA.
      - supply and supply_mismatch at every corner and sample (extracted slice); the split's table
-       in the README. The row is still missed at fs and stays pending.
+       in the README. With a settled clean segment (one segment that writes and reads every cell
+       first, 4.5 us after power-up: the review's pre-written deck still read up to 0.13 mV with no
+       ripple at all) the row is met at every corner, 0.248 to 0.467 mV (fs), 7% margin; the
+       mismatch row is missed at one sample of ten, 0.522 mV, and stays pending until the circuit
+       part lands.
    * - R23
      - The model's supply coupling and droop are measured at VIN = VREF, where the halves cancel.
      - medium

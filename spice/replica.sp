@@ -13,6 +13,7 @@ XSHIFT VDDA CONTROL VBN VSSA sg13_hv_nmos w=2u l=4u ng=1
 XDIODE VBN VBN VSSA VSSA sg13_hv_nmos w=2u l=4u ng=1
 
 * LOOP COMPENSATION
-* Dominant pole at CONTROL; the second is VBN with the slice's 88 sink units, near 4 MHz.
+* Dominant pole at CONTROL; the second is VBN with the slice's 88 sink units, 1.3 to 1.6 MHz on the
+* extracted slice (replica_loop bench: 58.9 to 64.7 deg of margin over the five corners).
 XCOMP CONTROL VSSA cap_cmim w=25.77u l=25.77u
 .ends replica

@@ -151,6 +151,27 @@ entry says extracted (the drawn slice, from Magic through signoff).
   (`set xtrtol=3`), tried after the CI run: at ss it stopped on 'timestep too small' at node vref
   at 20.1 us, in the scan, after 25.7 CPU-minutes (dev run), while at tt it ran in 40.4 CPU-minutes against 54 (0 wrong, worst 0.242% FS); it is not taken. Still missed,
   pending ci_time: the pattern bench would need to fall to about a third.
+- **The supply row's clean segment was the first write and the first read after power-up**
+  (design review R22; supply bench, extracted slice, landed deck). The drawn slice's 0.249 fF
+  between neighbouring reference hold nodes kicks cells 0 and 2 when cells 1 and 3 are first
+  written from about 0.3 V to VREF: at tt cell 0 of the first block read 1.053 mV at the output,
+  0.640 with a 1.6 V pre-write. Even pre-written, that segment is not settled: with no ripple it
+  still reads up to 0.129 mV input-referred at tt and 0.108 at ff, the bias's settling tail 2 to
+  4 us after power-up (scratch copies, helper's dev runs). Fix: a first segment that writes and
+  reads every cell and is not judged, from 5 us; the clean segment after it; the three levels share
+  one write and read cycle (cells at 1.6, 2.1, 2.6 and 1.6 V), each cell keeping the landed
+  bench's write and read phases. The floor with no ripple is now at most 0.035 mV (ff, fs).
+  Restated, extracted slice, dev runs of this landing: tt 0.616 to 0.278, ss 0.535 to 0.359, ff
+  0.789 to 0.248, sf 0.608 to 0.300, fs 0.715 to 0.467 mV: the row is met, fs with 7% margin. The
+  mismatch bench writes every cell once at 1.15 us, then writes and reads cell 0 alone (a write of
+  another cell reaches cell 0's hold nodes through 2.6 aF): 0.646 to 0.725 became 0.431 to
+  0.522 mV at fs, sample 1 still over the 0.5 mV limit (pending).
+- **The first supply-path split did not add up** (make supply-paths at ff): a gate line was split
+  between groups (the VBPR copy to the OTA bias line with the bias, the VBPR diode with the bus
+  sources), so a single-group run rode that pmos's gate against its source, and the nine groups
+  missed the all-groups run by 0.34 to 0.42 mV. Fix: every pmos on a gate line goes in that line's
+  group; the sum now matches to 0.006 mV. Summing the raw runs without the no-ripple run counts the
+  floor nine times against once, another 0.49 mV at cell 0; the table subtracts it from each run.
 - **The pattern's cost, profiled (design review R30)**, landed deck at tt with rusage at a stop at
   the end of each phase (dev run on a loaded machine, 2,547 CPU-seconds; 0 wrong, worst 0.2420% FS,
   as in CI):
