@@ -7,10 +7,8 @@ and fitted too (trim switches at the ends of their range). The figure is the wor
 
 One ngspice process runs every code in turn: the deck is loaded once in ngspice's pipe mode, and
 each code is a transient run from power-up after the gain code's sources are altered, so the code
-that the procedure picks from the middle code's readings is run in the same process. The pick needs
-only the bottom and top levels (each cell's widest excursions), so the levels are written in the
-order of ORDER, those two first, and the middle code's run stops after them; the picked code then
-runs all nine (a picked code equal to the middle code runs them at the middle code).
+that the procedure picks from the middle code's readings is run in the same process; a picked code
+equal to the middle code takes the middle code's readings, as the tester would.
 
 A run holds its gain code, so the four gain-code shifters never switch: their outputs sit at the
 rails, and sources that follow VDDA stand in for them (G at VDDA for a 1, GB at VDDA for a 0). The
@@ -38,10 +36,6 @@ SLOT_S = 500e-9
 SAMPLE_S = 400e-9
 EDGE_S = 0.2e-9
 MAX_STEP_S = 5e-9
-# Levels in the order written: bottom and top first, so that the middle code's run, which only picks
-# the code, stops after them; then the rest in rising order.
-ORDER = (0, 8, 1, 2, 3, 4, 5, 6, 7)
-PICK_LEVELS = ORDER[:2]
 # The truncation-error tolerance, not the maximum step, sets the timepoints (about 1,600 a us at
 # reltol 1e-4 and ngspice's trtol 7). trtol stays at 7: at 50 and at 70 a run stops with the timestep
 # too small at node ibias, 8 ns after a select line turns a cell onto the buses (tt code 8 and 15, ss
@@ -59,22 +53,17 @@ def pwl(points):
 def pulses(windows, high, low=0, edge=EDGE_S):
     """A PWL at high during each (on, off) window and at low outside, kit-buffer-like edges by default."""
     points = [(0, low)]
-    for on, off in sorted(windows):
+    for on, off in windows:
         points += [(on, low), (on + edge, high), (off, high), (off + edge, low)]
     return pwl(points)
 
 
-def level_start(index):
-    """When level LEVELS[index] reaches the input, from its place in ORDER."""
-    return START_S + ORDER.index(index) * LEVEL_S
-
-
 def schedule():
-    """Write and read windows of every cell at every level, listed by level (LEVELS' order)."""
+    """Write and read windows of every cell at every level."""
     writes = {cell: [] for cell in range(CELLS)}
     reads = {cell: [] for cell in range(CELLS)}
     for index in range(len(LEVELS)):
-        base = level_start(index)
+        base = START_S + index * LEVEL_S
         for cell in range(CELLS):
             sampled = base + 100e-9 + cell * WRITE_PERIOD_S
             writes[cell].append((sampled - 2 * WRITE_PERIOD_S, sampled))
@@ -83,41 +72,30 @@ def schedule():
     return writes, reads
 
 
-def row_windows():
-    """The row select's windows: on from the first slot of a level to the end of its last, as the
-    sequencer holds RSEL through the slots of a row and moves only the column selects."""
-    _, reads = schedule()
-    return [(min(reads[cell][index][0] for cell in range(CELLS)), max(reads[cell][index][1] for cell in range(CELLS)))
-            for index in range(len(LEVELS))]
-
-
 def level_points():
     """The input's PWL points: each trim level from its level's start, 2 ns steps."""
-    points = [(0, LEVELS[ORDER[0]])]
-    for slot, index in enumerate(ORDER):
-        base = level_start(index)
-        points += [(base - 2e-9, LEVELS[ORDER[slot - 1]] if slot else LEVELS[index]), (base, LEVELS[index])]
+    points = [(0, LEVELS[0])]
+    for index, level in enumerate(LEVELS):
+        base = START_S + index * LEVEL_S
+        points += [(base - 2e-9, LEVELS[index - 1] if index else LEVELS[0]), (base, level)]
     return points
 
 
-def reading_commands(levels=None):
-    """One measure and one echoed reading a cell and level (every level, or those given), 400 ns into its slot."""
+def reading_commands():
+    """One measure and one echoed reading a cell and level, 400 ns into its slot."""
     _, reads = schedule()
     lines = []
     for cell in range(CELLS):
         for index, (on, _) in enumerate(reads[cell]):
-            if levels is not None and index not in levels:
-                continue
             lines.append(f"meas tran r{cell}_{index} find vdiff at={on + SAMPLE_S:.6g}")
             lines.append(f"echo reading {cell} {index} $&r{cell}_{index}")
     return lines
 
 
-def stop_s(levels=None):
-    """The end of a run: just past the last reading (of every level, or of those given)."""
+def stop_s():
+    """The end of a run: just past the last reading."""
     _, reads = schedule()
-    wanted = range(len(LEVELS)) if levels is None else levels
-    return max(windows[index][0] for windows in reads.values() for index in wanted) + SAMPLE_S + 20e-9
+    return max(on for windows in reads.values() for on, _ in windows) + SAMPLE_S + 20e-9
 
 
 def deck(vddd):
@@ -140,7 +118,7 @@ def deck(vddd):
     for cell in range(CELLS):
         lines.append(f"VWE{cell} wel{cell} 0 {pulses(writes[cell], vddd)}")
         lines.append(f"VCSEL{cell} csell{cell} 0 {pulses(reads[cell], vddd)}")
-    lines.append(f"VRSEL rsell 0 {pulses(row_windows(), vddd)}")
+    lines.append(f"VRSEL rsell 0 {pulses(sorted(window for cell in range(CELLS) for window in reads[cell]), vddd)}")
     for bit in range(4):
         lines.append(f"EG{bit} g{bit} 0 vdda 0 {(MID_CODE >> bit) & 1}")
         lines.append(f"EGB{bit} gb{bit} 0 vdda 0 {1 - ((MID_CODE >> bit) & 1)}")
@@ -149,31 +127,28 @@ def deck(vddd):
     return "\n".join(lines) + "\n"
 
 
-def run_commands(code, levels=None):
-    """The pipe-mode commands of one code's run: gain-code sources, transient and one reading a cell
-    and level, over every level or up to the last of those given."""
+def run_commands(code):
+    """The pipe-mode commands of one code's run: gain-code sources, transient and one reading a cell and level."""
     lines = []
     for bit in range(4):
         lines += [f"alter eg{bit} gain={(code >> bit) & 1}", f"alter egb{bit} gain={1 - ((code >> bit) & 1)}"]
-    lines += ["destroy all", f"tran 1n {stop_s(levels):.6g} 0 {MAX_STEP_S:.6g} uic", "rusage time traniter tranpoints",
+    lines += ["destroy all", f"tran 1n {stop_s():.6g} 0 {MAX_STEP_S:.6g} uic", "rusage time tranpoints",
               "let vdiff = v(voutp) - v(voutn)"]
-    return lines + reading_commands(levels)
+    return lines + reading_commands()
 
 
-def parse(text, levels=None):
-    """Readings by cell name from ngspice's output, in LEVELS' order; every cell and level (or every
-    level given) must be there."""
+def parse(text):
+    """Readings by cell name from ngspice's output; every cell and level must be there."""
     found = {}
     for cell, index, value in re.findall(r"(?m)^reading (\d+) (\d+) (\S+)\s*$", text):
         try:
             found[int(cell), int(index)] = float(value)
         except ValueError:
             raise BenchError(f"cell {cell} level {index}: unreadable reading {value!r}") from None
-    wanted = range(len(LEVELS)) if levels is None else sorted(levels)
-    missing = [(cell, index) for cell in range(CELLS) for index in wanted if (cell, index) not in found]
+    missing = [(cell, index) for cell in range(CELLS) for index in range(len(LEVELS)) if (cell, index) not in found]
     if missing:
         raise BenchError(f"{len(missing)} readings missing, the first cell {missing[0][0]} level {LEVELS[missing[0][1]]} V")
-    return {f"c{cell}": [found[cell, index] for index in wanted] for cell in range(CELLS)}
+    return {f"c{cell}": [found[cell, index] for index in range(len(LEVELS))] for cell in range(CELLS)}
 
 
 class Ngspice:
@@ -218,9 +193,9 @@ class Ngspice:
         self.log.write(self.process.stdout.read() if self.process.stdout else "")
 
 
-def simulate(spice, code, levels=None):
-    text = spice.send(run_commands(code, levels), f"the run at code {code}")
-    return {name: np.array(values) for name, values in parse(text, levels).items()}
+def simulate(spice, code):
+    text = spice.send(run_commands(code), f"the run at code {code}")
+    return {name: np.array(values) for name, values in parse(text).items()}
 
 
 def main():
@@ -233,9 +208,11 @@ def main():
         spice = Ngspice(folder, "inl.sp", log)
         try:
             spice.send(["save v(voutp) v(voutn)"], "loading the deck")
-            # the pick from the bottom and top levels at the middle code, then nine levels a code
-            picked = pick_code(simulate(spice, MID_CODE, PICK_LEVELS), MID_CODE)
-            readings = {code: simulate(spice, code) for code in dict.fromkeys([picked, *ends])}
+            readings = {MID_CODE: simulate(spice, MID_CODE)}
+            picked = pick_code(readings[MID_CODE], MID_CODE)
+            for code in dict.fromkeys([picked, *ends]):
+                if code not in readings:
+                    readings[code] = simulate(spice, code)
             results = {code: inl_pct_fs(fit_cells(readings[code])) for code in sorted({picked, *ends})}
         except (BenchError, TrimError) as error:
             print(f"inl: {error}", file=sys.stderr)

@@ -143,7 +143,8 @@ def transient_deck(code, vdd):
         lines.append(f"VWE{cell} we{cell} 0 {inl.pulses(writes[cell], vdd, edge=EDGE_S)}")
         lines.append(f"VWEB{cell} web{cell} 0 {inl.pulses(writes[cell], 0, low=vdd, edge=EDGE_S)}")
         lines.append(f"VCSEL{cell} csel{cell} 0 {inl.pulses(reads[cell], vdd, edge=EDGE_S)}")
-    lines.append(f"VRSEL rsel 0 {inl.pulses(inl.row_windows(), vdd, edge=EDGE_S)}")
+    every_read = sorted(window for cell in range(CELLS) for window in reads[cell])
+    lines.append(f"VRSEL rsel 0 {inl.pulses(every_read, vdd, edge=EDGE_S)}")
     lines += gain_lines(code, vdd)
     lines += [path_line(), ".option klu", ".control", "set num_threads=1", "save v(voutp) v(voutn)",
               f"tran 1n {inl.stop_s():.6g} 0 {inl.MAX_STEP_S:.6g} uic", "rusage time tranpoints",

@@ -209,7 +209,7 @@ save v(xmacro.xarray.xs3_3.xc3_hs) v(xmacro.xarray.xs3_3.xc3_hr)
 * keep trtol 1. With trtol 7 from the start the run stopped at 0.518 us at tt; with trtol 7 into the scan
 * it stopped at a slot's first edge at tt (25.6 us) and ff (5.12 us), and with trtol 7 up to 5.11 us
 * or 3.3 us and stops at 5.11 us it stopped at ss at 5.12 us ('timestep too small', node vref;
-* doc/failures.md). This deck ran at all five corners, 0 wrong (dev runs of this landing).
+* doc/failures.md). This deck ran at all five corners, 0 wrong (CI run of this landing).
 * With trtol 3 for the whole run, against the landed deck (2 ns, trtol 1) on a shortened run at tt,
 * cells sampled 13 ns after a full-scale rising step held up to 1.6 mV higher and the others within
 * 0.7 mV (the judge's bound is 10 mV).
