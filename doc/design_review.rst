@@ -266,7 +266,9 @@ missing, the row says so and the item is on the pending list.
      - high
      - Each bench given only the schedule its row needs and the whole-macro pattern's iterations
        cut, each change compared side by side with the landed deck (README, doc/failures.md).
-     - .ci/run prints wall and CPU time; pending ci_time while either budget is missed.
+     - .ci/run prints wall and CPU time: 3,169 s (52 min) and 303.7 CPU-minutes in the clean-clone
+       run of this landing, against 40 minutes and 200; pending ci_time, with the pattern's profile
+       and eleven attempts in doc/failures.md.
    * - R31 to R34
      - Review of the plan's modes and second drawn block: pins taken asynchronously, the record
        period, the Miller fault in a drawn block, the drawn OTA's cost.

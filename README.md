@@ -25,51 +25,62 @@ d_cosim (Icarus).
 
 ## Results
 
-Figures below come from one run of `.ci/run` on a clean clone of this landing (commit a2e1c76,
+Figures below come from a run of `.ci/run` on a clean clone of this landing (commit 6ab23f0,
 8 cores, HOME empty), read from the run's spec/values.csv and each bench's log in
-build/signoff/illstore/spec. Every bench that holds the slice runs the drawn slice, extracted with
-its fingers joined (layout/merge.py); the settle, loop and level-shifter benches hold no slice, so
-those rows are schematic figures, and the logic and flow rows come from Icarus and OpenROAD. The
-run ended **SIGNOFF OPEN** for illstore: every item that failed is on signoff/pending, and the
-three planted faults were each caught (741 s). `signoff run signoff/slice.toml` ended SIGNOFF PASS,
-its layout fault caught. The run took **4,646 s (77 min) of wall time and 508.5 CPU-minutes**,
-against 40 minutes and 200 CPU-minutes (pending ci_time). A second clean-clone run, of edf63a2
-(documents, one new test file and pending text changed), gave the same figures and verdicts in
-3,847 s (64 min) and 415.0 CPU-minutes.
+build/signoff/illstore/spec, except the inl and model rows: in that run the inl bench's new schedule
+stopped at ss (doc/failures.md), both benches went back to the landed schedule, and their figures
+come from the last landing's CI run (commit a2e1c76), whose inl and model benches and circuit are
+those of this landing; a clean-clone run of a82ddae was under way when this was written. The first run ended
+SIGNOFF FAIL for that one item, with every other failing item on signoff/pending, the three planted
+faults caught (535 s) and `signoff run signoff/slice.toml` at SIGNOFF PASS; it took **3,169 s
+(52 min) of wall time and 303.7 CPU-minutes**. The budget is 40 minutes and
+200 CPU-minutes (pending ci_time).
+
+Which blocks each row simulates: the drawn slice is the one drawn block, and every bench that holds
+it simulates its extraction (fingers joined, layout/merge.py); the level shifters, kit buffers,
+bias, replica loads, the other 60 followers and the readout are schematics in every bench; the
+whole-macro rows hold 16 extracted slices and the sequencer as RTL in d_cosim; settle and loop hold
+no slice, the level-shifter rows no cell of the array; the logic rows come from Icarus and the flow
+rows from OpenROAD. The datasheet's table names the blocks row by row.
 
 | row | limit | figure (worst, and spread over the corners) | worst at |
 |---|---|---|---|
-| function: cells read wrong, whole macro | 0 | 0 at all five corners; worst cell 0.161 to 0.284% FS after one offset and gain | sf |
-| power while reading, CLKW running (mW) | <= 7.5 | 4.590: the macro's circuit 4.456, the sequencer 0.134 (flow's report at tt) | tt |
+| function: cells read wrong, whole macro | 0 | 0 at all five corners; worst cell 0.161 to 0.285% FS after one offset and gain | sf |
+| power while reading, CLKW running (mW) | <= 7.5 | 4.589: the macro's circuit 4.456, the sequencer 0.134 (flow's report at tt) | tt |
 | INL after trim (% FS) | <= 0.4 | 0.209 (0.076 to 0.209) | ff |
 | noise, sampled kT/C plus read path (uV rms, estimate) | <= 300 | 256.8 (176.4 to 256.8) | ff |
-| supply error (mV) | <= 0.5 | **0.789** (0.535 to 0.789) | ff |
-| supply error, 10 mismatch samples (mV) | <= 0.5 | **0.725** (0.646 to 0.725) | fs |
+| supply error (mV) | <= 0.5 | 0.467 (0.248 to 0.467) | fs |
+| supply error, 10 mismatch samples (mV) | <= 0.5 | **0.522** (0.431 to 0.522) | fs |
 | settle at 400 ns (% FS) | <= 0.05 | 0.0053 | sf |
-| droop, 125 C (mV) | <= 1.0 | 0.531 (0.438 to 0.531) | ff |
-| droop, 10 mismatch samples (mV) | <= 1.0 | 0.534 (0.529 to 0.534) | ff |
+| droop, 125 C, read at equal input (mV) | <= 1.0 | 0.495 (0.381 to 0.495) | ff |
+| droop, 10 mismatch samples (mV) | <= 1.0 | 0.500 (0.489 to 0.500) | ff |
 | sampling bandwidth (MHz) | >= 40 | 53.0 (53.0 to 91.7) | sf |
 | DM phase margin (deg), own row 60 | >= 45 | 61.5 (61.5 to 70.9) | fs |
 | CM phase margin (deg) | >= 45 | 63.2 (63.2 to 71.5) | ff |
+| replica bias loop phase margin (deg), own row (R28) | >= 45 | 58.9 (58.9 to 64.7) | fs |
 | start-up (us) | <= 10 | 2.23 (1.86 to 2.23) | sf |
 | model against transistors, INL after trim (% FS) | <= 0.1 | 0.0511 (0.0099 to 0.0511) | fs |
 | write kick (mV), own row (R1, R10) | <= 0.3 | 0.058 (0.005 to 0.058) | sf |
-| input feedthrough onto a held cell, 1 V step (mV), no row yet (R21) | architecture's budget 0.3 | **0.665** (0.552 to 0.665) | fs |
+| input feedthrough onto a held cell, 1 V step (mV), no row yet (R21) | architecture's budget 0.3 | **0.665** (0.552 to 0.665; write_kick, unchanged deck) | fs |
 | write non-overlap (ns), own rows (R1, R10) | 1 to 5 | 2.25 to 3.37 | fs, sf |
 | select gap (ns), own row | >= 5 | 6.42 (6.42 to 8.52) | ff |
 | held 20 MHz sine after one delay (mV), own row (R14) | <= 0.3 | **16.6** (2.28 to 16.6) | tt |
 | SF1 source tracking (mV), own row (R2) | <= 0.1 | **42.3** (29.0 to 42.3) | ff |
 | gain spread, 30 samples (sigma/mean), stretch | <= 0.01 | 0.00149 | tt |
-| droop, 125 C (mV), stretch | <= 0.5 | **0.531** (two corners over) | ff |
+| droop, 125 C (mV), stretch | <= 0.5 | 0.495 (met at all five corners, 1% margin) | ff |
 | logic bench failures and stale cells; reset test, unknown outputs | 0 | 0; 0 | RTL |
 | sequencer flow: violations; setup and hold slack, slow and fast, 5% derate (ns) | 0; >= 0 | 0; 19.25 (slow), 0.123 (fast) | OpenROAD |
 | planted faults: write counter 15, Miller quarter, bus source dropped zero | caught | caught (logic_stale_cells, cm_phase_margin, model_agreement) | |
 | slice DRC / LVS / extracted bandwidth | 0 / match / >= 40 MHz | 0 / match / 53.2 to 91.7 MHz | slice.toml |
 
 Figures in bold are missed; each stands in signoff/pending with its attempts (doc/failures.md).
-The whole-macro pattern bench took 36 to 42 minutes of ngspice time a corner in this run (ngspice's
-elapsed time, one process each), the power bench with CLKW running 24 minutes; the pattern sets
-the wall time. The datasheet (doc/datasheet.md) gives the rows by corner.
+Restated in this landing (design review R22, R24): the supply row, whose clean segment had been the
+first write after power-up (0.535 to 0.789 mV as landed), is met at every corner; the droop rows
+read at instants of equal input (0.531 and 0.534 mV as landed). The loop, settle and noise benches
+now solve their operating points (no transient fallback at any corner; figures moved by at most
+0.0003 deg, 1 uV and 0.02%). The whole-macro pattern took 1,653 to 1,983 s of analysis a corner in
+the first run (28 to 33 minutes, ngspice's own count, one process each) against 36 to 42 minutes in
+the last landing's; it sets the wall time. The datasheet (doc/datasheet.md) gives the rows by corner.
 
 ![pattern read back at tt](doc/plots/pattern_tt.png)
 
@@ -88,11 +99,11 @@ carry about 15% of spread; iterations and timepoints do not). "Runs in CI" count
 | bench | runs in CI | before (s) | after (s) | what changed |
 |---|---|---|---|---|
 | pattern | 5 | 2,547 (121,537 iterations) | 2,024 (109,369 iterations) | the writes at trtol 7 |
-| inl | 5 (three codes at ss and fs, two elsewhere) | 1,033 | 617 | the code picked from two levels; the row select held through a level |
+| inl | 5 (three codes at ss and fs, two elsewhere) | 1,033 | 1,033 | unchanged: a two-level pick with the row select held (617 s at tt) stopped at ss in CI and was taken back |
 | power | 1 | 1,430 | 571 | CLKW for the writes and the measured slots only; trtol 7 after the power-up |
 | supply | 5 | 569 (40,116 timepoints) | 224 (18,516 timepoints) | three levels in one write and read cycle |
 | supply_mismatch | 10 samples at fs | 85 a sample (fs) | 78 a sample (fs) | every cell written first, then cell 0 alone |
-| model | 10 (5 and the bus-source fault's 5) | 162 | 125 | follows the inl bench's schedule |
+| model | 10 (5 and the bus-source fault's 5) | 162 | 162 | unchanged (follows the inl bench's schedule) |
 | loop | 10 (5 and the Miller fault's 5) | 227 | 43 | solved operating points, no optran |
 | write_kick | 5 | 118 | 118 | unchanged |
 | sf1_track | 5 | 76 | 76 | unchanged |
@@ -105,8 +116,9 @@ carry about 15% of spread; iterations and timepoints do not). "Runs in CI" count
 | startup, bandwidth | 5 each | 9, 6 | 9, 6 | unchanged |
 | logic_bench, logic_reset, flow (reports) | 1 each | 43, 1, 1 | 43, 1, 1 | unchanged |
 
-The whole-macro pattern is the budget's obstacle: five corners at trtol 1 through the scan are about
-170 CPU-minutes of the 200 by themselves. With trtol 7 through the scan it halves, and that run
+The whole-macro pattern is the budget's obstacle: in the CI run its five corners at trtol 1 through
+the scan took 9,146 s of analysis, about 152 CPU-minutes of the 200 by themselves, and the inl bench
+about 80 more. With trtol 7 through the scan it halves, and that run
 stopped on 'timestep too small' at a slot's first edge at two of five corners (doc/failures.md,
 attempts 6 to 11); ci_time stays pending.
 
@@ -269,15 +281,12 @@ slice; the Results table above holds this landing's figures, each with its run.
   nodes between two off nmos, which only leakage defines (the trim decoder's stacks, the deselected
   select pairs). No operating point falls back to ngspice's transient one at any corner (helper's
   runs of this landing, all five corners; the CI run's logs).
-- The pattern deck runs the writes, the freeze and the START request (2.5 to 5.11 us) at trtol 7
-  and the power-up and the scan at the trtol 1 that the XSPICE bridges impose, set at stops; it
-  prints rusage at the end of each phase. trtol 7 in the scan stopped the run at a slot's first edge
-  at tt and ff (doc/failures.md).
+- The pattern deck runs the writes (2.5 to 3.3 us, CLKW running) at trtol 7 and the power-up, the
+  freeze and the scan at the trtol 1 that the XSPICE bridges impose, set at stops; it prints rusage
+  at the end of each phase. trtol 7 in the scan stopped the run at a slot's first edge at tt
+  (doc/failures.md).
 - The power deck runs CLKW for the writes' 30 periods and again from 5.3 us, through the three slots
   it measures; in between nothing the row reads is clocked by it. It runs at trtol 7 from 2.5 us.
-- The inl bench writes its levels bottom, top, then rising; the middle code's run, which only picks
-  the gain code from each cell's widest excursions, stops after the first two levels. Its row select
-  stays on through a level's four slots, as the sequencer holds RSEL through a row.
 - The droop bench reads each cell at the input sine's rising zero crossings 100 us apart, so the
   input is the same at both readings and the figure is leakage, not feedthrough.
 

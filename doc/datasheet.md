@@ -102,84 +102,87 @@ seen low.
 
 ## Specification table
 
-The figures below come from one run of `.ci/run` on a clean clone (commit a2e1c76, 8 cores, empty
-HOME), which ended SIGNOFF OPEN for illstore (every failing item on signoff/pending) and SIGNOFF
-PASS for the slice. The table is generated from that run's spec/values.csv by doc/spec_table.py
+The figures below come from one run of `.ci/run` on a clean clone (commit 6ab23f0, 8 cores, empty
+HOME), which ended SIGNOFF FAIL for illstore on one item, the inl bench's new schedule at ss, and
+SIGNOFF PASS for the slice; every other failing item was on signoff/pending. The inl and model
+benches then went back to their landed schedule, so the inl row below is the last landing's CI run
+(commit a2e1c76, same bench and circuit), and the model_agreement row of 6ab23f0's run is that of
+the schedule taken back (the landed figures are under Model agreement). The table is generated from that run's spec/values.csv by doc/spec_table.py
 and pasted here; each row is named as in the limits, and the worst figure over every corner and
 sample is judged.
 
 Corners: tt (3.3 V, 27 C), ss (3.0 V, -40 C), ff (3.6 V, 125 C), sf (3.0 V, 125 C), fs (3.0 V,
 -40 C), with VDDD at 1.2, 1.08, 1.32, 1.08 and 1.08 V. The margin is the worst figure's distance
-from the limit, as a share of the limit. In the netlist column, "extracted slice" means that the
-drawn slice is simulated from its extracted netlist (fingers joined, every wiring capacitor kept)
-and the other blocks from their schematics, and "schematic" marks a bench that holds no drawn
-cell (settle, loop, level shifters). Rows at one corner are stated there by the specification
-(power) or do not depend on the corner (logic, flow); the mismatch rows run at their named corner.
+from the limit, as a share of the limit. The netlist column names which blocks the row's bench
+simulates from the drawn slice's extraction (fingers joined, every wiring capacitor kept) and which
+from their schematics; signoff labels every figure whose bench holds a schematic block "on the
+schematic", which is every analog row here. Rows at one corner are stated there by the
+specification (power) or do not depend on the corner (logic, flow); the mismatch rows run at their
+named corner.
 
 | row | limit | tt | ss | ff | sf | fs | worst | margin | netlist |
 |---|---|---|---|---|---|---|---|---|---|
-| inl (% FS) | <= 0.4 | 0.1644 | 0.136 | 0.2094 | 0.1981 | 0.0755 | 0.2094 | 48% | extracted slice |
-| noise (uV rms) | <= 300 | 209.9 | 176.4 | 256.8 | 228.4 | 200.2 | 256.8 | 14% | extracted slice |
-| supply_error (mV) | <= 0.5 | 0.616 | 0.535 | 0.7894 | 0.608 | 0.7149 | 0.7894 | **missed**, 1.58 x the limit | extracted slice |
-| settle (% FS) | <= 0.05 | 0.0001482 | 4.492e-05 | 0.0005896 | 0.005339 | 5.571e-05 | 0.005339 | 89% | schematic |
-| droop (mV) | <= 1 | 0.4794 | 0.4375 | 0.5308 | 0.4555 | 0.5302 | 0.5308 | 47% | extracted slice |
-| bandwidth (MHz) | >= 40 | 78.15 | 53.19 | 91.66 | 53.02 | 70.43 | 53.02 | 33% | extracted slice |
-| power (mW) | <= 7.5 | 4.59 |  |  |  |  | 4.59 | 39% | extracted slice |
-| gain_spread (stretch) | <= 0.01 (sigma/mean) | 0.001489 |  |  |  |  | 0.001489 | 85% | extracted slice |
-| droop_low (stretch) (mV) | <= 0.5 | 0.4794 | 0.4375 | 0.5308 | 0.4555 | 0.5302 | 0.5308 | **missed**, 1.06 x the limit | extracted slice |
-| function_tt | <= 0 | 0 |  |  |  |  | 0 | met | extracted slice |
-| function | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | met | extracted slice |
-| dm_phase_margin (deg) | >= 45 | 66.63 | 69.85 | 63.75 | 70.86 | 61.54 | 61.54 | 37% | schematic |
-| cm_phase_margin (deg) | >= 45 | 67.77 | 71.5 | 63.17 | 68.63 | 66.15 | 63.17 | 40% | schematic |
-| startup (us) | <= 10 | 1.989 | 2.166 | 1.863 | 2.23 | 1.868 | 2.23 | 78% | extracted slice |
-| model_agreement (% FS) | <= 0.1 | 0.0284 | 0.044 | 0.0099 | 0.0406 | 0.0511 | 0.0511 | 49% | extracted slice |
-| logic_bench | <= 0 | 0 |  |  |  |  | 0 | met | RTL / OpenROAD |
-| logic_reset | <= 0 | 0 |  |  |  |  | 0 | met | RTL / OpenROAD |
-| flow_violations | <= 0 | 0 |  |  |  |  | 0 | met | RTL / OpenROAD |
-| flow_setup_slack (ns) | >= 0 | 19.25 |  |  |  |  | 19.25 | met | RTL / OpenROAD |
-| flow_hold_slack (ns) | >= 0 | 0.1227 |  |  |  |  | 0.1227 | met | RTL / OpenROAD |
-| flow_derate (%) | >= 5 | 5 |  |  |  |  | 5 | 0% | RTL / OpenROAD |
-| write_kick (mV) | <= 0.3 | 0.0119 | 0.0492 | 0.0052 | 0.058 | 0.0072 | 0.058 | 81% | extracted slice |
-| sf1_tracking (mV) | <= 0.1 | 34.8 | 29.05 | 42.3 | 38.32 | 29.32 | 42.3 | **missed**, 423 x the limit | extracted slice |
-| held_sine_error (mV) | <= 0.3 | 16.59 | 3.173 | 4.236 | 2.276 | 6.459 | 16.59 | **missed**, 55.3 x the limit | extracted slice |
-| dm_phase_margin_design (deg) | >= 60 | 66.63 | 69.85 | 63.75 | 70.86 | 61.54 | 61.54 | 3% | schematic |
-| write_nonoverlap (ns) | >= 1 | 2.933 | 2.72 | 2.769 | 3.366 | 2.247 | 2.247 | 125% | schematic |
-| write_nonoverlap_max (ns) | <= 5 | 2.941 | 2.735 | 2.772 | 3.374 | 2.26 | 3.374 | 33% | schematic |
-| droop_mismatch (mV) | <= 1 |  |  | 0.5344 |  |  | 0.5344 | 47% | extracted slice |
-| supply_error_mismatch (mV) | <= 0.5 |  |  |  |  | 0.7254 | 0.7254 | **missed**, 1.45 x the limit | extracted slice |
-| select_gap (ns) | >= 5 | 7.604 | 8.525 | 6.416 | 8.329 | 6.57 | 6.416 | 28% | schematic |
-| logic_stale_cells | <= 0 | 0 |  |  |  |  | 0 | met | RTL / OpenROAD |
+| inl (% FS) | <= 0.4 | 0.1644 | 0.136 | 0.2094 | 0.1981 | 0.0755 | 0.2094 | 48% | slice extracted; level shifters, kit buffers, the other 60 followers, bias, readout schematic (last landing's CI run) |
+| noise (uV rms) | <= 300 | 209.9 | 176.4 | 256.8 | 228.4 | 200.1 | 256.8 | 14% | slice extracted; the other 60 followers, bias, readout schematic |
+| supply_error (mV) | <= 0.5 | 0.2778 | 0.3592 | 0.248 | 0.3002 | 0.4666 | 0.4666 | 7% | slice extracted; level shifters, kit buffers, the other 60 followers, bias, readout schematic |
+| settle (% FS) | <= 0.05 | 0.0001037 | 4.991e-05 | 0.0005405 | 0.005339 | 5.571e-05 | 0.005339 | 89% | readout schematic, no slice |
+| droop (mV) | <= 1 | 0.4023 | 0.3805 | 0.4946 | 0.4234 | 0.4767 | 0.4946 | 51% | slice extracted; the other 60 followers, bias, readout schematic |
+| bandwidth (MHz) | >= 40 | 78.15 | 53.19 | 91.66 | 53.02 | 70.43 | 53.02 | 33% | slice extracted; the other 60 followers, bias, readout schematic |
+| power (mW) | <= 7.5 | 4.589 |  |  |  |  | 4.589 | 39% | 16 slices extracted; level shifters, bias, readout, kit buffers schematic; sequencer RTL |
+| gain_spread (stretch) | <= 0.01 (sigma/mean) | 0.001489 |  |  |  |  | 0.001489 | 85% | slice extracted; the other 60 followers, bias, readout schematic |
+| droop_low (stretch) (mV) | <= 0.5 | 0.4023 | 0.3805 | 0.4946 | 0.4234 | 0.4767 | 0.4946 | 1% | slice extracted; the other 60 followers, bias, readout schematic |
+| function_tt | <= 0 | 0 |  |  |  |  | 0 | met | 16 slices extracted; level shifters, bias, readout, kit buffers schematic; sequencer RTL |
+| function | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | met | 16 slices extracted; level shifters, bias, readout, kit buffers schematic; sequencer RTL |
+| dm_phase_margin (deg) | >= 45 | 66.63 | 69.85 | 63.75 | 70.86 | 61.54 | 61.54 | 37% | readout schematic, no slice |
+| cm_phase_margin (deg) | >= 45 | 67.78 | 71.5 | 63.17 | 68.63 | 66.15 | 63.17 | 40% | readout schematic, no slice |
+| startup (us) | <= 10 | 1.989 | 2.166 | 1.863 | 2.23 | 1.868 | 2.23 | 78% | slice extracted; bias, readout schematic |
+| model_agreement (% FS) | <= 0.1 | 0.0267 | 0.0419 | 0.0116 | 0.0356 | 0.0501 | 0.0501 | 50% | slice extracted; the other 60 followers, bias, readout schematic |
+| logic_bench | <= 0 | 0 |  |  |  |  | 0 | met | RTL |
+| logic_reset | <= 0 | 0 |  |  |  |  | 0 | met | RTL |
+| flow_violations | <= 0 | 0 |  |  |  |  | 0 | met | OpenROAD |
+| flow_setup_slack (ns) | >= 0 | 19.25 |  |  |  |  | 19.25 | met | OpenROAD |
+| flow_hold_slack (ns) | >= 0 | 0.1227 |  |  |  |  | 0.1227 | met | OpenROAD |
+| flow_derate (%) | >= 5 | 5 |  |  |  |  | 5 | 0% | OpenROAD |
+| write_kick (mV) | <= 0.3 | 0.0119 | 0.0492 | 0.0052 | 0.058 | 0.0072 | 0.058 | 81% | slice extracted; level shifters, kit buffers, the other 60 followers, bias, readout schematic |
+| sf1_tracking (mV) | <= 0.1 | 34.8 | 29.05 | 42.3 | 38.32 | 29.32 | 42.3 | **missed**, 423 x the limit | slice extracted; the other 60 followers, bias, readout schematic |
+| held_sine_error (mV) | <= 0.3 | 16.59 | 3.173 | 4.236 | 2.276 | 6.459 | 16.59 | **missed**, 55.3 x the limit | slice extracted; the other 60 followers, bias, readout schematic |
+| dm_phase_margin_design (deg) | >= 60 | 66.63 | 69.85 | 63.75 | 70.86 | 61.54 | 61.54 | 3% | readout schematic, no slice |
+| write_nonoverlap (ns) | >= 1 | 2.933 | 2.72 | 2.769 | 3.366 | 2.247 | 2.247 | 125% | level shifters, kit buffers schematic |
+| write_nonoverlap_max (ns) | <= 5 | 2.941 | 2.735 | 2.772 | 3.374 | 2.26 | 3.374 | 33% | level shifters, kit buffers schematic |
+| droop_mismatch (mV) | <= 1 |  |  | 0.5002 |  |  | 0.5002 | 50% | slice extracted; the other 60 followers, bias, readout schematic |
+| supply_error_mismatch (mV) | <= 0.5 |  |  |  |  | 0.5219 | 0.5219 | **missed**, 1.04 x the limit | slice extracted; level shifters, kit buffers, the other 60 followers, bias, readout schematic |
+| select_gap (ns) | >= 5 | 7.604 | 8.525 | 6.416 | 8.329 | 6.57 | 6.416 | 28% | level shifters, kit buffers schematic |
+| replica_phase_margin (deg) | >= 45 | 61.84 | 63.87 | 59.75 | 64.67 | 58.9 | 58.9 | 31% | slice extracted; bias, other replicas, readout schematic |
+| logic_stale_cells | <= 0 | 0 |  |  |  |  | 0 | met | RTL |
 
-The power row is the macro's circuit (4.456 mW in the power deck, CLKW running) plus the
-sequencer's 0.134 mW from the flow's power report at tt. The function rows count cells read wrong
-in the whole-macro pattern bench; the worst cell read back was 0.161 to 0.284% of full scale from
-its input after one offset and gain (pattern judge, same run). The flow's slacks are the worst of
-the slow and fast corners, with a 5% derate. The three planted faults of the configuration were
-each caught in the same run (faults check, 741 s), and the slice's layout fault in the slice's.
+The power row is the macro's circuit (4.456 mW in the power deck, CLKW running through the three
+slots it measures) plus the sequencer's 0.134 mW from the flow's power report at tt. The function
+rows count cells read wrong in the whole-macro pattern bench; the worst cell read back was 0.161 to
+0.285% of full scale from its input after one offset and gain (pattern judge, same run). The flow's
+slacks are the worst of the slow and fast corners, with a 5% derate. The three planted faults of
+the configuration were each caught in the same run (faults check), and the slice's layout fault in
+the slice's.
 
 The rows that are missed stand in signoff/pending with these reasons:
 
-- **supply_error.** 0.790 mV at ff on the extracted slice, 0.535 to 0.790 mV over the five
-  corners. Three recorded attempts (doc/failures.md): the 4 um gate, then the gate pmos wells on a
-  clean supply, which moved nothing and so ruled out the n-well path. The error is a gain error of
-  the read chain, larger on the drawn slice, and its cause is not yet measured.
-- **supply_error_mismatch.** 0.646 to 0.725 mV over ten fixed-seed samples at fs. It follows the
-  supply_error row, which is already missed at this corner without mismatch.
-- **held_sine_error (design review R14).** The track phase's lag differs between rising and
+- **supply_error_mismatch.** 0.522 mV at fs in one sample of ten (0.431 to 0.522 mV). The supply
+  row itself is met at every corner (0.248 to 0.467 mV) now that its clean segment is settled
+  (design review R22); the error that remains is a read-chain term, over half of it the bus
+  sources' ripple reaching the two buses unequally (README, Supply paths), whose circuit fix is the
+  next step.
+- **held_sine_error (design review R14, R26).** The track phase's lag differs between rising and
   falling samples, because the gate's on-resistance differs at the two hold levels; that is an
   even-order error which no single delay absorbs. Attempt 1 of 3, a wider nmos, helped ss and hurt
-  fs.
+  fs; the flat-conductance switch is the next step.
 - **sf1_tracking (design review R2).** Out of reach by analysis: the boosted SF1 is a 0.4 ns
   first-order lag, about 20 mV at 63 V/us, and 0.1 mV would need 2 ps. A common aperture delay
   absorbs the lag, and R14 restates the row as held_sine_error.
-- **droop_low (stretch).** 0.531 mV at ff against 0.5 mV; it gates nothing.
 
-Two more items stand in signoff/pending without a row of their own. The input feedthrough onto a
-held cell of the drawn slice is 0.552 to 0.665 mV for a 1 V input step against the architecture's
-0.3 mV budget (design review R21); the 0.72 fF of wiring from the input to each signal hold node is
-the cause, and the layout fix is not made. The CI run above took 77 minutes of wall time and 508.5
-CPU-minutes against 40 minutes and 200 CPU-minutes (ci_time); a second run, of edf63a2, took 64
-minutes and 415.0 CPU-minutes with the same figures.
+The stretch row droop_low is met at all five corners (0.495 mV at ff, 1% margin) now that droop is
+read at instants of equal input (design review R24). Two more items stand in signoff/pending without
+a row of their own. The input feedthrough onto a held cell of the drawn slice is 0.552 to 0.665 mV
+for a 1 V input step against the architecture's 0.3 mV budget (design review R21, R25); the layout
+fix is not made. The CI run of 6ab23f0 took 3,169 s (52 min) and 303.7 CPU-minutes against 40 minutes and 200 CPU-minutes (ci_time).
 
 The sequencer's OpenROAD flow (make flow, in the CI run's build) gave 0 routing and electrical
 violations, a worst setup slack of 19.25 ns at the slow corner and a worst hold slack of 0.123 ns
@@ -189,8 +192,9 @@ at the fast corner with a 5% derate, and 0.134 mW at tt, as the flow bench read 
 
 The cell model's INL after offset and gain trim is compared with the transistors' at each corner,
 with its parameters from that corner's block simulations (the model bench, benches/model_bench.py).
-In the CI run above it is 0.0284 (tt), 0.044 (ss), 0.0099 (ff), 0.0406 (sf) and 0.0511 % FS (fs)
-on the extracted slice, against 0.1; the model bench picked code 15 at every corner.
+In the last landing's CI run (same bench and circuit) it is 0.0284 (tt), 0.044 (ss), 0.0099 (ff),
+0.0406 (sf) and 0.0511 % FS (fs) on the extracted slice, against 0.1; the model bench picked
+code 15 at every corner.
 
 ### Dev runs behind the curves
 
@@ -282,17 +286,18 @@ The DM margin is lowest at code 0, where the feedback factor is highest.
 
 ![pattern read back at tt](plots/pattern_tt.png)
 
-The pattern read back by the whole macro at tt (doc/plots/pattern_plot.py, make plots after make
-main). This picture is an earlier landing's, on the schematic slice with the 6 um transmission
-gate; it has not been redrawn for the present gate or the extracted slice.
+The pattern read back by the whole macro at tt (doc/plots/pattern_plot.py on a run of this
+landing's pattern deck at tt, the dev run that was made at the five corners before CI; make plots
+after make main draws it the same way). Its 16 slices are the drawn slice's extraction, and the level
+shifters, bias and readout their schematics.
 
 ## Where each figure comes from
 
 | figure | run | netlist |
 |---|---|---|
-| specification table | clean-clone `.ci/run` of commit a2e1c76, spec/values.csv through doc/spec_table.py | extracted slice, except settle, loop and level-shifter rows (schematic) and the logic rows (RTL) |
+| specification table | clean-clone `.ci/run` of commit 6ab23f0 (the inl row: a2e1c76), spec/values.csv through doc/spec_table.py | as the table's netlist column names, row by row |
 | flow figures | make flow in the same CI run, read by the flow bench | sequencer netlist from ORFS |
-| model agreement | the model bench in the same CI run, five corners | extracted slice |
+| model agreement | the model bench in the same CI run, five corners | slice extracted; the other 60 followers, bias, readout schematic |
 | dev-run table, INL, noise, settle and loop curves | make datasheet-plots (build/datasheet, CPU in build/datasheet/cpu.txt) | as each picture's title says |
-| pattern picture | an earlier landing's make main and make plots at tt | schematic slice, 6 um gate |
+| pattern picture | this landing's pattern deck at tt (dev run before CI), doc/plots/pattern_plot.py | 16 slices extracted; shifters, bias, readout schematic |
 | layout picture | make layout-plot from build/layout/slice.gds | drawn slice |

@@ -208,29 +208,39 @@ entry says extracted (the drawn slice, from Magic through signoff).
   for the writes, the freeze and START (2.5 to 5.11 us) alone, trtol 1 after, and the same to
   3.3 us, each with profile stops at 5.11 us: both stopped at ss at 5.122 us, 10 ns into the first
   slot, where the landed deck runs; (11) trtol 7 for the writes alone (2.5 to 3.3 us, CLKW running),
-  trtol 1 before and after, no stop after 3.3 us: the deck of this landing. It ran at all five
-  corners before CI (dev runs on a loaded machine): tt 109,369 iterations against the landed
-  121,537 (2,024 CPU-seconds), ff 101,127, sf 99,373; 0 wrong at each, worst 0.2422% FS at tt
-  against 0.2420, 0.2655 at ff and 0.2954 at sf (0.284 at sf in the last CI run). Side by side with
+  trtol 1 before and after, no stop after 3.3 us: the deck of this landing. In the CI run of this
+  landing (commit 6ab23f0) it ran at all five corners, 0 wrong, worst 0.2422 (tt), 0.2140 (ss),
+  0.2727 (ff), 0.2852 (sf) and 0.1611% FS (fs), in 109,369 (tt), 114,424, 107,159, 95,932 and
+  113,361 iterations and 1,653 to 1,983 s of analysis a corner, against 121,537 iterations for the
+  landed deck at tt. The scratch decks of attempts 7 to 11 at corners other than tt carried tt's
+  supply parameters (3.3 V and 1.2 V) below the corner's, by a fault of the scratch script, so
+  those runs had the corner's models at tt's supplies: their stops at 'ss' and 'ff' are on that
+  mixture, and the stops at tt (attempts 6 to 9) are the clean evidence. Side by side with
   the landed deck at tt, the largest change of a held value is 2.23 mV and of a reading 3.82 mV,
   both cell 2 of channel 0, whose input steps full scale midway between samples (the judge's bound
   is 10 mV); every other cell moved less. It saves a tenth of the run; the scan, two thirds of it,
   stays at the landed cost. The stops at slot edges with trtol 7, and in the inl bench at reltol
   1e-3 (below), say that a looser truncation tolerance lets a step land where Newton cannot close
   on this circuit; their cause is not known, and until it is, the budget is out of reach with the
-  whole-macro pattern at five corners (about 38 CPU-minutes a corner on an idle machine).
+  whole-macro pattern at five corners (28 to 33 CPU-minutes a corner in the CI run, about 150 of
+  the 200 in all).
 - **The power bench ran CLKW free for 176 periods** of which the three slots it measures need 64:
   CLKW reaches the macro only through the RTL. Fix: CLKW makes the writes' 30 periods and runs
   free again from 5.3 us, and trtol is 7 from 2.5 us: 4.45555 mW against 4.45596 mW, 590 against
   1,430 CPU-seconds at tt (dev runs on a loaded machine).
 - **The inl bench ran a whole nine-level transient at the middle code only to pick the code**:
-  the pick uses each cell's widest excursion, at the bottom and top levels. Fix: the levels are
-  written bottom, top, then rising, the middle code's run stops after the first two, and the picked
-  code runs all nine; the row select stays on through a level's four slots, as the sequencer holds
-  it through a row (it had toggled every slot, twice the select edges). At tt: 0.1651% FS against
-  0.1644, 617 against 1,033 CPU-seconds (dev runs on a loaded machine, extracted slice). The same
-  bench at reltol 1e-3 (the pattern's) stopped in the power-up at code 15 ('timestep too small' at
-  0.26 us, node ibias); the row keeps 1e-4.
+  the pick uses each cell's widest excursion, at the bottom and top levels. Attempt: the levels
+  written bottom, top, then rising, the middle code's run stopped after the first two, and the row
+  select held on through a level's four slots, as the sequencer holds it through a row (it toggles
+  every slot in the bench, twice the select edges). At tt: 0.1651% FS against 0.1644, 617 against
+  1,033 CPU-seconds (dev runs on a loaded machine, extracted slice); model_agreement followed it at
+  every corner (0.0116 to 0.0501% FS). In the CI run of this landing (commit 6ab23f0) the inl run at
+  ss, code 0, stopped on 'timestep too small' at 21.8 us (node xload.xsignal.boostd, the deselected
+  followers' boost node, which only leakage defines), and with 100 Gohm from every node to ground
+  the same deck stopped at ss and at fs ('timestep too small' at nodes ibias and vbnload). The bench
+  is back to the landed schedule, which ran at every corner in the last two landings' CI runs; the
+  same bench at reltol 1e-3 (the pattern's) had stopped in the power-up at code 15 (0.26 us, node
+  ibias). Open: the inl bench's cost (about 20 CPU-minutes a corner at ss and fs).
 - **The droop row read its cells across an input change (R24)**: the start and end readings fell
   at different input values, so the figure held the off gate's feedthrough. Fix: both readings at
   the sine's rising zero crossings, 1.31 us and 101.31 us (input 2.1 V at both), with a 50 ns print
