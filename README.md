@@ -29,8 +29,10 @@ Figures below come from a run of `.ci/run` on a clean clone of this landing (com
 8 cores, HOME empty), read from the run's spec/values.csv and each bench's log in
 build/signoff/illstore/spec, except the inl and model rows: in that run the inl bench's new schedule
 stopped at ss (doc/failures.md), both benches went back to the landed schedule, and their figures
-come from the last landing's CI run (commit a2e1c76), whose inl and model benches and circuit are
-those of this landing; a clean-clone run of a82ddae was under way when this was written. The first run ended
+come from a second clean-clone run, of commit a82ddae, in which both gave the last landing's figures
+at every corner (inl 0.1644, 0.1360, 0.2094, 0.1981 and 0.0755% FS, code 15 picked at each;
+model_agreement 0.0284, 0.0440, 0.0099, 0.0406 and 0.0511% FS at tt, ss, ff, sf and fs); the rest
+of that run had not ended when this was written, so its verdict and time are not given here. The first run ended
 SIGNOFF FAIL for that one item, with every other failing item on signoff/pending, the three planted
 faults caught (535 s) and `signoff run signoff/slice.toml` at SIGNOFF PASS; it took **3,169 s
 (52 min) of wall time and 303.7 CPU-minutes**. The budget is 40 minutes and

@@ -106,7 +106,7 @@ The figures below come from one run of `.ci/run` on a clean clone (commit 6ab23f
 HOME), which ended SIGNOFF FAIL for illstore on one item, the inl bench's new schedule at ss, and
 SIGNOFF PASS for the slice; every other failing item was on signoff/pending. The inl and model
 benches then went back to their landed schedule, so the inl row below is the last landing's CI run
-(commit a2e1c76, same bench and circuit), and the model_agreement row of 6ab23f0's run is that of
+(commit a2e1c76, same bench and circuit; a clean-clone run of a82ddae gave the same five figures), and the model_agreement row of 6ab23f0's run is that of
 the schedule taken back (the landed figures are under Model agreement). The table is generated from that run's spec/values.csv by doc/spec_table.py
 and pasted here; each row is named as in the limits, and the worst figure over every corner and
 sample is judged.
@@ -192,7 +192,7 @@ at the fast corner with a 5% derate, and 0.134 mW at tt, as the flow bench read 
 
 The cell model's INL after offset and gain trim is compared with the transistors' at each corner,
 with its parameters from that corner's block simulations (the model bench, benches/model_bench.py).
-In the last landing's CI run (same bench and circuit) it is 0.0284 (tt), 0.044 (ss), 0.0099 (ff),
+In the clean-clone run of a82ddae (the last landing's bench and circuit, and its figures) it is 0.0284 (tt), 0.044 (ss), 0.0099 (ff),
 0.0406 (sf) and 0.0511 % FS (fs) on the extracted slice, against 0.1; the model bench picked
 code 15 at every corner.
 
