@@ -65,6 +65,7 @@ crossings: build
 tables:
 	$(PYTHON) tables/mos.py
 	$(PYTHON) tables/delay.py
+	$(PYTHON) tables/switch.py
 
 # PLOT OF THE PATTERN READ BACK, from the run that make main leaves
 plots:

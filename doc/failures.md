@@ -66,6 +66,64 @@ entry says extracted (the drawn slice, from Magic through signoff).
   the upper level, where the nmos is weak, so more nmos hurts. No ratio of the two serves both
   corners; only a lower on-resistance overall does, which the pmos junction's droop at ff (1 mV
   row) forbids at this cap. Reverted; attempt 1 of 3, the row is pending.
+- **Held sine, attempt 2: a booted track switch** (spice/trackswitch.sp, not yet in the cell). The
+  nmos gate rides the input at 0.87 VDDA above it while tracking, from a 96 fF boot capacitor
+  charged from VDDA while the cell holds; the pmos gate stays on WEB. Its resistance at 1.6 / 2.1 /
+  2.6 V (make tables, schematic):
+
+  | corner | 1.6 V | 2.1 V | 2.6 V | spread |
+  |---|---|---|---|---|
+  | tt | 1184 | 1139 | 1108 | 6.7 % |
+  | ss | 1001 | 973 | 966 | 3.6 % |
+  | ff | 1480 | 1417 | 1361 | 8.4 % |
+  | sf | 1873 | 1777 | 1699 | 9.8 % |
+  | fs | 909 | 881 | 869 | 4.5 % |
+
+  It is not flat, on purpose. With the gate booted a second term of the same size appears: the boot
+  follows the input terminal, so while current flows into the hold node (a rising input) the nmos
+  sees the lag, about 70 mV, on top of its boost, and on a falling input it does not. The split at
+  tt, one half with its hold capacitor and follower written through the write-enable shifter (the
+  gate driven by a bench source at the booted level, a run to split the terms only):
+
+  | gate drive, devices | even error (mV) |
+  |---|---|
+  | nmos alone, booted from the input | +1.82 |
+  | nmos alone, booted from the midpoint of input and hold node | +0.92 |
+  | nmos booted from the input, pmos 1.3 um on WEB | -0.32 |
+  | nmos booted from the midpoint, pmos 1.3 um on WEB | -0.95 |
+
+  So the nmos's body effect gives about +0.9 mV, its asymmetry about +0.9 mV and the 1.3 um pmos
+  about -2.1 mV. The pmos width that makes the conductance flat leaves the even error of the first
+  two; the drawn width cancels them at tt. The even error of one half by pmos width (make tables,
+  the booted switch itself):
+
+  | pmos | tt | ss | ff | sf | fs |
+  |---|---|---|---|---|---|
+  | 1.1 um | +0.23 | +0.45 | -0.01 | +0.90 | +0.23 |
+  | 1.3 um | +0.00 | +0.34 | -0.27 | +0.38 | +0.10 |
+  | 1.6 um | -0.25 | +0.17 | -0.62 | -0.26 | -0.03 |
+
+  The balance moves with the supply: the boost scales with VDDA and the pmos's drive (the input
+  level) does not, so the 3.0 V corners lean to the nmos and ff to the pmos.
+  In the slice with the readout (a scratch copy of the project whose cell used the switch, the
+  held-sine deck with the write enables through the shifters, schematic, dev runs of this landing)
+  the row's figure is 0.151 mV at tt, 0.395 at ss, 0.485 at ff, 0.337 at sf and 0.283 at fs, against
+  11.2, 2.31, 2.67, 1.35 and 3.96 mV for the transmission gate on the landed sf1_track deck
+  (extracted slice).
+  Attempt 2 of 3: the figure falls by 4 to 70 times but misses at three corners, and the switch
+  is not in the cell (14 transistors and a capacitor a half; pending trackswitch_in_cell). The next
+  attempt is a boost that does not scale with VDDA (it would also bring the booted devices within
+  the kit's 3.3 V rating, switch_stress), or a boot referenced to the midpoint of the switch.
+- **switch_stress, first cut of the boot circuit** (switch_stress bench, schematic, ff and ss). With
+  the top plate's pmos in a well tied to the plate, the plate's dip at hold start (the plate feeds
+  the falling gate until X rises) forward-biased the charger's VDDA diffusion by 0.46 V at ff and
+  0.31 V at ss, and while the gate charged from the plate at the start of tracking the bottom plate
+  dipped to -0.44 V at ff. Fixes: the well takes the higher of the plate and VDDA (two pmos), and an
+  nmos on WE joins the bottom plate to the input from the first edge: 0.26 V at ff and 0.20 V at
+  ss, met. A 9 um boot plate put the nmos's gate 3.33 V above its drain at ss on a full-scale step
+  (the boost plus the 1 V the hold node lags); 8 um gives 3.24 V. At ff the oxide row is missed at
+  3.90 V: every device driven rail to rail sees the specification's 3.6 V, and the booted ones see
+  3.13 V of boost plus the step (pending switch_stress).
 
 ## Drawn slice
 
