@@ -25,6 +25,7 @@ BLOCKS = {
     "replica_loop": "slice extracted; bias, other replicas, readout schematic",
     "settle": "readout schematic, no slice", "loop": "readout schematic, no slice",
     "lvlshift": "level shifters, kit buffers schematic",
+    "switch_stress": "track switch, its hold capacitor and follower, bias, replica, level shifter, kit buffer schematic; no slice",
     "logic_bench": "RTL", "logic_reset": "RTL", "flow": "OpenROAD",
 }
 
