@@ -9,8 +9,8 @@
 * cancels the nmos's own rising-against-falling asymmetry: held-sine even error 0.01 mV at tt, -0.27 to
 * +0.38 mV over the corners (one half, schematic). Both tables: make tables (tables/switch.py).
 * Pair's resistance at 1.6 / 2.1 / 2.6 V (make tables): tt 1184 / 1139 / 1108, ss 1001 / 973 / 966,
-* ff 1480 / 1417 / 1361, sf 1873 / 1777 / 1699, fs 909 / 881 / 869 ohm. It is not flat: the pmos that
-* makes it flat (0.6 um) leaves +0.6 mV of even error at tt.
+* ff 1480 / 1417 / 1361, sf 1873 / 1777 / 1699, fs 909 / 881 / 869 ohm. It is not flat: a 0.65 um pmos
+* makes it flat (0.3 % at tt, 2.4 % at ss) and leaves +0.4 to +2.3 mV of even error.
 XN OUT GN IN VSSA sg13_hv_nmos w=2u l=0.6u ng=1               ; 1.14 kohm with the pmos at 2.1 V, tt
 XP OUT WEB IN VDDA sg13_hv_pmos w=1.3u l=0.5u ng=1            ;  even error through zero at tt
 

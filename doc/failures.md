@@ -93,12 +93,14 @@ entry says extracted (the drawn slice, from Magic through signoff).
   | nmos booted from the midpoint, pmos 1.3 um on WEB | -0.95 |
 
   So the nmos's body effect gives about +0.9 mV, its asymmetry about +0.9 mV and the 1.3 um pmos
-  about -2.1 mV. The pmos width that makes the conductance flat leaves the even error of the first
-  two; the drawn width cancels them at tt. The even error of one half by pmos width (make tables,
+  about -2.1 mV. A 0.65 um pmos makes the conductance flat (within 0.31 % at tt, 2.43 at ss, 0.96
+  at ff, 0.47 at sf and 1.42 at fs over 1.6 to 2.6 V) and leaves the even error of the first two;
+  the drawn width cancels them at tt. The even error of one half by pmos width (make tables,
   the booted switch itself):
 
   | pmos | tt | ss | ff | sf | fs |
   |---|---|---|---|---|---|
+  | 0.65 um | +0.76 | +0.77 | +0.66 | +2.25 | +0.44 |
   | 1.1 um | +0.23 | +0.45 | -0.01 | +0.90 | +0.23 |
   | 1.3 um | +0.00 | +0.34 | -0.27 | +0.38 | +0.10 |
   | 1.6 um | -0.25 | +0.17 | -0.62 | -0.26 | -0.03 |
