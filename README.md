@@ -191,7 +191,7 @@ signed off (SIGNOFF OPEN means that everything that failed is on signoff/pending
 |---|---|
 | main job: the whole macro at tt, printing the pattern read back (over an hour) | `make main` |
 | tests: pytest, then `signoff run` on each configuration in signoff/ | `make test` |
-| sizing tables (gm/ID, level-shifter delay) | `make tables` |
+| sizing tables (gm/ID, level-shifter delay, track switch conductance and held-sine error; the switch's about 25 CPU-minutes) | `make tables` |
 | the sequencer through the stock OpenROAD flow (part of `make build`, about 2 minutes) | `make flow` |
 | the cell model's long records (outside CI) | `make model-mismatch`, `model-linearity`, `model-sine`, `model-trim` |
 | the datasheet's curves (outside CI, about 25 CPU-minutes) | `make datasheet-plots` |
@@ -244,6 +244,21 @@ slice; the Results table above holds this landing's figures, each with its run.
   review R14). The restated row, the held sine after one fitted delay, is missed too: the track
   phase's lag is larger on one slope than the other, because the gate's on-resistance differs at
   the two hold levels (doc/failures.md). Both rows are pending.
+- **Booted track switch (designed, not yet in the cell).** spice/trackswitch.sp keeps a CMOS pair
+  of the same geometry for both halves. Its nmos gate rides the input 0.87 VDDA above it while the
+  cell tracks, from a 96 fF boot capacitor charged from VDDA while the cell holds; the gate comes
+  down through a cascode, and the top plate's pmos sits in a well at the higher of the plate and
+  VDDA. The pmos stays on WEB and is sized so that its conductance slope and its own
+  rising-against-falling asymmetry cancel the booted nmos's at tt. The pair is 1.11 to 1.87 kohm
+  over the corners, and its conductance is deliberately not flat (3.6 to 9.8% over 1.6 to 2.6 V):
+  a pmos that makes it flat leaves 0.4 to 2.3 mV of even error (make tables, tables/switch.py;
+  doc/failures.md). In the slice with the readout, the write enables through the shifters (a
+  scratch copy whose cell used the switch, schematic, dev runs of this landing), the held-sine
+  figure is 0.151 mV at tt, 0.283 at fs, 0.337 at sf, 0.395 at ss and 0.485 at ff, against 1.35 to
+  11.2 mV for the transmission gate. Its stress rows (switch_stress bench) are met at ss; at ff the
+  gate oxide is 3.90 V against the kit's 3.3 V, since every device driven rail to rail sees the
+  specification's 3.6 V. The switch adds 14 transistors and a capacitor a half, 64% more
+  transistors in the whole macro, which the CI budget does not hold (pending trackswitch_in_cell).
 - **Replica.** One VBP unit feeds a copy of SF1 (gate at VREF) and of the sink; an nmos follower
   shifts its control node down to VBN. The in-cell sink carries 1.997 to 2.004 uA at all five
   corners, 4 uA a replica in all.
@@ -370,10 +385,10 @@ Each is a patch that signoff applies to a copy of the project, and each must fai
 
 | folder | contents |
 |---|---|
-| spice/ | one subcircuit a file: follower, cell, replica, slice, array, lvlshift, bias, ota, readout, illstore |
+| spice/ | one subcircuit a file: trackswitch (not yet in the cell), follower, cell, replica, slice, array, lvlshift, bias, ota, readout, illstore |
 | rtl/ | sequencer.sv |
-| benches/ | ngspice decks, the d_cosim wrapper, the pattern judge, and the inl, model, flow and power command benches |
-| tables/ | gm/ID and level-shifter delay tables (make tables; output in tables/out, not committed) |
+| benches/ | ngspice decks, the d_cosim wrapper, the pattern judge, and the inl, model, flow, power and switch_stress command benches |
+| tables/ | gm/ID, level-shifter delay and track switch tables (make tables; output in tables/out, not committed) |
 | trim/ | the production trim procedure |
 | model/ | the cell model and its make targets' code (mk/model.mk) |
 | flow/ | the sequencer's OpenROAD flow script, settings and constraints (mk/flow.mk) |
