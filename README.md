@@ -191,7 +191,7 @@ signed off (SIGNOFF OPEN means that everything that failed is on signoff/pending
 |---|---|
 | main job: the whole macro at tt, printing the pattern read back (over an hour) | `make main` |
 | tests: pytest, then `signoff run` on each configuration in signoff/ | `make test` |
-| sizing tables (gm/ID, level-shifter delay, track switch conductance and held-sine error; the switch's about 25 CPU-minutes) | `make tables` |
+| sizing tables (gm/ID, level-shifter delay, track switch conductance and held-sine error) | `make tables` |
 | the sequencer through the stock OpenROAD flow (part of `make build`, about 2 minutes) | `make flow` |
 | the cell model's long records (outside CI) | `make model-mismatch`, `model-linearity`, `model-sine`, `model-trim` |
 | the datasheet's curves (outside CI, about 25 CPU-minutes) | `make datasheet-plots` |
