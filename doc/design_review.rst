@@ -5,7 +5,8 @@ The plan was reviewed twice by reading it against the specification: once before
 (R1 to R9), once more on the ports, the logic's sequences and the benches (S1 to S6), and a third
 time against the first whole-macro landing (R10 to R21), and a fourth time against the landing of
 the model, the flow and the drawn slice (R22 to R35: R22 to R30 and R35 on the landed design, R31 to
-R34 on the plan's modes and second drawn block). Each row
+R34 on the plan's modes and second drawn block), and a fifth time against the landing of the
+restated benches (R36 to R39). Each row
 gives the failing case, how bad it is, the fix, and the run that covers it. Where a run is still
 missing, the row says so and the item is on the pending list.
 
@@ -210,7 +211,7 @@ missing, the row says so and the item is on the pending list.
      - high
      - Bench part (this landing): the supply and supply mismatch benches write every cell before
        their clean segment; the split by supply group is a make target outside CI (make
-       supply-paths). Circuit part (open, next issue): the bus sources' current held against VDDA.
+       supply-paths). Circuit part (open): the bus sources' current held against VDDA.
      - supply and supply_mismatch at every corner and sample (extracted slice); the split's table
        in the README. With a settled clean segment (one segment that writes and reads every cell
        first, 4.5 us after power-up: the review's pre-written deck still read up to 0.13 mV with no
@@ -235,17 +236,24 @@ missing, the row says so and the item is on the pending list.
      - Input feedthrough onto the signal hold node is differential: 0.655 fF, 0.49 fF of it inside
        the drawn gate.
      - high
-     - Open (next issue): a matched metal coupling from VIN onto each reference hold node.
+     - Open: a matched metal coupling from VIN onto each reference hold node.
      - Not built; pending input_feedthrough.
    * - R26
-     - The held-sine error is the gate's conductance changing with level.
+     - The held-sine error is the gate's conductance changing with level, and the bench drove WE
+       and WEB from ideal simultaneous edges.
      - high
-     - Open (issue after next): a track switch whose conductance is flat over the range.
-     - Not built; pending held_sine_error.
+     - sf1_track drives WE and WEB through the write-enable shifters from kit buffers. A booted
+       track switch (spice/trackswitch.sp): with the gate booted, the switch's asymmetry between
+       current into and out of the hold node is a term as large as the conductance's slope, so the
+       pmos is sized to cancel both at tt rather than to flatten the conductance. Not yet in the
+       cell: it adds 64% of the macro's transistors (R39).
+     - sf1_track at every corner on the transmission gate (extracted slice, pending
+       held_sine_error); the switch's one-half table (make tables) and a scratch slice run,
+       0.151 to 0.485 mV over the corners (doc/failures.md, attempt 2); switch_stress at ff and ss.
    * - R27
      - The gain trim picks its top code at every corner: no authority to raise a low-gain part.
      - high
-     - Open (next issue): Rf's range moved so the typical part picks a middle code.
+     - Open: Rf's range moved so the typical part picks a middle code.
      - Not built; the inl bench prints the picked code (15 at every corner so far).
    * - R28
      - The replica bias is a feedback loop whose stability was not shown.
@@ -257,7 +265,7 @@ missing, the row says so and the item is on the pending list.
      - model_agreement compares two DC-derived INL figures and cannot fail on the terms the model
        adds.
      - medium
-     - Open (issue after next): the largest per-level residual difference and the curvature at the
+     - Open: the largest per-level residual difference and the curvature at the
        range ends.
      - Not built.
    * - R30
@@ -280,10 +288,31 @@ missing, the row says so and the item is on the pending list.
        0 and 1); a full-scale write could kick a held neighbour on every record across a slice
        boundary.
      - medium
-     - Open (next issue): every hold-to-hold capacitance listed from the extraction, a grounded
+     - Open: every hold-to-hold capacitance listed from the extraction, a grounded
        shield where one exceeds 0.1 fF. The supply benches no longer take a first record as their
        reference (R22).
      - Not built.
+   * - R36, R37
+     - The supply_mismatch bench takes its chain gain from one reading, and the supply bench reads
+       four fixed phases of the ripple.
+     - medium
+     - Open: a gain from two levels of the same cell and the worst phase from each pair of
+       readings 90 degrees apart.
+     - Not built.
+   * - R38
+     - The slice configuration's bandwidth bench converged only by ngspice's transient fallback.
+     - low
+     - SLICE_BANDWIDTH_FIX
+     - SLICE_BANDWIDTH_RUN
+   * - R39
+     - The CI budget (200 CPU-minutes) is out of reach while the locked function row holds the
+       whole macro at five corners: the pattern is about 152 CPU-minutes of it.
+     - high
+     - ci_time stays pending with its figure; each landing stays within 330 CPU-minutes and 60
+       minutes on an idle 8-core machine, new runs measured and paid for. The booted switch in
+       every cell would pass that budget by itself (the pattern's power-up took 482 s against 281 s
+       side by side with a 10-transistor cut), so it is held out of the cell.
+     - .ci/run's printed wall and CPU time (README); pending ci_time and trackswitch_in_cell.
 
 The logic benches cascade two and four macros (logic_bench) and two (logic_reset).
 

@@ -149,7 +149,7 @@ the run with no ripple at all. Cells 0 to 3 hold 1.6, 2.1, 2.6 and 1.6 V.
 
 The bus sources and their gate line are over half of the error, and the error is odd about
 VIN = VREF: the two SF2s carry currents apart at the range ends, so the bus sources' common ripple
-reaches the two buses unequally (design review R22); that circuit fix is the next issue's. The
+reaches the two buses unequally (design review R22); that circuit fix is not made yet. The
 review's own split had missed the all-groups run by 0.13 to 0.16 mV at two cells. Two mechanisms
 each give such a miss here, and which one the review had is not known: a gate line split across
 groups (the VBPR copy to the OTA bias line in one group, the VBPR diode in another rides that pmos's
