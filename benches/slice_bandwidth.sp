@@ -8,11 +8,28 @@
 .include ../spice/ota.sp
 .include busload.sp
 
-* The held cells' hold nodes float at DC: 1 Tohm on every node defines them, about 6e5 times below
-* the admittance of 1 pF at the 100 kHz reference. At ss the operating point still converges only by
-* ngspice's transient fallback; with itl1=1000 gminsteps=20, source stepping converged at 2.1 V and gave
-* the fallback's figure to five digits (53.2246 MHz, first drawn layout, extracted).
-.option rshunt=1e12
+* NODES HELD ONLY BY LEAKAGE
+* The held cells' hold nodes float at DC, and the trim decoder's four-high nmos stacks have nodes
+* between off devices that only leakage holds (as in the loop bench). 100 Gohm from every node to
+* ground defines them, about 6e4 times below the admittance of 1 pF at the 100 kHz reference, and
+* draws at most 36 pA from a node at 3.6 V. With 1 Tohm and no node sets the point at ss converged
+* only by ngspice's transient fallback, which left the bus load's replica 49.5 mV from the slice's
+* own at its control node (an unsettled loop); 100 Gohm alone needed source stepping, the node sets
+* below alone gmin stepping.
+.option rshunt=1e11
+
+* NODE SETS
+* They only seed Newton; the point is solved and every node released. Bias lines, the load
+* replica, the buses, the OTA's nodes and the outputs near their place (VDDA-relative where they hang
+* from VDDA): with them the three levels converge in 105 to 221 iterations at tt, ss and ff, and the
+* two replicas agree within 0.05 mV. No node inside the slice is set.
+.nodeset v(IBIAS)=0.9 v(VBP)={vdd-1.25} v(VBPR)={vdd-0.9} v(VBNR)=0.9 v(VBNLOAD)=0.95
+.nodeset v(XREPLICA.CONTROL)={vdd-0.8} v(XREPLICA.SOURCE)=1.1
+.nodeset v(BUSS)={vdd-0.02} v(BUSR)={vdd-0.02}
+.nodeset v(XREADOUT.VIRTUALS)={vdd-0.45} v(XREADOUT.VIRTUALR)={vdd-0.45} v(XREADOUT.CMS)=1.5 v(XREADOUT.VCMREF)=1.5
+.nodeset v(XREADOUT.XAMPLIFIER.CONTROL)={vdd-1.0} v(XREADOUT.XAMPLIFIER.MIRROR)={vdd-1.0} v(XREADOUT.XAMPLIFIER.CMTAIL)=0.4
+.nodeset v(XREADOUT.XAMPLIFIER.FIRSTP)={vdd-0.9} v(XREADOUT.XAMPLIFIER.FIRSTN)={vdd-0.9} v(XREADOUT.XAMPLIFIER.TAIL)=1.35
+.nodeset v(VOUTP)=1.5 v(VOUTN)=1.5
 
 * SUPPLIES, REFERENCE AND BIAS
 VDDA VDDA 0 {vdd}
