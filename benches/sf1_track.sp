@@ -76,19 +76,22 @@ let slope = (above - below) / 0.1
 * where SF1's source and the hold node are read; it is closed at the last of WE through 10% and WEB
 * through 90%; the held value is read 40 ns after the host's edge, the cell still holding.
 * Each run measures its own edges.
-* Run 1 is the sine, runs 2 and 3 the slow captures at the two levels.
+* Run 1 is the sine, runs 2 and 3 the slow captures at the two levels. A 0.5 ns maximum step:
+* held_err_mv at tt 11.266 mV against 11.203, 11.263 and 11.283 mV at 0.1, 0.25 and 0.05 ns, a
+* 0.08 mV spread that no step removes; at the other corners within 0.06 mV of 0.1 ns, for about
+* 70% of its CPU.
 foreach run 1 2 3
   if $run = 1
-    tran 0.1n 270n
+    tran 0.1n 270n 0 0.5n
   end
   if $run = 2
     echo slow captures at $risinglevel V and $fallinglevel V
     alter @vsource[sin] = [ $risinglevel 0 20Meg ]
-    tran 0.1n 270n
+    tran 0.1n 270n 0 0.5n
   end
   if $run = 3
     alter @vsource[sin] = [ $fallinglevel 0 20Meg ]
-    tran 0.1n 270n
+    tran 0.1n 270n 0 0.5n
   end
   foreach k 0 1 2 3 4 5 6 7
     let cellindex = $k - 4 * floor($k / 4)
