@@ -302,8 +302,12 @@ missing, the row says so and the item is on the pending list.
    * - R38
      - The slice configuration's bandwidth bench converged only by ngspice's transient fallback.
      - low
-     - SLICE_BANDWIDTH_FIX
-     - SLICE_BANDWIDTH_RUN
+     - Node sets on the bias lines, the bus load's replica, the buses, the OTA and the outputs, and
+       100 Gohm from every node to ground, as in the loop bench; no node inside the slice is set.
+       The fallback point at ss had left the bus load's replica 49.5 mV from the slice's own; solved,
+       they agree within 0.05 mV, and the figures did not move (53.1946 MHz at ss).
+     - signoff run signoff/slice.toml with no fallback note (SIGNOFF PASS in dev runs and in the CI
+       run of this landing).
    * - R39
      - The CI budget (200 CPU-minutes) is out of reach while the locked function row holds the
        whole macro at five corners: the pattern is about 152 CPU-minutes of it.

@@ -21,7 +21,7 @@ BLOCKS = {
     "power": "16 slices extracted; level shifters, bias, readout, kit buffers schematic; sequencer RTL",
     "inl": WITH_SHIFTERS, "supply": WITH_SHIFTERS, "supply_mismatch": WITH_SHIFTERS, "write_kick": WITH_SHIFTERS,
     "model": SLICE_PATH, "noise": SLICE_PATH, "droop": SLICE_PATH, "bandwidth": SLICE_PATH, "gain": SLICE_PATH,
-    "startup": "slice extracted; bias, readout schematic", "sf1_track": SLICE_PATH,
+    "startup": "slice extracted; bias, readout schematic", "sf1_track": WITH_SHIFTERS,
     "replica_loop": "slice extracted; bias, other replicas, readout schematic",
     "settle": "readout schematic, no slice", "loop": "readout schematic, no slice",
     "lvlshift": "level shifters, kit buffers schematic",

@@ -255,7 +255,7 @@ slice; the Results table above holds this landing's figures, each with its run.
   doc/failures.md). In the slice with the readout, the write enables through the shifters (a
   scratch copy whose cell used the switch, schematic, dev runs of this landing), the held-sine
   figure is 0.151 mV at tt, 0.283 at fs, 0.337 at sf, 0.395 at ss and 0.485 at ff, against 1.35 to
-  11.2 mV for the transmission gate. Its stress rows (switch_stress bench) are met at ss; at ff the
+  11.3 mV for the transmission gate. Its stress rows (switch_stress bench) are met at ss; at ff the
   gate oxide is 3.90 V against the kit's 3.3 V, since every device driven rail to rail sees the
   specification's 3.6 V. The switch adds 14 transistors and a capacitor a half, 64% more
   transistors in the whole macro, which the CI budget does not hold (pending trackswitch_in_cell).
@@ -284,20 +284,24 @@ slice; the Results table above holds this landing's figures, each with its run.
   times the widths, which is the same devices in parallel.
 - The cell benches (bandwidth, droop, gain, write_kick, sf1_track) run one slice with the bias
   block, the load replica and the readout (benches/readpath.sp, subcircuit slicepath), no ideal
-  element between blocks. write_kick drives WE and WEB from kit buffers through the macro's
-  write-enable shifters; the other benches drive them from bench sources with 0.3 ns edges. The
+  element between blocks. write_kick and sf1_track drive WE and WEB from kit buffers through the
+  macro's write-enable shifters (sf1_track takes each sample's instant from its own WE edge, and the
+  host's edges fall on the sine's zero crossings, so it measures one phase of the sine); droop and
+  gain drive them from bench sources with 0.3 ns edges. The
   model bench's transient does the same on the inl bench's schedule (2.2 CPU-minutes a corner
   where the inl bench's own deck, with the kit buffers and shifters, took 7.7 at tt); its
   transistors' INL at tt moved from 0.164 to 0.171 % FS (dev runs). Static
   select and trim lines are tied to the rails, where a static shifter's output sits.
-- Decks whose cells all hold at t = 0 (bandwidth, write_kick) add 10 Tohm from every node to
-  ground, so the floating hold nodes have an operating point; the others start from zero with the
-  supplies ramping (uic) or with the cells tracking.
-- The loop, settle and noise benches solve their operating points by Newton from node sets on the
+- Decks whose cells all hold at t = 0 (bandwidth, write_kick, switch_stress) add 10 Tohm from every
+  node to ground, so the floating hold nodes have an operating point; the slice configuration's
+  bandwidth bench adds 100 Gohm (below); the others start from zero with the supplies ramping (uic)
+  or with the cells tracking.
+- The loop, settle and noise benches and the slice configuration's bandwidth bench solve their
+  operating points by Newton from node sets on the
   bias lines, the OTA's nodes and the outputs, and add 100 Gohm from every node to ground for the
   nodes between two off nmos, which only leakage defines (the trim decoder's stacks, the deselected
-  select pairs). No operating point falls back to ngspice's transient one at any corner (helper's
-  runs of this landing, all five corners; the CI run's logs).
+  select pairs). No operating point falls back to ngspice's transient one at any corner (dev runs
+  of the last landing and of this one for the slice's bandwidth bench; the CI run's logs).
 - The pattern deck runs the writes (2.5 to 3.3 us, CLKW running) at trtol 7 and the power-up, the
   freeze and the scan at the trtol 1 that the XSPICE bridges impose, set at stops; it prints rusage
   at the end of each phase. trtol 7 in the scan stopped the run at a slot's first edge at tt

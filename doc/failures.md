@@ -110,8 +110,8 @@ entry says extracted (the drawn slice, from Magic through signoff).
   In the slice with the readout (a scratch copy of the project whose cell used the switch, the
   held-sine deck with the write enables through the shifters, schematic, dev runs of this landing)
   the row's figure is 0.151 mV at tt, 0.395 at ss, 0.485 at ff, 0.337 at sf and 0.283 at fs, against
-  11.2, 2.31, 2.67, 1.35 and 3.96 mV for the transmission gate on the landed sf1_track deck
-  (extracted slice).
+  11.3, 2.26, 2.70, 1.35 and 3.98 mV for the transmission gate on the sf1_track deck of this
+  landing (extracted slice, dev runs).
   Attempt 2 of 3: the figure falls by 4 to 70 times but misses at three corners, and the switch
   is not in the cell (14 transistors and a capacitor a half; pending trackswitch_in_cell). The next
   attempt is a boost that does not scale with VDDA (it would also bring the booted devices within
