@@ -22,21 +22,12 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = PDK / "libs.tech/ngspice/models"
-OSDI = PDK / "libs.tech/ngspice/osdi"
-STDCELL = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+sys.path.insert(0, str(ROOT / "tables"))
+# name, process, VDDA, temperature, VDDD, resistor and capacitor corner, as the delay table has them
+from delay import CORNERS, MODELS, OSDI, STDCELL  # noqa: E402
+
 SWITCH = ROOT / "spice/trackswitch.sp"
 OUT = pathlib.Path(__file__).resolve().parent / "out"
-
-# name, process, VDDA, temperature, VDDD, resistor and capacitor corner
-CORNERS = [
-    ("tt", "tt", 3.3, 27, 1.2, "typ"),
-    ("ss", "ss", 3.0, -40, 1.08, "wcs"),
-    ("ff", "ff", 3.6, 125, 1.32, "bcs"),
-    ("sf", "sf", 3.0, 125, 1.08, "wcs"),
-    ("fs", "fs", 3.0, -40, 1.08, "bcs"),
-]
 LEVELS = [1.6, 1.85, 2.1, 2.35, 2.6]
 HOLD_NS, STEP_NS = 100, 200
 PMOS_WIDTHS = [0.65, 1.1, 1.3, 1.6]
