@@ -25,18 +25,19 @@ d_cosim (Icarus).
 
 ## Results
 
-Figures below come from a run of `.ci/run` on a clean clone of this landing (commit 6ab23f0,
+Figures below come from a run of `.ci/run` on a clean clone of this landing (commit c4a7913,
 8 cores, HOME empty), read from the run's spec/values.csv and each bench's log in
-build/signoff/illstore/spec, except the inl and model rows: in that run the inl bench's new schedule
-stopped at ss (doc/failures.md), both benches went back to the landed schedule, and their figures
-come from a second clean-clone run, of commit a82ddae, in which both gave the last landing's figures
-at every corner (inl 0.1644, 0.1360, 0.2094, 0.1981 and 0.0755% FS, code 15 picked at each;
-model_agreement 0.0284, 0.0440, 0.0099, 0.0406 and 0.0511% FS at tt, ss, ff, sf and fs); the rest
-of that run had not ended when this was written, so its verdict and time are not given here. The first run ended
-SIGNOFF FAIL for that one item, with every other failing item on signoff/pending, the three planted
-faults caught (535 s) and `signoff run signoff/slice.toml` at SIGNOFF PASS; it took **3,169 s
-(52 min) of wall time and 303.7 CPU-minutes**. The budget is 40 minutes and
-200 CPU-minutes (pending ci_time).
+build/signoff/illstore/spec. The later commits change documents, a tables script outside CI and
+the switch's sizing comments only. The run ended SIGNOFF OPEN for illstore, every failing item on
+signoff/pending, with the three planted faults caught (1,062 s), and `signoff run
+signoff/slice.toml` at SIGNOFF PASS with no transient-fallback note; it took **7,450 s (124 min)
+of wall time and 802.6 CPU-minutes**. The budget is 40 minutes and 200 CPU-minutes (pending
+ci_time). The same pattern decks as the last landing's ran in the same 109,369 iterations at tt
+but took 3,597 to 4,248 s of analysis a corner against 1,653 to 1,983 s in the last landing's CI
+run, and the power-up phase alone took 257 s against 234 s on a loaded machine then: the machine
+ran each process about twice as slowly with all eight cores busy, and the pattern, whose runs
+signoff starts after the rows that come before it in the limits, started 29 minutes into the run.
+This landing's own additions are about 5 CPU-minutes (Cost by bench).
 
 Which blocks each row simulates: the drawn slice is the one drawn block, and every bench that holds
 it simulates its extraction (fingers joined, layout/merge.py); the level shifters, kit buffers,
@@ -63,26 +64,23 @@ rows from OpenROAD. The datasheet's table names the blocks row by row.
 | start-up (us) | <= 10 | 2.23 (1.86 to 2.23) | sf |
 | model against transistors, INL after trim (% FS) | <= 0.1 | 0.0511 (0.0099 to 0.0511) | fs |
 | write kick (mV), own row (R1, R10) | <= 0.3 | 0.058 (0.005 to 0.058) | sf |
-| input feedthrough onto a held cell, 1 V step (mV), no row yet (R21) | architecture's budget 0.3 | **0.665** (0.552 to 0.665; write_kick, unchanged deck) | fs |
+| input feedthrough onto a held cell, 1 V step (mV), no row yet (R21) | architecture's budget 0.3 | **0.665** (0.552 to 0.665; write_kick, unchanged deck, dev runs of this landing) | fs |
 | write non-overlap (ns), own rows (R1, R10) | 1 to 5 | 2.25 to 3.37 | fs, sf |
 | select gap (ns), own row | >= 5 | 6.42 (6.42 to 8.52) | ff |
-| held 20 MHz sine after one delay (mV), own row (R14) | <= 0.3 | **16.6** (2.28 to 16.6) | tt |
-| SF1 source tracking (mV), own row (R2) | <= 0.1 | **42.3** (29.0 to 42.3) | ff |
+| held 20 MHz sine after one delay (mV), own row (R14), write enables through the shifters | <= 0.3 | **11.3** (1.35 to 11.3); the booted switch, not yet in the cell: 0.151 to 0.485 (scratch slice run, schematic) | tt |
+| SF1 source tracking (mV), own row (R2) | <= 0.1 | **34.1** (24.2 to 34.1) | ff |
 | gain spread, 30 samples (sigma/mean), stretch | <= 0.01 | 0.00149 | tt |
 | droop, 125 C (mV), stretch | <= 0.5 | 0.495 (met at all five corners, 1% margin) | ff |
 | logic bench failures and stale cells; reset test, unknown outputs | 0 | 0; 0 | RTL |
 | sequencer flow: violations; setup and hold slack, slow and fast, 5% derate (ns) | 0; >= 0 | 0; 19.25 (slow), 0.123 (fast) | OpenROAD |
+| track switch gate oxide; drain to source; forward bias (V), own rows, ff and ss | <= 3.3; <= 5.3; <= 0.3 | **3.90** (ff; 3.24 at ss); 3.90; 0.258 | ff |
 | planted faults: write counter 15, Miller quarter, bus source dropped zero | caught | caught (logic_stale_cells, cm_phase_margin, model_agreement) | |
-| slice DRC / LVS / extracted bandwidth | 0 / match / >= 40 MHz | 0 / match / 53.2 to 91.7 MHz | slice.toml |
+| slice DRC / LVS / extracted bandwidth | 0 / match / >= 40 MHz | 0 / match / 53.2 to 91.7 MHz, solved operating points | slice.toml |
 
 Figures in bold are missed; each stands in signoff/pending with its attempts (doc/failures.md).
-Restated in this landing (design review R22, R24): the supply row, whose clean segment had been the
-first write after power-up (0.535 to 0.789 mV as landed), is met at every corner; the droop rows
-read at instants of equal input (0.531 and 0.534 mV as landed). The loop, settle and noise benches
-now solve their operating points (no transient fallback at any corner; figures moved by at most
-0.0003 deg, 1 uV and 0.02%). The whole-macro pattern took 1,653 to 1,983 s of analysis a corner in
-the first run (28 to 33 minutes, ngspice's own count, one process each) against 36 to 42 minutes in
-the last landing's; it sets the wall time. The datasheet (doc/datasheet.md) gives the rows by corner.
+The held-sine and SF1 rows changed with their bench, which now drives the write enables through
+the shifters from kit buffers (16.6 and 42.3 mV with the ideal edges, last landing's CI run); every
+other row gave the last landing's figures. The datasheet (doc/datasheet.md) gives the rows by corner.
 
 ![pattern read back at tt](doc/plots/pattern_tt.png)
 

@@ -102,14 +102,11 @@ seen low.
 
 ## Specification table
 
-The figures below come from one run of `.ci/run` on a clean clone (commit 6ab23f0, 8 cores, empty
-HOME), which ended SIGNOFF FAIL for illstore on one item, the inl bench's new schedule at ss, and
-SIGNOFF PASS for the slice; every other failing item was on signoff/pending. The inl and model
-benches then went back to their landed schedule, so the inl row below is the last landing's CI run
-(commit a2e1c76, same bench and circuit; a clean-clone run of a82ddae gave the same five figures), and the model_agreement row of 6ab23f0's run is that of
-the schedule taken back (the landed figures are under Model agreement). The table is generated from that run's spec/values.csv by doc/spec_table.py
-and pasted here; each row is named as in the limits, and the worst figure over every corner and
-sample is judged.
+The figures below come from one run of `.ci/run` on a clean clone (commit c4a7913, 8 cores, empty
+HOME), which ended SIGNOFF OPEN for illstore, every failing item on signoff/pending, with the three
+planted faults caught, and SIGNOFF PASS for the slice. The table is generated from that run's
+spec/values.csv by doc/spec_table.py and pasted here; each row is named as in the limits, and the
+worst figure over every corner and sample is judged.
 
 Corners: tt (3.3 V, 27 C), ss (3.0 V, -40 C), ff (3.6 V, 125 C), sf (3.0 V, 125 C), fs (3.0 V,
 -40 C), with VDDD at 1.2, 1.08, 1.32, 1.08 and 1.08 V. The margin is the worst figure's distance
@@ -122,7 +119,7 @@ named corner.
 
 | row | limit | tt | ss | ff | sf | fs | worst | margin | netlist |
 |---|---|---|---|---|---|---|---|---|---|
-| inl (% FS) | <= 0.4 | 0.1644 | 0.136 | 0.2094 | 0.1981 | 0.0755 | 0.2094 | 48% | slice extracted; level shifters, kit buffers, the other 60 followers, bias, readout schematic (last landing's CI run) |
+| inl (% FS) | <= 0.4 | 0.1644 | 0.136 | 0.2094 | 0.1981 | 0.0755 | 0.2094 | 48% | slice extracted; level shifters, kit buffers, the other 60 followers, bias, readout schematic |
 | noise (uV rms) | <= 300 | 209.9 | 176.4 | 256.8 | 228.4 | 200.1 | 256.8 | 14% | slice extracted; the other 60 followers, bias, readout schematic |
 | supply_error (mV) | <= 0.5 | 0.2778 | 0.3592 | 0.248 | 0.3002 | 0.4666 | 0.4666 | 7% | slice extracted; level shifters, kit buffers, the other 60 followers, bias, readout schematic |
 | settle (% FS) | <= 0.05 | 0.0001037 | 4.991e-05 | 0.0005405 | 0.005339 | 5.571e-05 | 0.005339 | 89% | readout schematic, no slice |
@@ -136,7 +133,7 @@ named corner.
 | dm_phase_margin (deg) | >= 45 | 66.63 | 69.85 | 63.75 | 70.86 | 61.54 | 61.54 | 37% | readout schematic, no slice |
 | cm_phase_margin (deg) | >= 45 | 67.78 | 71.5 | 63.17 | 68.63 | 66.15 | 63.17 | 40% | readout schematic, no slice |
 | startup (us) | <= 10 | 1.989 | 2.166 | 1.863 | 2.23 | 1.868 | 2.23 | 78% | slice extracted; bias, readout schematic |
-| model_agreement (% FS) | <= 0.1 | 0.0267 | 0.0419 | 0.0116 | 0.0356 | 0.0501 | 0.0501 | 50% | slice extracted; the other 60 followers, bias, readout schematic |
+| model_agreement (% FS) | <= 0.1 | 0.0284 | 0.044 | 0.0099 | 0.0406 | 0.0511 | 0.0511 | 49% | slice extracted; the other 60 followers, bias, readout schematic |
 | logic_bench | <= 0 | 0 |  |  |  |  | 0 | met | RTL |
 | logic_reset | <= 0 | 0 |  |  |  |  | 0 | met | RTL |
 | flow_violations | <= 0 | 0 |  |  |  |  | 0 | met | OpenROAD |
@@ -144,8 +141,8 @@ named corner.
 | flow_hold_slack (ns) | >= 0 | 0.1227 |  |  |  |  | 0.1227 | met | OpenROAD |
 | flow_derate (%) | >= 5 | 5 |  |  |  |  | 5 | 0% | OpenROAD |
 | write_kick (mV) | <= 0.3 | 0.0119 | 0.0492 | 0.0052 | 0.058 | 0.0072 | 0.058 | 81% | slice extracted; level shifters, kit buffers, the other 60 followers, bias, readout schematic |
-| sf1_tracking (mV) | <= 0.1 | 34.8 | 29.05 | 42.3 | 38.32 | 29.32 | 42.3 | **missed**, 423 x the limit | slice extracted; the other 60 followers, bias, readout schematic |
-| held_sine_error (mV) | <= 0.3 | 16.59 | 3.173 | 4.236 | 2.276 | 6.459 | 16.59 | **missed**, 55.3 x the limit | slice extracted; the other 60 followers, bias, readout schematic |
+| sf1_tracking (mV) | <= 0.1 | 28 | 24.17 | 34.05 | 32.74 | 24.71 | 34.05 | **missed**, 341 x the limit | slice extracted; level shifters, kit buffers, the other 60 followers, bias, readout schematic |
+| held_sine_error (mV) | <= 0.3 | 11.27 | 2.264 | 2.702 | 1.346 | 3.979 | 11.27 | **missed**, 37.6 x the limit | slice extracted; level shifters, kit buffers, the other 60 followers, bias, readout schematic |
 | dm_phase_margin_design (deg) | >= 60 | 66.63 | 69.85 | 63.75 | 70.86 | 61.54 | 61.54 | 3% | readout schematic, no slice |
 | write_nonoverlap (ns) | >= 1 | 2.933 | 2.72 | 2.769 | 3.366 | 2.247 | 2.247 | 125% | level shifters, kit buffers schematic |
 | write_nonoverlap_max (ns) | <= 5 | 2.941 | 2.735 | 2.772 | 3.374 | 2.26 | 3.374 | 33% | level shifters, kit buffers schematic |
@@ -153,6 +150,9 @@ named corner.
 | supply_error_mismatch (mV) | <= 0.5 |  |  |  |  | 0.5219 | 0.5219 | **missed**, 1.04 x the limit | slice extracted; level shifters, kit buffers, the other 60 followers, bias, readout schematic |
 | select_gap (ns) | >= 5 | 7.604 | 8.525 | 6.416 | 8.329 | 6.57 | 6.416 | 28% | level shifters, kit buffers schematic |
 | replica_phase_margin (deg) | >= 45 | 61.84 | 63.87 | 59.75 | 64.67 | 58.9 | 58.9 | 31% | slice extracted; bias, other replicas, readout schematic |
+| switch_stress (V) | <= 3.3 |  | 3.236 | 3.896 |  |  | 3.896 | **missed**, 1.18 x the limit | track switch, its hold capacitor and follower, bias, replica, level shifter, kit buffer schematic; no slice |
+| switch_vds (V) | <= 5.3 |  | 3.644 | 3.896 |  |  | 3.896 | 26% | track switch, its hold capacitor and follower, bias, replica, level shifter, kit buffer schematic; no slice |
+| switch_forward_bias (V) | <= 0.3 |  | 0.2041 | 0.2582 |  |  | 0.2582 | 14% | track switch, its hold capacitor and follower, bias, replica, level shifter, kit buffer schematic; no slice |
 | logic_stale_cells | <= 0 | 0 |  |  |  |  | 0 | met | RTL |
 
 The power row is the macro's circuit (4.456 mW in the power deck, CLKW running through the three
@@ -166,23 +166,28 @@ the slice's.
 The rows that are missed stand in signoff/pending with these reasons:
 
 - **supply_error_mismatch.** 0.522 mV at fs in one sample of ten (0.431 to 0.522 mV). The supply
-  row itself is met at every corner (0.248 to 0.467 mV) now that its clean segment is settled
-  (design review R22); the error that remains is a read-chain term, over half of it the bus
-  sources' ripple reaching the two buses unequally (README, Supply paths), whose circuit fix is the
-  next step.
-- **held_sine_error (design review R14, R26).** The track phase's lag differs between rising and
-  falling samples, because the gate's on-resistance differs at the two hold levels; that is an
-  even-order error which no single delay absorbs. Attempt 1 of 3, a wider nmos, helped ss and hurt
-  fs; the flat-conductance switch is the next step.
+  row itself is met at every corner (0.248 to 0.467 mV); the error that remains is a read-chain
+  term, over half of it the bus sources' ripple reaching the two buses unequally (README, Supply
+  paths), whose circuit fix is not made yet.
+- **held_sine_error (design review R14, R26).** The sf1_track bench now drives the write enables
+  through the shifters from kit buffers: 1.35 to 11.3 mV on the transmission gate. The gate's
+  on-resistance differs at the two hold levels, an even-order error which no single delay absorbs.
+  Attempt 2, the booted track switch (spice/trackswitch.sp), gave 0.151 to 0.485 mV in a scratch
+  slice run (schematic) and is not yet in the cell (README, Design notes; doc/failures.md).
 - **sf1_tracking (design review R2).** Out of reach by analysis: the boosted SF1 is a 0.4 ns
   first-order lag, about 20 mV at 63 V/us, and 0.1 mV would need 2 ps. A common aperture delay
   absorbs the lag, and R14 restates the row as held_sine_error.
+- **switch_stress.** 3.90 V at ff against the kit's 3.3 V VGS rating, met at ss (3.24 V): at ff
+  every device driven rail to rail sees the specification's 3.6 V supply, and the booted devices
+  see 0.87 VDDA of boost plus the lag of a full-scale step. The switch's drain-to-source and
+  forward-bias rows are met at both corners.
 
-The stretch row droop_low is met at all five corners (0.495 mV at ff, 1% margin) now that droop is
-read at instants of equal input (design review R24). Two more items stand in signoff/pending without
-a row of their own. The input feedthrough onto a held cell of the drawn slice is 0.552 to 0.665 mV
-for a 1 V input step against the architecture's 0.3 mV budget (design review R21, R25); the layout
-fix is not made. The CI run of 6ab23f0 took 3,169 s (52 min) and 303.7 CPU-minutes against 40 minutes and 200 CPU-minutes (ci_time).
+The stretch row droop_low is met at all five corners (0.495 mV at ff, 1% margin). More items stand
+in signoff/pending without a row of their own: the input feedthrough onto a held cell of the drawn
+slice (0.552 to 0.665 mV for a 1 V step against the architecture's 0.3 mV budget, write_kick's
+feedthrough_mv in dev runs), the switch not yet in the cell, the model's terms at the range ends
+(built, held out of this landing for its CPU budget), and ci_time: this run took 7,450 s (124 min)
+and 802.6 CPU-minutes against 40 minutes and 200 CPU-minutes.
 
 The sequencer's OpenROAD flow (make flow, in the CI run's build) gave 0 routing and electrical
 violations, a worst setup slack of 19.25 ns at the slow corner and a worst hold slack of 0.123 ns
@@ -192,9 +197,8 @@ at the fast corner with a 5% derate, and 0.134 mW at tt, as the flow bench read 
 
 The cell model's INL after offset and gain trim is compared with the transistors' at each corner,
 with its parameters from that corner's block simulations (the model bench, benches/model_bench.py).
-In the clean-clone run of a82ddae (the last landing's bench and circuit, and its figures) it is 0.0284 (tt), 0.044 (ss), 0.0099 (ff),
-0.0406 (sf) and 0.0511 % FS (fs) on the extracted slice, against 0.1; the model bench picked
-code 15 at every corner.
+In the clean-clone run of c4a7913 it is 0.0284 (tt), 0.044 (ss), 0.0099 (ff),
+0.0406 (sf) and 0.0511 % FS (fs) on the extracted slice, against 0.1.
 
 ### Dev runs behind the curves
 
@@ -295,7 +299,7 @@ shifters, bias and readout their schematics.
 
 | figure | run | netlist |
 |---|---|---|
-| specification table | clean-clone `.ci/run` of commit 6ab23f0 (the inl row: a2e1c76), spec/values.csv through doc/spec_table.py | as the table's netlist column names, row by row |
+| specification table | clean-clone `.ci/run` of commit c4a7913, spec/values.csv through doc/spec_table.py | as the table's netlist column names, row by row |
 | flow figures | make flow in the same CI run, read by the flow bench | sequencer netlist from ORFS |
 | model agreement | the model bench in the same CI run, five corners | slice extracted; the other 60 followers, bias, readout schematic |
 | dev-run table, INL, noise, settle and loop curves | make datasheet-plots (build/datasheet, CPU in build/datasheet/cpu.txt) | as each picture's title says |

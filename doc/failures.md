@@ -381,3 +381,13 @@ entry says extracted (the drawn slice, from Magic through signoff).
   the model bench stopped, which a fault check cannot count as a catch. Fix: the planted fault
   is the dropped zero (48u, 20 uA), which every corner measures and the model_agreement row misses
   at each (0.22 to 2.5 % FS, dev runs).
+
+## Sign-off cost
+
+- **CI took 7,450 s (124 min) and 802.6 CPU-minutes** on a clean clone of c4a7913, against
+  3,169 s and 303.7 CPU-minutes for the landing before, with about 5 CPU-minutes added. The
+  pattern decks ran in the same 109,369 iterations at tt as before but took 3,597 to 4,248 s of
+  analysis a corner against 1,653 to 1,983 s, so each process ran about twice as slowly on this
+  machine with all eight cores busy; the pattern's runs start 29 minutes into the spec check,
+  after the runs of the rows that come before the function row in the limits. Cause: the
+  machine's speed under full load, not the decks. No fix in this landing; ci_time stays pending.
