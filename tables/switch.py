@@ -24,7 +24,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tables"))
 # name, process, VDDA, temperature, VDDD, resistor and capacitor corner, as the delay table has them
-from delay import CORNERS, MODELS, OSDI, STDCELL  # noqa: E402
+from delay import CORNERS, MODELS, STDCELL  # noqa: E402
+from mos import spiceinit  # noqa: E402
 
 SWITCH = ROOT / "spice/trackswitch.sp"
 OUT = pathlib.Path(__file__).resolve().parent / "out"
@@ -102,8 +103,7 @@ tran 0.1n {stop}n
 
 def ngspice(text):
     with tempfile.TemporaryDirectory() as folder:
-        lines = ["set ng_nomodcheck"] + [f"osdi {path}" for path in sorted(OSDI.glob("*.osdi"))]
-        pathlib.Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+        spiceinit(folder)
         pathlib.Path(folder, "deck.sp").write_text(text)
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     return done.returncode, done.stdout + done.stderr
