@@ -28,6 +28,9 @@ supply ripple on VDDA through write, hold and read, input-referred
 * a read, supply_mismatch at fs), so the segments keep the landed length.
 
 * SUPPLIES
+* The phases above are the sine's. BRIPPLE lies from vddaline to vdda, so the line that feeds the
+* macro is VDDA less the sine: the supply itself is 180 degrees from each phase the schedule names
+* (its writes at 252 to 360 and 0 to 117 degrees, its readings at 252, 342, 72 and 162).
 VDDA vdda 0 pwl(0 0 0.5u {vdd})
 BRIPPLE vdda vddaline v = 'ripple * ((time > first + 2 * period) ? sin(6.283185e6 * (time - first - 2 * period)) : 0)'
 VDDD vddd 0 pwl(0 0 0.5u {vddd})

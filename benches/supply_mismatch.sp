@@ -18,6 +18,8 @@ supply ripple under mismatch: the supply bench cut to its worst level and phases
 * the whole bench's phases and levels stay in supply.
 
 * SUPPLIES
+* The 72 degrees above is the sine's. BRIPPLE lies from vddaline to vdda, so the line that feeds
+* the macro is VDDA less the sine, 180 degrees from it: at 252 degrees when cell 0's write closes.
 VDDA vdda 0 pwl(0 0 0.5u {vdd})
 BRIPPLE vdda vddaline v = 'ripple * (time > 4u ? sin(6.283185e6 * (time - 4u)) : 0)'
 VDDD vddd 0 pwl(0 0 0.5u {vddd})

@@ -249,7 +249,9 @@ missing, the row says so and the item is on the pending list.
        cell: it adds 64% of the macro's transistors (R39).
      - sf1_track at every corner on the transmission gate (extracted slice, pending
        held_sine_error); the switch's one-half table (make tables) and a scratch slice run,
-       0.151 to 0.485 mV over the corners (doc/failures.md, attempt 2); switch_stress at ff and ss.
+       0.151 to 0.485 mV over the corners (doc/failures.md, attempt 2), and with the switch at
+       twice the widths 0.183 to 0.228 mV (attempt 3; a boost fixed at 2.5 or 2.8 V was worse at
+       every corner); switch_stress at ff and ss.
    * - R27
      - The gain trim picks its top code at every corner: no authority to raise a low-gain part.
      - high

@@ -9,7 +9,8 @@ block through a replica), written through the write-enable shifter from a kit bu
 the samples fall on the rising and the falling zero crossings of a 20 MHz full-scale sine in turn.
 Each held value is read back through slow captures at the two held levels, one aperture delay is
 fitted over all samples, and the mean of what is left is the even error, which no delay absorbs.
-The pmos width is swept about the drawn one."""
+The pmos width is swept about the drawn one. The same deck gives the charge that the switches draw
+from VDDA a write, and from it the boot circuits' write power."""
 
 import os
 import pathlib
@@ -31,8 +32,12 @@ SWITCH = ROOT / "spice/trackswitch.sp"
 OUT = pathlib.Path(__file__).resolve().parent / "out"
 LEVELS = [1.6, 1.85, 2.1, 2.35, 2.6]
 HOLD_NS, STEP_NS = 100, 200
-PMOS_WIDTHS = [0.65, 1.1, 1.3, 1.6]
+# Above the drawn 2.6 um (2.9, 3.0 and 3.2 um tried) the held-sine deck's operating point failed at
+# tt for some capture levels, seeded or not, with ngspice's solver or KLU; the cause is not found.
+PMOS_WIDTHS = [1.6, 2.2, 2.6]
 SAMPLES, PERIOD_NS, FIRST_NS = 8, 75, 100
+# each write clock writes one cell in each of the four channels, a signal and a reference switch each
+WRITE_HZ, SWITCHES_A_WRITE = 40e6, 8
 # the shifter turns WE off about 1.7 ns after the host's edge: the sine crosses zero there
 PHASE_DEG = -12.24
 SINE_HZ, AMPLITUDE = 20e6, 0.5
@@ -71,6 +76,13 @@ HALF = """.include {stdcell}
 .include {switch}
 * the hold nodes float at the operating point
 .option rshunt=1e13
+* Newton starts near the solved point, VDDA-relative where a node hangs from VDDA, as the noise
+* bench's does: from zero the operating point failed at tt (every node NaN, trouble at ibias) with
+* a 3.0 um pmos at one capture level. 100 Gohm in place of 10 Tohm solved more widths but moved the
+* sf figure by 0.05 mV.
+.nodeset v(ibias)=0.8 v(vbp)={vbp} v(vbpr)={vbpr} v(vbnr)=0.8 v(vbn)=0.9
+.nodeset v(xreplica.control)=2.0 v(xreplica.source)=1.2
+.nodeset v(xsignal.w)={vdda} v(xreference.w)={vdda} v(xsignal.tn)={vdda} v(xreference.tn)={vdda}
 VDDA vdda 0 {vdda}
 VDDD vddd 0 {vddd}
 VREF vref 0 2.1
@@ -84,16 +96,18 @@ XBUFFER bwe wel vddd 0 sg13g2_buf_1
 XSHIFTER bwe we web vddd vdda 0 lvlshift delay=28u
 XLINEWE we 0 cparasitic c=0.2p
 XLINEWEB web 0 cparasitic c=0.15p
-XSIGNAL vin hs we web vdda 0 trackswitch
+* both switches on their own copy of VDDA, so their charge a write is read apart from the rest
+VSWITCH vddasw 0 {vdda}
+XSIGNAL vin hs we web vddasw 0 trackswitch
 XHOLD hs 0 cap_cmim w=25.77u l=25.77u
 * unselected follower: its bus only sets SF2's drain, which no current reaches
 XFOLLOWER hs vbn we 0 0 bus vdda 0 follower
 VBUS bus 0 2.5
-XREFERENCE vref hr we web vdda 0 trackswitch
+XREFERENCE vref hr we web vddasw 0 trackswitch
 XHOLDR hr 0 cap_cmim w=25.77u l=25.77u
 .control
 set num_threads=1
-save v(hs)
+save v(hs) i(vswitch)
 tran 0.1n {stop}n
 {measures}
 .endc
@@ -134,8 +148,9 @@ def conductance(corner, switch=SWITCH):
     return [found[level] for level in LEVELS]
 
 
-def held(corner, switch, level=None):
-    """Held values of the eight samples, with the sine or with the input at rest at a level."""
+def held(corner, switch, level=None, charge=False):
+    """Held values of the eight samples, with the sine or with the input at rest at a level; with
+    charge, also the charge that the two switches draw from VDDA a write, over writes 3 to 6."""
     vddd = corner[4]
     host = ["0 0"]
     for sample in range(SAMPLES):
@@ -143,14 +158,24 @@ def held(corner, switch, level=None):
         host += [f"{close - 50}n 0", f"{close - 49.9}n {vddd}", f"{close}n {vddd}", f"{close + 0.1}n 0"]
     source = f"dc {level}" if level is not None else f"dc 2.1 sin(2.1 {AMPLITUDE} {SINE_HZ:.6g} 0 0 {PHASE_DEG})"
     measures = [f"meas tran held{sample} find v(hs) at={FIRST_NS + sample * PERIOD_NS + 20}n" for sample in range(SAMPLES)]
+    if charge:
+        start = FIRST_NS + 2 * PERIOD_NS
+        measures.append(f"meas tran drawn integ i(vswitch) from={start}n to={start + 4 * PERIOD_NS}n")
     text = header(corner, "held sine of one half") + HALF.format(
-        stdcell=STDCELL, root=ROOT, switch=switch, vdda=corner[2], vddd=vddd, source=source, host=" ".join(host),
+        stdcell=STDCELL, root=ROOT, switch=switch, vdda=corner[2], vbp=corner[2] - 1.2, vbpr=corner[2] - 0.85, vddd=vddd, source=source, host=" ".join(host),
         stop=FIRST_NS + SAMPLES * PERIOD_NS, measures="\n".join(measures))
     code, output = ngspice(text)
     values = re.findall(r"^held(\d+)\s*=\s*(\S+)", output, re.M)
     if code or len(values) != SAMPLES:
-        sys.exit(f"ngspice failed for the held sine at {corner[0]}:\n{output[-2000:]}")
-    return np.array([float(value) for _, value in sorted(values, key=lambda item: int(item[0]))])
+        sys.exit(f"ngspice failed for the held sine at {corner[0]} ({pathlib.Path(switch).name}, level {level}):\n{output[-2000:]}")
+    found = np.array([float(value) for _, value in sorted(values, key=lambda item: int(item[0]))])
+    if not charge:
+        return found
+    drawn = re.search(r"^drawn\s*=\s*(\S+)", output, re.M)
+    if drawn is None:
+        sys.exit(f"ngspice gave no charge at {corner[0]}:\n{output[-2000:]}")
+    # the source delivers negative current; four writes of two switches
+    return found, -float(drawn.group(1)) / 8
 
 
 def even_error(fast, slow_rising, slow_falling, rising, falling):
@@ -198,6 +223,16 @@ def main():
         print(f"{name:6}" + "".join(f"{value:>10.0f}" for value in values) + f"  {spread:5.2f} %")
     (OUT / "switch_conductance.csv").write_text(
         "corner," + ",".join(f"r_{level}v_ohm" for level in LEVELS) + ",spread_pct\n" + "\n".join(rows) + "\n")
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        charges = list(pool.map(lambda corner: held(corner, SWITCH, charge=True)[1], CORNERS))
+    rows = []
+    print(f"charge that one switch draws from VDDA a write, and the write power of {SWITCHES_A_WRITE} switches a write at 40 MS/s")
+    for (name, _, vdda, *_), charge in zip(CORNERS, charges):
+        power = charge * vdda * WRITE_HZ * SWITCHES_A_WRITE
+        rows.append(f"{name},{vdda},{charge * 1e15:.1f},{power * 1e6:.1f}")
+        print(f"{name:6}{charge * 1e15:8.1f} fC{power * 1e6:8.1f} uW at {vdda} V")
+    (OUT / "switch_charge.csv").write_text("corner,vdda_v,charge_fc,write_power_uw\n" + "\n".join(rows) + "\n")
 
     with tempfile.TemporaryDirectory() as folder:
         jobs = [(corner, width) for width in PMOS_WIDTHS for corner in CORNERS]

@@ -67,7 +67,7 @@ rows from OpenROAD. The datasheet's table names the blocks row by row.
 | input feedthrough onto a held cell, 1 V step (mV), no row yet (R21) | architecture's budget 0.3 | **0.665** (0.552 to 0.665; write_kick, unchanged deck, dev runs of this landing) | fs |
 | write non-overlap (ns), own rows (R1, R10) | 1 to 5 | 2.25 to 3.37 | fs, sf |
 | select gap (ns), own row | >= 5 | 6.42 (6.42 to 8.52) | ff |
-| held 20 MHz sine after one delay (mV), own row (R14), write enables through the shifters | <= 0.3 | **11.3** (1.35 to 11.3); the booted switch, not yet in the cell: 0.151 to 0.485 (scratch slice run, schematic) | tt |
+| held 20 MHz sine after one delay (mV), own row (R14), write enables through the shifters | <= 0.3 | **11.3** (1.35 to 11.3); the booted switch, not yet in the cell: 0.183 to 0.228 (scratch slice run, schematic, this landing) | tt |
 | SF1 source tracking (mV), own row (R2) | <= 0.1 | **34.1** (24.2 to 34.1) | ff |
 | gain spread, 30 samples (sigma/mean), stretch | <= 0.01 | 0.00149 | tt |
 | droop, 125 C (mV), stretch | <= 0.5 | 0.495 (met at all five corners, 1% margin) | ff |
@@ -252,20 +252,29 @@ slice; the Results table above holds this landing's figures, each with its run.
   phase's lag is larger on one slope than the other, because the gate's on-resistance differs at
   the two hold levels (doc/failures.md). Both rows are pending.
 - **Booted track switch (designed, not yet in the cell).** spice/trackswitch.sp keeps a CMOS pair
-  of the same geometry for both halves. Its nmos gate rides the input 0.87 VDDA above it while the
-  cell tracks, from a 96 fF boot capacitor charged from VDDA while the cell holds; the gate comes
-  down through a cascode, and the top plate's pmos sits in a well at the higher of the plate and
-  VDDA. The pmos stays on WEB and is sized so that its conductance slope and its own
-  rising-against-falling asymmetry cancel the booted nmos's at tt. The pair is 1.11 to 1.87 kohm
-  over the corners, and its conductance is deliberately not flat (3.6 to 9.8% over 1.6 to 2.6 V):
-  a pmos that makes it flat leaves 0.4 to 2.3 mV of even error (make tables, tables/switch.py;
-  doc/failures.md). In the slice with the readout, the write enables through the shifters (a
-  scratch copy whose cell used the switch, schematic, dev runs of this landing), the held-sine
-  figure is 0.151 mV at tt, 0.283 at fs, 0.337 at sf, 0.395 at ss and 0.485 at ff, against 1.35 to
-  11.3 mV for the transmission gate. Its stress rows (switch_stress bench) are met at ss; at ff the
-  gate oxide is 3.90 V against the kit's 3.3 V, since every device driven rail to rail sees the
-  specification's 3.6 V. The switch adds 14 transistors and a capacitor a half, 64% more
-  transistors in the whole macro, which the CI budget does not hold (pending trackswitch_in_cell).
+  of the same geometry for both halves. Its nmos (4 um) gate rides the input about 0.9 VDDA above
+  it while the cell tracks, from a 190 fF boot capacitor charged from VDDA while the cell holds; the
+  gate comes down through a cascode, and the top plate's pmos sits in a well at the higher of the
+  plate and VDDA. The pmos (2.6 um) stays on WEB and is sized so that its conductance slope and its
+  own rising-against-falling asymmetry cancel the booted nmos's. The pair is 435 to 884 ohm over the
+  corners, and its conductance is deliberately not flat (2.1 to 8.5% over 1.6 to 2.6 V): a pmos
+  that makes it flat leaves the nmos's asymmetry as even error (make tables, tables/switch.py;
+  doc/failures.md). The first cut, at half these widths, missed 0.3 mV at three corners; the error
+  goes as the square of the time constant, so the widths were doubled (attempt 3). In the slice
+  with the readout, the write enables through the shifters (a scratch copy whose cell used the
+  switch, schematic, dev runs of this landing), the held-sine figure is 0.185 mV at tt, 0.228 at
+  ss, 0.186 at ff, 0.228 at sf and 0.183 at fs, against 1.35 to 11.3 mV for the transmission gate,
+  and the droop at ff, 125 C, is 0.487 mV against 0.735 mV for the transmission gate's cell run
+  beside it (schematic, both). A boost held at a fixed 2.5 or 2.8 V in place of VDDA was worse at
+  every corner (doc/failures.md). Its stress rows (switch_stress bench) are met at ss; at ff the
+  gate oxide is 3.91 V against the kit's 3.3 V, since every device driven rail to rail sees the
+  specification's 3.6 V. The boot capacitors recharge from VDDA while their cells hold, so they
+  add to the power while writing, not to the power row (during readout): 62.9 to 84.2 fC a switch a
+  write, 60.4 uW (ss) to 97.0 uW (ff) at 40 MS/s with eight switches a write (make tables, the
+  one-half deck with the switches on their own supply, schematic, this landing). No bench measures
+  the whole macro's write power yet. The switch adds 14 transistors and a capacitor a half, 64%
+  more transistors in the whole macro, which the CI budget does not hold (pending
+  trackswitch_in_cell).
 - **Replica.** One VBP unit feeds a copy of SF1 (gate at VREF) and of the sink; an nmos follower
   shifts its control node down to VBN. The in-cell sink carries 1.997 to 2.004 uA at all five
   corners, 4 uA a replica in all.

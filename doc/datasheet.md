@@ -173,7 +173,9 @@ The rows that are missed stand in signoff/pending with these reasons:
   through the shifters from kit buffers: 1.35 to 11.3 mV on the transmission gate. The gate's
   on-resistance differs at the two hold levels, an even-order error which no single delay absorbs.
   Attempt 2, the booted track switch (spice/trackswitch.sp), gave 0.151 to 0.485 mV in a scratch
-  slice run (schematic) and is not yet in the cell (README, Design notes; doc/failures.md).
+  slice run (schematic); attempt 3, the same switch at twice the widths, gives 0.183 to 0.228 mV
+  at the five corners in the same scratch run of this landing. It is not yet in the drawn cell
+  (README, Design notes; doc/failures.md).
 - **sf1_tracking (design review R2).** Out of reach by analysis: the boosted SF1 is a 0.4 ns
   first-order lag, about 20 mV at 63 V/us, and 0.1 mV would need 2 ps. A common aperture delay
   absorbs the lag, and R14 restates the row as held_sine_error.

@@ -116,6 +116,48 @@ entry says extracted (the drawn slice, from Magic through signoff).
   is not in the cell (14 transistors and a capacitor a half; pending trackswitch_in_cell). The next
   attempt is a boost that does not scale with VDDA (it would also bring the booted devices within
   the kit's 3.3 V rating, switch_stress), or a boot referenced to the midpoint of the switch.
+- **Held sine, attempt 3: the boost against the switch's width** (tables/switch.py's one-half
+  deck on copies of the switch, and the held-sine deck in a scratch copy of the project whose cell
+  used the switch, schematic, dev runs of this landing). Attempt 2 read the corner spread as the
+  boost following VDDA while the pmos's drive does not. Measured first: the boot capacitor charged
+  from an ideal fixed source inside a copy of the switch (a run to split the terms only), one half,
+  largest residual after one aperture delay (mV):
+
+  | boost from | nmos / pmos (um) | tt | ss | ff | sf | fs |
+  |---|---|---|---|---|---|---|
+  | VDDA (attempt 2) | 2 / 1.3 | 0.078 | 0.369 | 0.468 | 0.458 | 0.157 |
+  | 2.5 V fixed | 2 / 1.3 | 1.374 | 1.788 | 0.662 | 1.640 | 0.967 |
+  | 2.5 V fixed | 3 / 2.4 | 0.745 | 1.369 | 0.686 | 0.339 | 0.689 |
+  | 2.8 V fixed | 2.5 / 1.6 | 0.777 | 0.720 | 0.207 | 0.693 | 0.353 |
+  | 2.8 V fixed | 2.5 / 2.0 | 0.402 | 0.539 | 0.695 | 0.216 | 0.218 |
+  | VDDA | 3 / 2.0 | 0.143 | 0.187 | 0.236 | 0.233 | 0.083 |
+  | VDDA | 4 / 2.6 | 0.136 | 0.094 | 0.086 | 0.195 | 0.070 |
+  | VDDA, charger and well pmos 1 um | 4 / 2.6 | 0.111 | 0.089 | 0.113 | 0.223 | 0.047 |
+  | VDDA, well pmos 1 um (drawn) | 4 / 2.6 | 0.134 | 0.114 | 0.110 | 0.208 | 0.041 |
+
+  A fixed boost is worse at every corner: it lowers the nmos's overdrive, and the spread between
+  corners stays, because it comes from process and temperature (ff at 125 C against ss at -40 C),
+  not from VDDA. So the boost stays on VDDA. What scales the error is the time constant: twice
+  the widths halve the resistance (554 against 1,139 ohm at tt, 2.1 V) and cut the error about
+  four times, as the square of the time constant. Fix: nmos 4 um, pmos 2.6 um, the boot plate
+  11.31 um (twice the area, for twice the gate), and the well's two pmos at 1 um: at 0.5 um the
+  charger's diffusion was forward-biased 0.277 V at ff when the larger plate dipped at hold start
+  (switch_stress), 0.217 V at ff and 0.119 V at ss with 1 um. In the slice (held-sine deck,
+  schematic cell with the switch, write enables through the shifters) the row's figure (mV):
+
+  | switch | tt | ss | ff | sf | fs |
+  |---|---|---|---|---|---|
+  | first cut (attempt 2) | 0.151 | 0.395 | 0.485 | 0.337 | 0.283 |
+  | twice the widths, well pmos 0.5 um | 0.179 | 0.158 | 0.187 | 0.239 | 0.153 |
+  | twice the widths, charger and well pmos 1 um | 0.208 | 0.160 | 0.190 | 0.320 | 0.219 |
+  | twice the widths, well pmos 1 um (drawn) | 0.185 | 0.228 | 0.186 | 0.228 | 0.183 |
+
+  A wider charger loads the gate and lowers the boost, which sf felt most. The drawn switch's
+  droop bench at ff, 125 C (schematic, the droop deck's probes renamed to the schematic's) gave
+  0.487 mV against 0.735 mV for the transmission gate's cell in a copy of the project run beside
+  it. Attempt 3 of 3 meets the row in the schematic slice with 24% margin at the worst corners;
+  the switch is still not in the drawn cell (pending trackswitch_in_cell), so the row's CI figure
+  is the transmission gate's.
 - **switch_stress, first cut of the boot circuit** (switch_stress bench, schematic, ff and ss). With
   the top plate's pmos in a well tied to the plate, the plate's dip at hold start (the plate feeds
   the falling gate until X rises) forward-biased the charger's VDDA diffusion by 0.46 V at ff and
@@ -330,6 +372,15 @@ entry says extracted (the drawn slice, from Magic through signoff).
   track phase at the hold nodes, integrated to 100 GHz, is added in power at the DC gain; at ff
   the sampled part alone is 118.9 uV and the total 257.5 uV (noise bench, schematic).
 
+- **The switch table's held-sine deck did not solve its operating point** (make tables, tt, this
+  landing): with the pmos width swept to 3.2 um about the doubled switch, the operating point failed
+  at tt, every node NaN, 'trouble' at ibias or the replica's control node, for pmos widths of 2.9,
+  3.0 and 3.2 um at some capture levels; every other corner and width solved. Tried: 300 Newton
+  iterations, gmin 1e-15, KLU, and seeds at the solved bias, replica and boot-well levels (as the
+  noise bench has), each curing some cases and not others; 100 Gohm to ground in place of 10 Tohm
+  solved all of them but moved the one-half figure at sf by 0.05 mV. Kept: the seeds, 10 Tohm, and
+  a sweep that stops at the drawn 2.6 um. Cause not found.
+
 ## Level shifters and sequencer
 
 - **Select decode could glitch** (design review R17): CSEL and RSEL were decoded from a
@@ -391,3 +442,12 @@ entry says extracted (the drawn slice, from Magic through signoff).
   machine with all eight cores busy; the pattern's runs start 29 minutes into the spec check,
   after the runs of the rows that come before the function row in the limits. Cause: the
   machine's speed under full load, not the decks. No fix in this landing; ci_time stays pending.
+- **The pattern with the trapezoidal rule (attempt 12 on its cost)**, `.option method=trap` in a
+  scratch copy of the landed deck, every other line the same (dev runs of this landing, machine
+  loaded with the switch's table and slice runs): at tt it ran in 85,544 iterations and 22,660
+  timepoints against 109,369 iterations for the landed gear deck in the last CI run, 0 wrong, worst
+  cell 0.2418% FS against 0.2422, held values within 3.4 mV of the gear run's (channel 1, the
+  20 MHz sine, where the held value follows the sampling instant; the judge's bound is 10 mV). At ss
+  it stopped on 'timestep too small' at 16.1 us, in the scan, at node vref, as the trtol 7 decks had
+  (attempts 6 to 11). The ff, sf and fs runs were stopped after the writes, once ss had failed. Not
+  taken: the landed deck stays on gear.
