@@ -102,7 +102,7 @@ seen low.
 
 ## Specification table
 
-The figures below come from one run of `.ci/run` on a clean clone (commit c4a7913, 8 cores, empty
+The figures below come from one run of `.ci/run` on a clean clone (commit c9c2c9e, 8 cores, empty
 HOME), which ended SIGNOFF OPEN for illstore, every failing item on signoff/pending, with the three
 planted faults caught, and SIGNOFF PASS for the slice. The table is generated from that run's
 spec/values.csv by doc/spec_table.py and pasted here; each row is named as in the limits, and the
@@ -150,9 +150,9 @@ named corner.
 | supply_error_mismatch (mV) | <= 0.5 |  |  |  |  | 0.5219 | 0.5219 | **missed**, 1.04 x the limit | slice extracted; level shifters, kit buffers, the other 60 followers, bias, readout schematic |
 | select_gap (ns) | >= 5 | 7.604 | 8.525 | 6.416 | 8.329 | 6.57 | 6.416 | 28% | level shifters, kit buffers schematic |
 | replica_phase_margin (deg) | >= 45 | 61.84 | 63.87 | 59.75 | 64.67 | 58.9 | 58.9 | 31% | slice extracted; bias, other replicas, readout schematic |
-| switch_stress (V) | <= 3.3 |  | 3.236 | 3.896 |  |  | 3.896 | **missed**, 1.18 x the limit | track switch, its hold capacitor and follower, bias, replica, level shifter, kit buffer schematic; no slice |
-| switch_vds (V) | <= 5.3 |  | 3.644 | 3.896 |  |  | 3.896 | 26% | track switch, its hold capacitor and follower, bias, replica, level shifter, kit buffer schematic; no slice |
-| switch_forward_bias (V) | <= 0.3 |  | 0.2041 | 0.2582 |  |  | 0.2582 | 14% | track switch, its hold capacitor and follower, bias, replica, level shifter, kit buffer schematic; no slice |
+| switch_stress (V) | <= 3.3 |  | 3.225 | 3.913 |  |  | 3.913 | **missed**, 1.19 x the limit | track switch, its hold capacitor and follower, bias, replica, level shifter, kit buffer schematic; no slice |
+| switch_vds (V) | <= 5.3 |  | 3.851 | 4.048 |  |  | 4.048 | 24% | track switch, its hold capacitor and follower, bias, replica, level shifter, kit buffer schematic; no slice |
+| switch_forward_bias (V) | <= 0.3 |  | 0.1193 | 0.2165 |  |  | 0.2165 | 28% | track switch, its hold capacitor and follower, bias, replica, level shifter, kit buffer schematic; no slice |
 | logic_stale_cells | <= 0 | 0 |  |  |  |  | 0 | met | RTL |
 
 The power row is the macro's circuit (4.456 mW in the power deck, CLKW running through the three
@@ -179,9 +179,9 @@ The rows that are missed stand in signoff/pending with these reasons:
 - **sf1_tracking (design review R2).** Out of reach by analysis: the boosted SF1 is a 0.4 ns
   first-order lag, about 20 mV at 63 V/us, and 0.1 mV would need 2 ps. A common aperture delay
   absorbs the lag, and R14 restates the row as held_sine_error.
-- **switch_stress.** 3.90 V at ff against the kit's 3.3 V VGS rating, met at ss (3.24 V): at ff
+- **switch_stress.** 3.91 V at ff against the kit's 3.3 V VGS rating, met at ss (3.22 V): at ff
   every device driven rail to rail sees the specification's 3.6 V supply, and the booted devices
-  see 0.87 VDDA of boost plus the lag of a full-scale step. The switch's drain-to-source and
+  see about 0.9 VDDA of boost plus the lag of a full-scale step. The switch's drain-to-source and
   forward-bias rows are met at both corners.
 
 The stretch row droop_low is met at all five corners (0.495 mV at ff, 1% margin). More items stand
@@ -199,7 +199,7 @@ at the fast corner with a 5% derate, and 0.134 mW at tt, as the flow bench read 
 
 The cell model's INL after offset and gain trim is compared with the transistors' at each corner,
 with its parameters from that corner's block simulations (the model bench, benches/model_bench.py).
-In the clean-clone run of c4a7913 it is 0.0284 (tt), 0.044 (ss), 0.0099 (ff),
+In the clean-clone run of c9c2c9e it is 0.0284 (tt), 0.044 (ss), 0.0099 (ff),
 0.0406 (sf) and 0.0511 % FS (fs) on the extracted slice, against 0.1.
 
 ### Dev runs behind the curves
@@ -292,8 +292,9 @@ The DM margin is lowest at code 0, where the feedback factor is highest.
 
 ![pattern read back at tt](plots/pattern_tt.png)
 
-The pattern read back by the whole macro at tt (doc/plots/pattern_plot.py on a run of this
-landing's pattern deck at tt, the dev run that was made at the five corners before CI; make plots
+The pattern read back by the whole macro at tt (doc/plots/pattern_plot.py on a dev run of the
+pattern deck at tt made before the CI run of commit 6ab23f0, whose deck and circuits have changed
+only in comments since; make plots
 after make main draws it the same way). Its 16 slices are the drawn slice's extraction, and the level
 shifters, bias and readout their schematics.
 
@@ -301,9 +302,9 @@ shifters, bias and readout their schematics.
 
 | figure | run | netlist |
 |---|---|---|
-| specification table | clean-clone `.ci/run` of commit c4a7913, spec/values.csv through doc/spec_table.py | as the table's netlist column names, row by row |
+| specification table | clean-clone `.ci/run` of commit c9c2c9e, spec/values.csv through doc/spec_table.py | as the table's netlist column names, row by row |
 | flow figures | make flow in the same CI run, read by the flow bench | sequencer netlist from ORFS |
 | model agreement | the model bench in the same CI run, five corners | slice extracted; the other 60 followers, bias, readout schematic |
 | dev-run table, INL, noise, settle and loop curves | make datasheet-plots (build/datasheet, CPU in build/datasheet/cpu.txt) | as each picture's title says |
-| pattern picture | this landing's pattern deck at tt (dev run before CI), doc/plots/pattern_plot.py | 16 slices extracted; shifters, bias, readout schematic |
+| pattern picture | the pattern deck at tt (dev run before the CI run of 6ab23f0, circuits unchanged since but for comments), doc/plots/pattern_plot.py | 16 slices extracted; shifters, bias, readout schematic |
 | layout picture | make layout-plot from build/layout/slice.gds | drawn slice |

@@ -451,3 +451,8 @@ entry says extracted (the drawn slice, from Magic through signoff).
   it stopped on 'timestep too small' at 16.1 us, in the scan, at node vref, as the trtol 7 decks had
   (attempts 6 to 11). The ff, sf and fs runs were stopped after the writes, once ss had failed. Not
   taken: the landed deck stays on gear.
+- **CI again over the landing budget**: 6,534 s (108 min) and 696.4 CPU-minutes on a clean clone of
+  c9c2c9e, which changed no deck that CI runs. The pattern decks ran in the same iterations as in
+  the last two landings (109,369 at tt) and took 3,088 to 3,650 s of analysis a corner, between the
+  two earlier runs' 1,653 to 1,983 and 3,597 to 4,248 s: the machine's speed with all eight cores
+  busy, not the decks. The faults took 1,133 s after the spec check. Still pending ci_time.
