@@ -138,7 +138,7 @@ entry says extracted (the drawn slice, from Magic through signoff).
   A fixed boost is worse at every corner: it lowers the nmos's overdrive, and the spread between
   corners stays, because it comes from process and temperature (ff at 125 C against ss at -40 C),
   not from VDDA. So the boost stays on VDDA. What scales the error is the time constant: twice
-  the widths halve the resistance (554 against 1,139 ohm at tt, 2.1 V) and cut the error about
+  the widths halve the resistance (549 against 1,139 ohm at tt, 2.1 V) and cut the error about
   four times, as the square of the time constant. Fix: nmos 4 um, pmos 2.6 um, the boot plate
   11.31 um (twice the area, for twice the gate), and the well's two pmos at 1 um: at 0.5 um the
   charger's diffusion was forward-biased 0.277 V at ff when the larger plate dipped at hold start
@@ -152,7 +152,8 @@ entry says extracted (the drawn slice, from Magic through signoff).
   | twice the widths, charger and well pmos 1 um | 0.208 | 0.160 | 0.190 | 0.320 | 0.219 |
   | twice the widths, well pmos 1 um (drawn) | 0.185 | 0.228 | 0.186 | 0.228 | 0.183 |
 
-  A wider charger loads the gate and lowers the boost, which sf felt most. The drawn switch's
+  A wider charger adds its gate to the booted gate's load; a lower boost is the likely cause, not
+  split by a run. The drawn switch's
   droop bench at ff, 125 C (schematic, the droop deck's probes renamed to the schematic's) gave
   0.487 mV against 0.735 mV for the transmission gate's cell in a copy of the project run beside
   it. Attempt 3 of 3 meets the row in the schematic slice with 24% margin at the worst corners;
