@@ -148,9 +148,9 @@ def conductance(corner, switch=SWITCH):
     return [found[level] for level in LEVELS]
 
 
-def held(corner, switch, level=None, charge=False):
-    """Held values of the eight samples, with the sine or with the input at rest at a level; with
-    charge, also the charge that the two switches draw from VDDA a write, over writes 3 to 6."""
+def held(corner, switch, level=None):
+    """Held values of the eight samples, with the sine or with the input at rest at a level, and the
+    charge that one switch draws from VDDA a write, over writes 3 to 6."""
     vddd = corner[4]
     host = ["0 0"]
     for sample in range(SAMPLES):
@@ -158,9 +158,8 @@ def held(corner, switch, level=None, charge=False):
         host += [f"{close - 50}n 0", f"{close - 49.9}n {vddd}", f"{close}n {vddd}", f"{close + 0.1}n 0"]
     source = f"dc {level}" if level is not None else f"dc 2.1 sin(2.1 {AMPLITUDE} {SINE_HZ:.6g} 0 0 {PHASE_DEG})"
     measures = [f"meas tran held{sample} find v(hs) at={FIRST_NS + sample * PERIOD_NS + 20}n" for sample in range(SAMPLES)]
-    if charge:
-        start = FIRST_NS + 2 * PERIOD_NS
-        measures.append(f"meas tran drawn integ i(vswitch) from={start}n to={start + 4 * PERIOD_NS}n")
+    start = FIRST_NS + 2 * PERIOD_NS
+    measures.append(f"meas tran drawn integ i(vswitch) from={start}n to={start + 4 * PERIOD_NS}n")
     text = header(corner, "held sine of one half") + HALF.format(
         stdcell=STDCELL, root=ROOT, switch=switch, vdda=corner[2], vbp=corner[2] - 1.2, vbpr=corner[2] - 0.85, vddd=vddd, source=source, host=" ".join(host),
         stop=FIRST_NS + SAMPLES * PERIOD_NS, measures="\n".join(measures))
@@ -169,8 +168,6 @@ def held(corner, switch, level=None, charge=False):
     if code or len(values) != SAMPLES:
         sys.exit(f"ngspice failed for the held sine at {corner[0]} ({pathlib.Path(switch).name}, level {level}):\n{output[-2000:]}")
     found = np.array([float(value) for _, value in sorted(values, key=lambda item: int(item[0]))])
-    if not charge:
-        return found
     drawn = re.search(r"^drawn\s*=\s*(\S+)", output, re.M)
     if drawn is None:
         sys.exit(f"ngspice gave no charge at {corner[0]}:\n{output[-2000:]}")
@@ -193,9 +190,19 @@ def even_error(fast, slow_rising, slow_falling, rising, falling):
 
 
 def sine_error(corner, switch):
-    fast = held(corner, switch)
+    """Even error and largest residual (V), and the charge a switch draws a write with the sine (C)."""
+    fast, charge = held(corner, switch)
     rising, falling = round(fast[0::2].mean(), 5), round(fast[1::2].mean(), 5)
-    return even_error(fast, held(corner, switch, rising), held(corner, switch, falling), rising, falling)
+    slow_rising, slow_falling = held(corner, switch, rising)[0], held(corner, switch, falling)[0]
+    return (*even_error(fast, slow_rising, slow_falling, rising, falling), charge)
+
+
+def drawn_pmos_width():
+    """The pair's pmos width in the switch as drawn (um); the sweep must hold it."""
+    found = re.search(r"^XP OUT WEB IN VDDA sg13_hv_pmos w=([\d.]+)u", SWITCH.read_text(), flags=re.M)
+    if found is None or float(found.group(1)) not in PMOS_WIDTHS:
+        sys.exit("the switch's pmos width was not found, or the sweep does not hold it")
+    return float(found.group(1))
 
 
 def with_pmos_width(folder, width):
@@ -224,16 +231,6 @@ def main():
     (OUT / "switch_conductance.csv").write_text(
         "corner," + ",".join(f"r_{level}v_ohm" for level in LEVELS) + ",spread_pct\n" + "\n".join(rows) + "\n")
 
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        charges = list(pool.map(lambda corner: held(corner, SWITCH, charge=True)[1], CORNERS))
-    rows = []
-    print(f"charge that one switch draws from VDDA a write, and the write power of {SWITCHES_A_WRITE} switches a write at 40 MS/s")
-    for (name, _, vdda, *_), charge in zip(CORNERS, charges):
-        power = charge * vdda * WRITE_HZ * SWITCHES_A_WRITE
-        rows.append(f"{name},{vdda},{charge * 1e15:.1f},{power * 1e6:.1f}")
-        print(f"{name:6}{charge * 1e15:8.1f} fC{power * 1e6:8.1f} uW at {vdda} V")
-    (OUT / "switch_charge.csv").write_text("corner,vdda_v,charge_fc,write_power_uw\n" + "\n".join(rows) + "\n")
-
     with tempfile.TemporaryDirectory() as folder:
         jobs = [(corner, width) for width in PMOS_WIDTHS for corner in CORNERS]
         paths = {width: with_pmos_width(folder, width) for width in PMOS_WIDTHS}
@@ -244,9 +241,20 @@ def main():
     print(f"{'pmos':6}" + "".join(f"{name:>14}" for name, *_ in CORNERS))
     for index, width in enumerate(PMOS_WIDTHS):
         cells = errors[index * len(CORNERS):(index + 1) * len(CORNERS)]
-        rows += [f"{width},{corner[0]},{even * 1e3:.4f},{largest * 1e3:.4f}" for corner, (even, largest) in zip(CORNERS, cells)]
-        print(f"{width:<6}" + "".join(f"{even * 1e3:>+7.2f} /{largest * 1e3:5.2f}" for even, largest in cells))
+        rows += [f"{width},{corner[0]},{even * 1e3:.4f},{largest * 1e3:.4f}" for corner, (even, largest, _) in zip(CORNERS, cells)]
+        print(f"{width:<6}" + "".join(f"{even * 1e3:>+7.2f} /{largest * 1e3:5.2f}" for even, largest, _ in cells))
     (OUT / "switch_sine.csv").write_text("pmos_um,corner,even_mv,largest_mv\n" + "\n".join(rows) + "\n")
+
+    # the boot circuits' write power, from the drawn width's sine runs
+    drawn = PMOS_WIDTHS.index(drawn_pmos_width())
+    cells = errors[drawn * len(CORNERS):(drawn + 1) * len(CORNERS)]
+    rows = []
+    print(f"charge that one switch draws from VDDA a write, and the write power of {SWITCHES_A_WRITE} switches a write at 40 MS/s")
+    for (name, _, vdda, *_), (_, _, charge) in zip(CORNERS, cells):
+        power = charge * vdda * WRITE_HZ * SWITCHES_A_WRITE
+        rows.append(f"{name},{vdda},{charge * 1e15:.1f},{power * 1e6:.1f}")
+        print(f"{name:6}{charge * 1e15:8.1f} fC{power * 1e6:8.1f} uW at {vdda} V")
+    (OUT / "switch_charge.csv").write_text("corner,vdda_v,charge_fc,write_power_uw\n" + "\n".join(rows) + "\n")
 
 
 if __name__ == "__main__":
