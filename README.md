@@ -27,7 +27,8 @@ d_cosim (Icarus).
 
 Figures below come from a run of `.ci/run` on a clean clone of this landing (commit c9c2c9e,
 8 cores, HOME empty), read from the run's spec/values.csv and each bench's log in
-build/signoff/illstore/spec. The later commits change documents only. The run ended SIGNOFF OPEN
+build/signoff/illstore/spec. The later commits change documents, and the switch table's script
+(outside CI, same figures). The run ended SIGNOFF OPEN
 for illstore, every failing item on signoff/pending, with the three planted faults caught
 (1,133 s), and `signoff run signoff/slice.toml` at SIGNOFF PASS with no transient-fallback note;
 it took **6,534 s (108 min) of wall time and 696.4 CPU-minutes**. The budget is 40 minutes and 200
