@@ -215,8 +215,9 @@ missing, the row says so and the item is on the pending list.
      - supply and supply_mismatch at every corner and sample (extracted slice); the split's table
        in the README. With a settled clean segment (one segment that writes and reads every cell
        first, 4.5 us after power-up: the review's pre-written deck still read up to 0.13 mV with no
-       ripple at all) the row is met at every corner, 0.248 to 0.467 mV (fs), 7% margin; the
-       mismatch row is missed at one sample of ten, 0.522 mV, and stays pending until the circuit
+       ripple at all) the bench gives 0.248 to 0.467 mV (fs) at its fixed delays from write to
+       read, but the row fails at fs where a cell is read half a ripple period after its write,
+       a delay the bench does not run; the mismatch row is missed at one sample of ten, 0.522 mV, and stays pending until the circuit
        part lands.
    * - R23
      - The model's supply coupling and droop are measured at VIN = VREF, where the halves cancel.

@@ -52,7 +52,7 @@ rows from OpenROAD. The datasheet's table names the blocks row by row.
 | power while reading, CLKW running (mW) | <= 7.5 | 4.589: the macro's circuit 4.456, the sequencer 0.134 (flow's report at tt) | tt |
 | INL after trim (% FS) | <= 0.4 | 0.209 (0.076 to 0.209) | ff |
 | noise, sampled kT/C plus read path (uV rms, estimate) | <= 300 | 256.8 (176.4 to 256.8) | ff |
-| supply error (mV) | <= 0.5 | 0.467 (0.248 to 0.467) | fs |
+| supply error (mV) | <= 0.5 | **fails at fs** where a cell is read half a ripple period after its write; 0.467 (0.248 to 0.467) holds only for the bench's fixed delays from write to read | fs |
 | supply error, 10 mismatch samples (mV) | <= 0.5 | **0.522** (0.431 to 0.522) | fs |
 | settle at 400 ns (% FS) | <= 0.05 | 0.0053 | sf |
 | droop, 125 C, read at equal input (mV) | <= 1.0 | 0.495 (0.381 to 0.495) | ff |
@@ -351,7 +351,9 @@ trim. It costs about 2.2 CPU-minutes a corner. In dev runs on the extracted slic
 
 The model's supply coupling is the small-signal path alone at VIN = VREF, about 1e-4 (that is,
 5 uV for the supply row's 50 mV). The supply bench measures 0.25 to 0.47 mV in the transient over
-the five corners (dev runs of this landing), fifty to a hundred times more: it is a read-chain term,
+the five corners (dev runs of this landing), fifty to a hundred times more, but only at its fixed
+delays from write to read: at fs the row fails where a cell is read half a ripple period after its
+write, a delay that the bench does not run. The error at the bench's delays is a read-chain term,
 odd about VREF and about zero at 2.1 V, over half of it the bus sources' ripple reaching the two
 buses unequally (Supply paths, above), so the model measured at VREF misses it (design review R23,
 open).
