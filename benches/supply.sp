@@ -3,34 +3,36 @@ supply ripple on VDDA through write, hold and read, input-referred
 .include busload.sp
 .include readpath.sp
 .param ripple=50m
-* segment period, 3 1/4 periods of the 1 MHz ripple, and the first segment's start
-.param period=3.25u first=5u
+* segment period, 5 1/4 periods of the 1 MHz ripple, and the first segment's start
+.param period=5.25u first=5u
 
 * SCHEDULE
-* Four segments of 3.25 us from 5 us, 4.5 us after VDDA is up. In each, the four cells are written
+* Four segments of 5.25 us from 5 us, 4.5 us after VDDA is up. In each, the four cells are written
 * 125 ns apart (45 degrees of the 1 MHz ripple), cell 0 at 1.6 V, cell 1 at 2.1 V, cell 2 at 2.6 V
-* and cell 3 at 1.6 V again, so the three levels share one write and read cycle, and then read in
-* four 500 ns slots. The first segment is not judged: each cell's hold nodes start near 0.3 V at
+* and cell 3 at 1.6 V again, so the three levels share one write and read cycle. From the second
+* segment on, they are then read in eight 500 ns slots, each cell twice: cells 0, 1, 2, 3, 1, 0, 3,
+* 2. A cell's two readings are three or five slots apart, half a ripple period modulo whole ones,
+* after the same write. The first segment only writes: each cell's hold nodes start near 0.3 V at
 * power-up, and the drawn slice's 0.249 fF between neighbouring reference hold nodes kicks the held
 * neighbour when a cell is first written to VREF (0.51 mV input-referred with no ripple at all, ff,
-* when the clean segment was that first write; design review R22), so every later segment starts
-* from the same written and read state. The 4.5 us of idle before the first segment lets the bias
-* settle: with the first segment at 0.5 us, a run with no ripple at all read up to 0.118 mV
-* input-referred against the clean segment (fs, cell 3) and 0.062 mV (ff, cell 0); from 5 us, 0.035
-* and 0.026 mV, for 1.4% more timepoints (dev runs). The second segment is the clean one; 50 mV of
-* ripple runs through the last two, from the third's start with zero phase, so the fourth begins 90
-* degrees later. A segment's timing is the landed bench's, so each cell is written and read at the
-* phases the landed bench gave it at its level: the ripple is at 72 + 45 c degrees when cell c's
-* write closes and at 72 + 180 c degrees at its reading in the first rippled segment, 90 degrees
-* more in the second. Over the row the writes land at 72 to 297 degrees and the readings at 72, 162,
-* 252 and 342; the 1.6 V level alone gets writes at 72, 162, 207 and 297 degrees. The ripple runs to
-* the end. Idle time costs few timepoints (about 100 a microsecond against about 330 a write and 500
-* a read, supply_mismatch at fs), so the segments keep the landed length.
+* when the clean segment was that first write; design review R22). The 4.5 us of idle before it
+* lets the bias settle. With no ripple at all the bench's figure is 0.011 mV (fs, dev run). The
+* second segment is the clean one; 50 mV of ripple runs through the last two, from the third's start
+* with zero phase, so the fourth's writes and readings fall 90 degrees later than the third's. The
+* ripple runs to the end.
+
+* ERROR AT THE WORST PHASES
+* The ripple leaves a cell two terms: one frozen when its write closes and one at its reading, each
+* a 1 MHz sinusoid of the phase at that instant. The ripple is not locked to either clock and a
+* cell is read any time after its write, so the two phases are free and the worst error is the sum
+* of the two terms' amplitudes. Two readings of one write half a period apart give the write term
+* as their mean and the read term as half their difference; the two rippled segments give each
+* term at two phases 90 degrees apart, so its amplitude is their root sum of squares. A shift of every
+* reading under ripple, the same at any phase (about 0.02 mV at fs, dev runs at four write phases),
+* is not told apart from the write term by two phases; it moves the figure by about as much.
 
 * SUPPLIES
-* The phases above are the sine's. BRIPPLE lies from vddaline to vdda, so the line that feeds the
-* macro is VDDA less the sine: the supply itself is 180 degrees from each phase the schedule names
-* (its writes at 252 to 360 and 0 to 117 degrees, its readings at 252, 342, 72 and 162).
+* BRIPPLE lies from vddaline to vdda, so the line that feeds the macro is VDDA less the sine.
 VDDA vdda 0 pwl(0 0 0.5u {vdd})
 BRIPPLE vdda vddaline v = 'ripple * ((time > first + 2 * period) ? sin(6.283185e6 * (time - first - 2 * period)) : 0)'
 VDDD vddd 0 pwl(0 0 0.5u {vddd})
@@ -48,16 +50,20 @@ RSOURCE source vin 200
 
 * HOST LOGIC, 1.2 V
 * Write enables: 50 ns each, cell c from 150 ns + 125 ns c into each segment. Column selects: 490 ns
-* each, cell c from 800 ns + 500 ns c into each segment. The row select is their OR, through a kit
-* gate as a host would make it.
+* each, slot k from 800 ns + 500 ns k into each segment, two pulses in series for a cell's two
+* slots. The row select is their OR, through a kit gate as a host would make it.
 VWE0 wel0 0 pulse(0 {vddd} {first + 150n} 0.2n 0.2n 50n {period} 4)
 VWE1 wel1 0 pulse(0 {vddd} {first + 275n} 0.2n 0.2n 50n {period} 4)
 VWE2 wel2 0 pulse(0 {vddd} {first + 400n} 0.2n 0.2n 50n {period} 4)
 VWE3 wel3 0 pulse(0 {vddd} {first + 525n} 0.2n 0.2n 50n {period} 4)
-VCSEL0 csell0 0 pulse(0 {vddd} {first + 800n} 0.2n 0.2n 490n {period} 4)
-VCSEL1 csell1 0 pulse(0 {vddd} {first + 1300n} 0.2n 0.2n 490n {period} 4)
-VCSEL2 csell2 0 pulse(0 {vddd} {first + 1800n} 0.2n 0.2n 490n {period} 4)
-VCSEL3 csell3 0 pulse(0 {vddd} {first + 2300n} 0.2n 0.2n 490n {period} 4)
+VCSEL0 csell0 csell0b pulse(0 {vddd} {first + period + 800n} 0.2n 0.2n 490n {period} 3)
+VCSEL0B csell0b 0 pulse(0 {vddd} {first + period + 3300n} 0.2n 0.2n 490n {period} 3)
+VCSEL1 csell1 csell1b pulse(0 {vddd} {first + period + 1300n} 0.2n 0.2n 490n {period} 3)
+VCSEL1B csell1b 0 pulse(0 {vddd} {first + period + 2800n} 0.2n 0.2n 490n {period} 3)
+VCSEL2 csell2 csell2b pulse(0 {vddd} {first + period + 1800n} 0.2n 0.2n 490n {period} 3)
+VCSEL2B csell2b 0 pulse(0 {vddd} {first + period + 4300n} 0.2n 0.2n 490n {period} 3)
+VCSEL3 csell3 csell3b pulse(0 {vddd} {first + period + 2300n} 0.2n 0.2n 490n {period} 3)
+VCSEL3B csell3b 0 pulse(0 {vddd} {first + period + 3800n} 0.2n 0.2n 490n {period} 3)
 XOR rsell csell0 csell1 csell2 csell3 vddd 0 sg13g2_or4_1
 
 * BUFFERS AND LEVEL SHIFTERS OF THE SWITCHING LINES
@@ -89,52 +95,68 @@ XPATH vin vref ibias we0 we1 we2 we3 web0 web1 web2 web3 rsel csel0 csel1 csel2 
 .control
 set num_threads=1
 save v(voutp) v(voutn)
-* to 30 ns past the last reading, 17.45 us
-tran 1n 17.48u 0 20n uic
+* to 30 ns past the last reading, 25.45 us
+tran 1n 25.48u 0 20n uic
 rusage totiter traniter tranpoints trantime
 let vdiff = v(voutp) - v(voutn)
-let worst = 0
 
-* READINGS 400 NS INTO EACH SLOT, AGAINST THE CLEAN SEGMENT
-* segment s (1 clean, 2 and 3 rippled) from 5 us + 3.25 us s, cell c's reading 1.2 us + 500 ns c into it
+* READINGS 400 NS INTO EACH SLOT
+* segment s (1 clean, 2 and 3 rippled) from 5 us + 5.25 us s, slot k's reading 1.2 us + 500 ns k
+* into it; cell c is read in slots first_slot[c] and second_slot[c]
 let first = 5e-6
-let period = 3.25e-6
+let period = 5.25e-6
 let levels = vector(4)
 let levels[0] = 1.6
 let levels[1] = 2.1
 let levels[2] = 2.6
 let levels[3] = 1.6
-let readings = vector(12)
+let first_slot = vector(4)
+let second_slot = vector(4)
+let second_slot[0] = 5
+let second_slot[1] = 4
+let second_slot[2] = 7
+let second_slot[3] = 6
+let readings = vector(24)
 let index = 0
-while index < 12
-  let s = floor(index / 4) + 1
-  let c = index - 4 * (s - 1)
-  let at = first + period * s + 1.2e-6 + 0.5e-6 * c
+while index < 24
+  let s = floor(index / 8) + 1
+  let k = index - 8 * (s - 1)
+  let at = first + period * s + 1.2e-6 + 0.5e-6 * k
   set atime = "$&at"
   let reading = 1e9
   meas tran reading find vdiff at=$atime
   if reading > 1e8
-    echo "ERROR: no reading for segment $&s cell $&c"
+    echo "ERROR: no reading for segment $&s slot $&k"
     quit 1
   end
   let readings[index] = reading
   let index = index + 1
 end
 
-* INPUT-REFERRED, OVER THE CHAIN GAIN FROM THE CLEAN READINGS OF CELL 0 (1.6 V) AND CELL 2 (2.6 V)
+* WRITE AND READ TERMS, AGAINST THE CLEAN SEGMENT
+* chain gain from the clean first readings of cell 0 (1.6 V) and cell 2 (2.6 V)
 let chain_gain = (readings[2] - readings[0]) / 1.0
-let index = 4
-while index < 12
-  let s = floor(index / 4) + 1
-  let c = index - 4 * (s - 1)
+let worst = 0
+let c = 0
+while c < 4
+  let a = first_slot[c]
+  let b = second_slot[c]
+  let third_a = readings[8 + a] - readings[a]
+  let third_b = readings[8 + b] - readings[b]
+  let fourth_a = readings[16 + a] - readings[a]
+  let fourth_b = readings[16 + b] - readings[b]
+  let write_term = sqrt(((third_a + third_b) / 2) ^ 2 + ((fourth_a + fourth_b) / 2) ^ 2) * 1e3
+  let read_term = sqrt(((third_a - third_b) / 2) ^ 2 + ((fourth_a - fourth_b) / 2) ^ 2) * 1e3
+  let error = write_term + read_term
   let level = levels[c]
-  let error = (readings[index] - readings[c]) * 1e3
+  let write_in = write_term / chain_gain
+  let read_in = read_term / chain_gain
   let error_in = error / chain_gain
-  echo "segment $&s cell $&c at $&level V: $&error mV at the output, $&error_in mV input-referred"
-  if abs(error) > worst
-    let worst = abs(error)
+  echo "cell $&c at $&level V: write term $&write_in mV, read term $&read_in mV, worst $&error_in mV input-referred"
+  if error > worst
+    let worst = error
   end
-  let index = index + 1
+  let c = c + 1
 end
 let err_in_mv = worst / chain_gain
 echo "chain_gain = $&chain_gain"

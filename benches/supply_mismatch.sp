@@ -5,23 +5,25 @@ supply ripple under mismatch: the supply bench cut to its worst level and phases
 .param ripple=50m
 
 * SCHEDULE
-* The supply bench's worst case at fs, the corner where the halves' match matters most: VIN 1.6 V,
-* cell 0 written 200 ns (72 degrees) after the ripple starts and read 1.2 us after it. After the
-* supply ramp, the four cells are written once from 1.15 us, so that the clean segment is not the
-* first write after power-up: the drawn slice's neighbouring reference hold nodes couple, and a
-* first write from about 0.3 V to VREF kicks the held neighbour (design review R22). From 2.5 us a
-* clean segment writes cell 0 and reads it; from 4.0 us the ripple runs and the same is done again,
-* 1.5 us after the first. Cells 1 to 3 are not written again: once written, a write of cell 1
+* The supply bench cut to its worst level at fs, the corner where the halves' match matters most:
+* VIN 1.6 V, cell 0. After the supply ramp, the four cells are written once from 1.15 us, so that
+* the clean segment is not the first write after power-up: the drawn slice's neighbouring reference
+* hold nodes couple, and a first write from about 0.3 V to VREF kicks the held neighbour (design
+* review R22). Three segments of 2.25 us from 2.5 us then write cell 0 and read it twice, 650 ns and
+* 1150 ns after its write starts, half a ripple period apart: the first segment clean, the next two
+* with the ripple, which starts with the second at zero phase, so the third falls 90 degrees later.
+* As in the supply bench, the readings give the term frozen at the write and the term at the
+* reading apart, and the figure is the sum of their amplitudes, the error at the worst phases of
+* write and read taken freely. Cells 1 to 3 are not written again: once written, a write of cell 1
 * rewrites its reference hold node with the VREF it holds, and its WE and WEB lines reach cell 0's
 * hold nodes through 2.6 aF (extraction), a few microvolts; each write costs the run about 330
-* timepoints. Mismatch moves the halves' match, which this one reading against the clean one shows;
-* the whole bench's phases and levels stay in supply.
+* timepoints. Mismatch moves the halves' match, which these readings against the clean ones show;
+* the whole bench's levels stay in supply.
 
 * SUPPLIES
-* The 72 degrees above is the sine's. BRIPPLE lies from vddaline to vdda, so the line that feeds
-* the macro is VDDA less the sine, 180 degrees from it: at 252 degrees when cell 0's write closes.
+* BRIPPLE lies from vddaline to vdda, so the line that feeds the macro is VDDA less the sine.
 VDDA vdda 0 pwl(0 0 0.5u {vdd})
-BRIPPLE vdda vddaline v = 'ripple * (time > 4u ? sin(6.283185e6 * (time - 4u)) : 0)'
+BRIPPLE vdda vddaline v = 'ripple * (time > 4.75u ? sin(6.283185e6 * (time - 4.75u)) : 0)'
 VDDD vddd 0 pwl(0 0 0.5u {vddd})
 VREF vref 0 pwl(0 0 0.5u 2.1)
 IBIAS vddaline ibias 10u
@@ -33,12 +35,14 @@ XCPIN ibias 0 cparasitic c=200f
 VSOURCE source 0 pwl(0 0 0.5u 1.6)
 RSOURCE source vin 200
 
-* HOST LOGIC, 1.2 V: EVERY CELL WRITTEN ONCE, THEN CELL 0 WRITTEN AND READ TWICE
-VWE0 wel0 0 pulse(0 {vddd} 1150n 0.2n 0.2n 50n 1500n 3)
+* HOST LOGIC, 1.2 V: EVERY CELL WRITTEN ONCE, THEN CELL 0 WRITTEN AND READ TWICE IN EACH SEGMENT
+VWE0 wel0 wel0b pulse(0 {vddd} 1150n 0.2n 0.2n 50n 1500n 1)
+VWE0B wel0b 0 pulse(0 {vddd} 2650n 0.2n 0.2n 50n 2250n 3)
 VWE1 wel1 0 pulse(0 {vddd} 1275n 0.2n 0.2n 50n 1500n 1)
 VWE2 wel2 0 pulse(0 {vddd} 1400n 0.2n 0.2n 50n 1500n 1)
 VWE3 wel3 0 pulse(0 {vddd} 1525n 0.2n 0.2n 50n 1500n 1)
-VCSEL0 csell0 0 pulse(0 {vddd} 3300n 0.2n 0.2n 490n 1500n 2)
+VCSEL0 csell0 csell0b pulse(0 {vddd} 3300n 0.2n 0.2n 490n 2250n 3)
+VCSEL0B csell0b 0 pulse(0 {vddd} 3800n 0.2n 0.2n 490n 2250n 3)
 VCSEL1 csell1 0 0
 VCSEL2 csell2 0 0
 VCSEL3 csell3 0 0
@@ -73,15 +77,40 @@ XPATH vin vref ibias we0 we1 we2 we3 web0 web1 web2 web3 rsel csel0 csel1 csel2 
 .control
 set num_threads=1
 save v(voutp) v(voutn)
-tran 1n 5.25u 0 20n uic
+tran 1n 8.73u 0 20n uic
 rusage totiter traniter tranpoints trantime
 let vdiff = v(voutp) - v(voutn)
-meas tran clean find vdiff at=3.7u
-meas tran rippled find vdiff at=5.2u
-let err_out_mv = abs(rippled - clean) * 1e3
-* chain gain from the clean reading of a 0.5 V input below VREF
-let chain_gain = clean / (1.6 - 2.1)
+
+* READINGS 400 NS INTO EACH SLOT, SEGMENTS FROM 2.5 US, 4.75 US AND 7.0 US
+let readings = vector(6)
+let index = 0
+while index < 6
+  let at = 3.7e-6 + 2.25e-6 * floor(index / 2) + 0.5e-6 * (index - 2 * floor(index / 2))
+  set atime = "$&at"
+  let reading = 1e9
+  meas tran reading find vdiff at=$atime
+  if reading > 1e8
+    echo "ERROR: no reading at $atime"
+    quit 1
+  end
+  let readings[index] = reading
+  let index = index + 1
+end
+
+* WRITE AND READ TERMS, AGAINST THE CLEAN SEGMENT
+let second_a = readings[2] - readings[0]
+let second_b = readings[3] - readings[1]
+let third_a = readings[4] - readings[0]
+let third_b = readings[5] - readings[1]
+let write_term = sqrt(((second_a + second_b) / 2) ^ 2 + ((third_a + third_b) / 2) ^ 2) * 1e3
+let read_term = sqrt(((second_a - second_b) / 2) ^ 2 + ((third_a - third_b) / 2) ^ 2) * 1e3
+let err_out_mv = write_term + read_term
+* chain gain from the clean first reading of a 0.5 V input below VREF
+let chain_gain = readings[0] / (1.6 - 2.1)
+let write_in = write_term / chain_gain
+let read_in = read_term / chain_gain
 let err_in_mv = err_out_mv / chain_gain
+echo "write term $&write_in mV, read term $&read_in mV input-referred"
 echo "err_out_mv = $&err_out_mv"
 echo "chain_gain = $&chain_gain"
 echo "err_in_mv = $&err_in_mv"

@@ -10,12 +10,15 @@ the run. The copies are written into the run's folder and never kept.
 
 benches/supply_paths.sp is then run once with no group rippled, once a group and once with all,
 each run in its own folder, one ngspice at a time unless SUPPLY_PATHS_JOBS says more
-(SUPPLY_PATHS_GROUPS=5,6 runs only those groups, prints their errors and no table, and fails). Each run
-gives every cell's error at the output, rippled segment against clean; the table prints them
-input-referred over the all-groups run's chain gain, with the sum of the nine groups beside the
-all-groups run, and the run with no ripple as the bench's own floor.
+(SUPPLY_PATHS_GROUPS=5,6 runs only those groups, prints their terms and no table, and fails). Each
+run gives every cell's two terms at the output, rippled segments against clean: the one frozen at
+the write and the one at the reading, each at two ripple phases 90 degrees apart. The terms of one
+cell add as phasors, so the groups' shares are summed component by component; the table prints
+each term's amplitude input-referred over the all-groups run's chain gain, with the sum of the nine
+groups beside the all-groups run, and the run with no ripple as the bench's own floor.
 """
 
+import math
 import os
 import re
 import subprocess
@@ -148,8 +151,24 @@ def deck(group, split_file):
     return "\n".join(head + body) + "\n"
 
 
+def parse(text, name):
+    """(chain gain, each cell's [write third, write fourth, read third, read fourth] in mV) from a run's log."""
+    gain = re.search(r"(?m)^chain_gain = (\S+)", text)
+    terms = {cell: words.split() for cell, words in re.findall(r"(?m)^cell (\d) terms_out_mv (.*)$", text)}
+    if not gain or sorted(terms) != ["0", "1", "2", "3"] or any(len(words) != 4 for words in terms.values()):
+        raise BenchError(f"{name}: readings missing")
+    try:
+        values = [[float(word) for word in terms[str(cell)]] for cell in range(4)]
+        chain_gain = float(gain.group(1))
+    except ValueError:
+        raise BenchError(f"{name}: an unreadable term") from None
+    if not all(math.isfinite(value) for terms in values for value in terms) or not math.isfinite(chain_gain):
+        raise BenchError(f"{name}: a non-finite term")
+    return chain_gain, values
+
+
 def run(group, folder, split_file):
-    """One group's run: the chain gain and each cell's error at the output (mV)."""
+    """One group's run: the chain gain, each cell's terms at the output (mV) and the analysis time."""
     where = folder / f"group_{group}"
     where.mkdir(parents=True, exist_ok=True)
     (where / "run.sp").write_text(deck(group, split_file))
@@ -158,37 +177,45 @@ def run(group, folder, split_file):
     text = result.stdout
     if result.returncode != 0 or re.search(r"(?m)^Error|ERROR:|[Tt]imestep too small|aborted", text):
         raise BenchError(f"group {GROUPS[group]}: ngspice failed, see {where / 'run.log'}")
-    gain = re.search(r"(?m)^chain_gain = (\S+)", text)
-    errors = dict(re.findall(r"(?m)^cell (\d) error_out_mv (\S+)", text))
+    gain, values = parse(text, f"group {GROUPS[group]} ({where / 'run.log'})")
     cpu = re.search(r"(?m)^Transient analysis time = (\S+)", text)
-    if not gain or sorted(errors) != ["0", "1", "2", "3"]:
-        raise BenchError(f"group {GROUPS[group]}: readings missing, see {where / 'run.log'}")
-    return float(gain.group(1)), [float(errors[str(cell)]) for cell in range(4)], cpu.group(1) if cpu else "?"
+    return gain, values, cpu.group(1) if cpu else "?"
+
+
+def amplitudes(terms):
+    """(write, read) amplitudes of one cell's four components: write and read, each at two phases."""
+    return math.hypot(terms[0], terms[1]), math.hypot(terms[2], terms[3])
 
 
 def table(results):
-    """The table text: each run's error less the run with no ripple, input-referred, by cell and level.
+    """The table text: each run's terms less the run with no ripple, input-referred, by cell and level.
 
     Every run carries the same floor (the bench's clean-against-rippled difference with no ripple at
     all), so nine single-group runs summed would carry it nine times against the all-groups run's once:
-    each share is its run less that floor.
+    each share is its run less that floor, component by component.
     """
     gain = results[ALL][0]
     floor = results[0][1]
-    share = {group: [results[group][1][cell] - floor[cell] for cell in range(4)] for group in [ALL] + SPLIT}
-    heads = [f"cell {cell}, {LEVELS[cell]} V" for cell in range(4)]
-    lines = [f"{'VDDA group rippled':<22}" + "".join(f"{head:>16}" for head in heads)]
 
-    def row(name, values):
-        return f"{name:<22}" + "".join(f"{value / gain:>16.3f}" for value in values)
+    def less(one, other):
+        return [[one[cell][part] - other[cell][part] for part in range(4)] for cell in range(4)]
+
+    share = {group: less(results[group][1], floor) for group in [ALL] + SPLIT}
+    heads = [f"{term} {cell}, {LEVELS[cell]} V" for cell in range(4) for term in ("write", "read")]
+    lines = [f"{'VDDA group rippled':<22}" + "".join(f"{head:>15}" for head in heads)]
+
+    def row(name, terms):
+        values = [value for cell in range(4) for value in amplitudes(terms[cell])]
+        return f"{name:<22}" + "".join(f"{value / gain:>15.3f}" for value in values)
 
     for group in [ALL] + SPLIT:
         lines.append(row(GROUPS[group], share[group]))
-    total = [sum(share[group][cell] for group in SPLIT) for cell in range(4)]
+    total = [[sum(share[group][cell][part] for group in SPLIT) for part in range(4)] for cell in range(4)]
     lines.append(row("sum of the nine", total))
-    lines.append(row("all less the sum", [share[ALL][cell] - total[cell] for cell in range(4)]))
+    lines.append(row("all less the sum", less(share[ALL], total)))
     lines.append(row("none (the floor)", floor))
-    raw = [results[ALL][1][cell] - sum(results[group][1][cell] for group in SPLIT) for cell in range(4)]
+    raw_total = [[sum(results[group][1][cell][part] for group in SPLIT) for part in range(4)] for cell in range(4)]
+    raw = less(results[ALL][1], raw_total)
     lines.append(row("raw runs: all less sum", raw))
     return "\n".join(lines), share, total, raw
 
@@ -208,19 +235,28 @@ def main():
         done = dict(zip(groups, pool.map(lambda group: run(group, folder, split_file), groups)))
     for group in groups:
         print(f"group {group} ({GROUPS[group]}): chain gain {done[group][0]:.5f}, analysis {done[group][2]} s, "
-              "cells' errors at the output " + " ".join(f"{value:.5g}" for value in done[group][1]) + " mV")
+              "cells' write and read terms at the output, third and fourth segments: "
+              + "; ".join(" ".join(f"{value:.5g}" for value in terms) for terms in done[group][1]) + " mV")
     if sorted(done) != sorted([0, ALL] + SPLIT):
         print("supply_paths: SUPPLY_PATHS_GROUPS left groups out, so no table", file=sys.stderr)
         sys.exit(1)
     text, share, total, raw = table(done)
     (folder / "supply_paths.txt").write_text(text + "\n")
-    print(f"\nsupply paths at {os.environ.get('SIGNOFF_CORNER', '?')}, mV input-referred, rippled segment less clean, each "
-          f"run less the run with no ripple; 50 mV at 1 MHz on one VDDA group at a time\n{text}")
+    print(f"\nsupply paths at {os.environ.get('SIGNOFF_CORNER', '?')}, mV input-referred: the amplitudes of the term "
+          f"frozen at the write and the term at the reading, rippled segments less clean, each run less the run with "
+          f"no ripple; 50 mV at 1 MHz on one VDDA group at a time\n{text}")
     gain = done[ALL][0]
-    print(f"all_worst_mv = {max(abs(value) for value in share[ALL]) / gain:.4g}")
-    print(f"sum_miss_mv = {max(abs(share[ALL][cell] - total[cell]) for cell in range(4)) / gain:.4g}")
-    print(f"raw_sum_miss_mv = {max(abs(value) for value in raw) / gain:.4g}")
-    print(f"floor_mv = {max(abs(value) for value in done[0][1]) / gain:.4g}")
+
+    def worst(terms):
+        return max(sum(amplitudes(terms[cell])) for cell in range(4)) / gain
+
+    def largest(terms):
+        return max(max(amplitudes(terms[cell])) for cell in range(4)) / gain
+
+    print(f"all_worst_mv = {worst(share[ALL]):.4g}")
+    print(f"sum_miss_mv = {largest([[share[ALL][cell][part] - total[cell][part] for part in range(4)] for cell in range(4)]):.4g}")
+    print(f"raw_sum_miss_mv = {largest(raw):.4g}")
+    print(f"floor_mv = {largest(done[0][1]):.4g}")
 
 
 if __name__ == "__main__":

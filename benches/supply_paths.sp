@@ -5,8 +5,8 @@ supply paths: the supply bench with VDDA split into nine groups, the ripple on o
 * (slice_split, bias_split, readout_network_split, generated at each run from the cells' netlist),
 * and sets the parameter group. The other blocks have one group each and keep their own VDDA pin.
 .param ripple=50m
-* segment period, 3 1/4 periods of the 1 MHz ripple, and the first segment's start
-.param period=3.25u first=0.5u
+* segment period, 5 1/4 periods of the 1 MHz ripple, and the first segment's start
+.param period=5.25u first=5u
 
 * GROUPS
 * 0 none, 1 cells: the other 60 cells on the buses and the drawn slice's wiring capacitance to VDDA
@@ -29,18 +29,19 @@ supply paths: the supply bench with VDDA split into nine groups, the ripple on o
 .param on9={(group == 9 || group == 10) ? 1 : 0}
 
 * SCHEDULE
-* The supply bench's (benches/supply.sp) first three segments of 3.25 us: one that is not judged,
-* so that every cell has been written and read once, then the clean segment, then one with the
-* ripple from its start at zero phase. Cells 0 to 3 are written at 1.6, 2.1, 2.6 and 1.6 V, 125 ns
-* apart, and read in four 500 ns slots.
+* The supply bench's (benches/supply.sp) four segments of 5.25 us from 5 us: one that only writes,
+* so that every cell has been written once, then the clean segment, then two with the ripple, from
+* the third's start at zero phase, so the fourth falls 90 degrees later. Cells 0 to 3 are written
+* at 1.6, 2.1, 2.6 and 1.6 V, 125 ns apart, and from the second segment on read in eight 500 ns
+* slots, each cell twice, half a ripple period apart: cells 0, 1, 2, 3, 1, 0, 3, 2. Each cell's error splits into
+* the term frozen at its write (the mean of its two readings) and the term at its reading (half
+* their difference), each at two phases 90 degrees apart.
 
 * SUPPLIES
-* Each group's supply is VDDA plus the ripple when the run ripples that group. The sine is added
-* here where the supply bench subtracts it, so the all-groups errors are the supply bench's first
-* rippled segment's with the sign changed (ff: 0.395, -0.422 and -0.373 mV at the output for cells
-* 0, 2 and 3 there, less its floor; -0.388, 0.415 and 0.379 here).
+* Each group's supply is VDDA less the sine when the run ripples that group, as the supply bench's
+* line is, so the all-groups run repeats the supply bench.
 VDDA vdda 0 pwl(0 0 0.5u {vdd})
-BRIPPLE ripple 0 v = 'ripple * ((time > first + 2 * period) ? sin(6.283185e6 * (time - first - 2 * period)) : 0)'
+BRIPPLE ripple 0 v = '-ripple * ((time > first + 2 * period) ? sin(6.283185e6 * (time - first - 2 * period)) : 0)'
 ECELLS vddacells vdda ripple 0 {on1}
 ESF1 vddasf1 vdda ripple 0 {on2}
 EWELLS vddawells vdda ripple 0 {on3}
@@ -59,14 +60,18 @@ VSTEPS steps 0 pwl(0 0 225n 0 235n 0.5 350n 0.5 360n 1.0 475n 1.0 485n 0 {period
 RSOURCE source vin 200
 
 * HOST LOGIC, 1.2 V
-VWE0 wel0 0 pulse(0 {vddd} {first + 150n} 0.2n 0.2n 50n {period} 3)
-VWE1 wel1 0 pulse(0 {vddd} {first + 275n} 0.2n 0.2n 50n {period} 3)
-VWE2 wel2 0 pulse(0 {vddd} {first + 400n} 0.2n 0.2n 50n {period} 3)
-VWE3 wel3 0 pulse(0 {vddd} {first + 525n} 0.2n 0.2n 50n {period} 3)
-VCSEL0 csell0 0 pulse(0 {vddd} {first + 800n} 0.2n 0.2n 490n {period} 3)
-VCSEL1 csell1 0 pulse(0 {vddd} {first + 1300n} 0.2n 0.2n 490n {period} 3)
-VCSEL2 csell2 0 pulse(0 {vddd} {first + 1800n} 0.2n 0.2n 490n {period} 3)
-VCSEL3 csell3 0 pulse(0 {vddd} {first + 2300n} 0.2n 0.2n 490n {period} 3)
+VWE0 wel0 0 pulse(0 {vddd} {first + 150n} 0.2n 0.2n 50n {period} 4)
+VWE1 wel1 0 pulse(0 {vddd} {first + 275n} 0.2n 0.2n 50n {period} 4)
+VWE2 wel2 0 pulse(0 {vddd} {first + 400n} 0.2n 0.2n 50n {period} 4)
+VWE3 wel3 0 pulse(0 {vddd} {first + 525n} 0.2n 0.2n 50n {period} 4)
+VCSEL0 csell0 csell0b pulse(0 {vddd} {first + period + 800n} 0.2n 0.2n 490n {period} 3)
+VCSEL0B csell0b 0 pulse(0 {vddd} {first + period + 3300n} 0.2n 0.2n 490n {period} 3)
+VCSEL1 csell1 csell1b pulse(0 {vddd} {first + period + 1300n} 0.2n 0.2n 490n {period} 3)
+VCSEL1B csell1b 0 pulse(0 {vddd} {first + period + 2800n} 0.2n 0.2n 490n {period} 3)
+VCSEL2 csell2 csell2b pulse(0 {vddd} {first + period + 1800n} 0.2n 0.2n 490n {period} 3)
+VCSEL2B csell2b 0 pulse(0 {vddd} {first + period + 4300n} 0.2n 0.2n 490n {period} 3)
+VCSEL3 csell3 csell3b pulse(0 {vddd} {first + period + 2300n} 0.2n 0.2n 490n {period} 3)
+VCSEL3B csell3b 0 pulse(0 {vddd} {first + period + 3800n} 0.2n 0.2n 490n {period} 3)
 XOR rsell csell0 csell1 csell2 csell3 vddd 0 sg13g2_or4_1
 
 * BUFFERS AND LEVEL SHIFTERS OF THE SWITCHING LINES
@@ -119,26 +124,32 @@ XSARN voutn 0 cap_cmim w=51.6u l=51.6u
 .control
 set num_threads=1
 save v(voutp) v(voutn)
-* to 30 ns past the last reading, 9.70 us
-tran 1n 9.73u 0 20n uic
+* to 30 ns past the last reading, 25.45 us
+tran 1n 25.48u 0 20n uic
 rusage totiter traniter tranpoints trantime
 let vdiff = v(voutp) - v(voutn)
 
-* READINGS 400 NS INTO EACH SLOT, THE RIPPLED SEGMENT AGAINST THE CLEAN ONE
-* segment s (1 clean, 2 rippled) from 0.5 us + 3.25 us s, cell c's reading 1.2 us + 500 ns c into it
-let first = 0.5e-6
-let period = 3.25e-6
-let readings = vector(8)
+* READINGS 400 NS INTO EACH SLOT
+* segment s (1 clean, 2 and 3 rippled) from 5 us + 5.25 us s, slot k's reading 1.2 us + 500 ns k
+* into it; cell c is read in slots c and second_slot[c]
+let first = 5e-6
+let period = 5.25e-6
+let second_slot = vector(4)
+let second_slot[0] = 5
+let second_slot[1] = 4
+let second_slot[2] = 7
+let second_slot[3] = 6
+let readings = vector(24)
 let index = 0
-while index < 8
-  let s = floor(index / 4) + 1
-  let c = index - 4 * (s - 1)
-  let at = first + period * s + 1.2e-6 + 0.5e-6 * c
+while index < 24
+  let s = floor(index / 8) + 1
+  let k = index - 8 * (s - 1)
+  let at = first + period * s + 1.2e-6 + 0.5e-6 * k
   set atime = "$&at"
   let reading = 1e9
   meas tran reading find vdiff at=$atime
   if reading > 1e8
-    echo "ERROR: no reading for segment $&s cell $&c"
+    echo "ERROR: no reading for segment $&s slot $&k"
     quit 1
   end
   let readings[index] = reading
@@ -146,10 +157,20 @@ while index < 8
 end
 let chain_gain = (readings[2] - readings[0]) / 1.0
 echo "chain_gain = $&chain_gain"
+
+* WRITE AND READ TERMS AT THE OUTPUT, EACH IN THE THIRD AND FOURTH SEGMENTS
 let c = 0
 while c < 4
-  let error = (readings[4 + c] - readings[c]) * 1e3
-  echo "cell $&c error_out_mv $&error"
+  let b = second_slot[c]
+  let third_a = readings[8 + c] - readings[c]
+  let third_b = readings[8 + b] - readings[b]
+  let fourth_a = readings[16 + c] - readings[c]
+  let fourth_b = readings[16 + b] - readings[b]
+  let write_third = (third_a + third_b) / 2 * 1e3
+  let write_fourth = (fourth_a + fourth_b) / 2 * 1e3
+  let read_third = (third_a - third_b) / 2 * 1e3
+  let read_fourth = (fourth_a - fourth_b) / 2 * 1e3
+  echo "cell $&c terms_out_mv $&write_third $&write_fourth $&read_third $&read_fourth"
   let c = c + 1
 end
 .endc

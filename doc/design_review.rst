@@ -213,12 +213,10 @@ missing, the row says so and the item is on the pending list.
        their clean segment; the split by supply group is a make target outside CI (make
        supply-paths). Circuit part (open): the bus sources' current held against VDDA.
      - supply and supply_mismatch at every corner and sample (extracted slice); the split's table
-       in the README. With a settled clean segment (one segment that writes and reads every cell
-       first, 4.5 us after power-up: the review's pre-written deck still read up to 0.13 mV with no
-       ripple at all) the bench gives 0.248 to 0.467 mV (fs) at its fixed delays from write to
-       read, but the row fails at fs where a cell is read half a ripple period after its write,
-       a delay the bench does not run; the mismatch row is missed at one sample of ten, 0.522 mV, and stays pending until the circuit
-       part lands.
+       in the README. With a settled clean segment (every cell written first, 4.5 us after
+       power-up) the row is met at the worst phases of write and read (R37), 0.263 to 0.482 mV
+       (fs); the mismatch row is missed in eight samples of ten, up to 0.564 mV, and stays
+       pending until the circuit part lands.
    * - R23
      - The model's supply coupling and droop are measured at VIN = VREF, where the halves cancel.
      - medium
@@ -297,11 +295,13 @@ missing, the row says so and the item is on the pending list.
      - Not built.
    * - R36, R37
      - The supply_mismatch bench takes its chain gain from one reading, and the supply bench reads
-       four fixed phases of the ripple.
+       four fixed phases of the ripple at one delay from write to read per cell, so a read half a
+       ripple period after the write, where the two terms can add, was never run.
      - medium
-     - Open: a gain from two levels of the same cell and the worst phase from each pair of
-       readings 90 degrees apart.
-     - Not built.
+     - R37: each cell read twice, half a ripple period apart, in two rippled segments 90 degrees
+       apart; the write and read terms' amplitudes are added. R36 open.
+     - supply and supply_mismatch at every corner and sample: 0.482 mV at fs (cell 2: write term
+       0.031, read term 0.451).
    * - R38
      - The slice configuration's bandwidth bench converged only by ngspice's transient fallback.
      - low

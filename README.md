@@ -52,8 +52,8 @@ rows from OpenROAD. The datasheet's table names the blocks row by row.
 | power while reading, CLKW running (mW) | <= 7.5 | 4.589: the macro's circuit 4.456, the sequencer 0.134 (flow's report at tt) | tt |
 | INL after trim (% FS) | <= 0.4 | 0.209 (0.076 to 0.209) | ff |
 | noise, sampled kT/C plus read path (uV rms, estimate) | <= 300 | 256.8 (176.4 to 256.8) | ff |
-| supply error (mV) | <= 0.5 | **fails at fs** where a cell is read half a ripple period after its write; 0.467 (0.248 to 0.467) holds only for the bench's fixed delays from write to read | fs |
-| supply error, 10 mismatch samples (mV) | <= 0.5 | **0.522** (0.431 to 0.522) | fs |
+| supply error, worst phases of write and read (mV) | <= 0.5 | 0.482 (0.263 to 0.482), the restated supply bench (dev runs after the CI run) | fs |
+| supply error, 10 mismatch samples, worst phases (mV) | <= 0.5 | **0.564** (0.489 to 0.564), the restated bench (dev run after the CI run) | fs |
 | settle at 400 ns (% FS) | <= 0.05 | 0.0053 | sf |
 | droop, 125 C, read at equal input (mV) | <= 1.0 | 0.495 (0.381 to 0.495) | ff |
 | droop, 10 mismatch samples (mV) | <= 1.0 | 0.500 (0.489 to 0.500) | ff |
@@ -134,36 +134,37 @@ attempts 6 to 11); ci_time stays pending.
 
 ### Supply paths (make supply-paths, outside CI)
 
-The supply bench's ripple (50 mV at 1 MHz) on one VDDA group at a time, nine groups, at ff
-(sweeps/supply_paths.toml, benches/supply_paths.py; one dev run of this landing, 67 CPU-minutes,
-extracted slice). Each figure is input-referred in mV: the rippled segment less the clean one, less
-the run with no ripple at all. Cells 0 to 3 hold 1.6, 2.1, 2.6 and 1.6 V.
+The supply bench's ripple (50 mV at 1 MHz) on one VDDA group at a time, nine groups, at fs
+(sweeps/supply_paths.toml, benches/supply_paths.py; one dev run, about 210 CPU-minutes, extracted
+slice). Each cell's error splits into the term frozen when its write closes and the term at its
+reading, as in the supply bench; each figure is the amplitude of one term in mV, input-referred,
+after the run with no ripple at all is taken off. The groups' terms add as phasors, so the sum of
+the nine is summed component by component. Cells 0 to 3 hold 1.6, 2.1, 2.6 and 1.6 V; cell 1's
+terms are below 0.01 mV in every group and are left out.
 
-| VDDA group rippled | cell 0, 1.6 V | cell 1, 2.1 V | cell 2, 2.6 V | cell 3, 1.6 V |
-|---|---|---|---|---|
-| all | -0.226 | -0.031 | 0.241 | 0.221 |
-| cells (the other 60 cells, the slice's wiring to VDDA) | -0.001 | -0.000 | 0.001 | 0.001 |
-| SF1 drains | -0.012 | 0.000 | 0.023 | 0.019 |
-| gate wells | 0.010 | 0.002 | 0.000 | -0.004 |
-| replica and bias | -0.003 | -0.000 | 0.002 | 0.003 |
-| bus sources and their gate line | -0.134 | 0.000 | 0.156 | 0.135 |
-| OTA | -0.016 | -0.000 | 0.017 | 0.016 |
-| trim network | -0.028 | 0.000 | 0.029 | 0.027 |
-| write shifters | -0.044 | -0.032 | 0.013 | 0.021 |
-| select shifters | -0.003 | -0.000 | 0.001 | 0.003 |
-| sum of the nine | -0.231 | -0.031 | 0.241 | 0.221 |
-| all less the sum | 0.006 | 0.000 | -0.000 | -0.001 |
-| none (the bench's floor) | 0.062 | 0.000 | 0.003 | -0.004 |
+| VDDA group rippled | cell 0 write | cell 0 read | cell 2 write | cell 2 read | cell 3 write | cell 3 read |
+|---|---|---|---|---|---|---|
+| all | 0.167 | 0.312 | 0.029 | 0.450 | 0.139 | 0.311 |
+| cells (the other 60 cells, the slice's wiring to VDDA) | 0.001 | 0.002 | 0.000 | 0.002 | 0.001 | 0.002 |
+| SF1 drains | 0.019 | 0.041 | 0.020 | 0.044 | 0.019 | 0.041 |
+| gate wells | 0.008 | 0.003 | 0.007 | 0.003 | 0.008 | 0.003 |
+| replica and bias | 0.001 | 0.004 | 0.000 | 0.004 | 0.001 | 0.004 |
+| bus sources and their gate line | 0.002 | 0.210 | 0.015 | 0.317 | 0.003 | 0.210 |
+| OTA | 0.000 | 0.040 | 0.000 | 0.047 | 0.001 | 0.040 |
+| trim network | 0.000 | 0.045 | 0.001 | 0.064 | 0.000 | 0.045 |
+| write shifters | 0.190 | 0.001 | 0.049 | 0.001 | 0.170 | 0.001 |
+| select shifters | 0.001 | 0.007 | 0.001 | 0.003 | 0.001 | 0.007 |
+| sum of the nine | 0.165 | 0.311 | 0.025 | 0.447 | 0.140 | 0.311 |
+| all less the sum | 0.001 | 0.000 | 0.005 | 0.003 | 0.001 | 0.000 |
+| none (the bench's floor) | 0.002 | 0.001 | 0.009 | 0.001 | 0.001 | 0.003 |
 
-The bus sources and their gate line are over half of the error, and the error is odd about
-VIN = VREF: the two SF2s carry currents apart at the range ends, so the bus sources' common ripple
-reaches the two buses unequally (design review R22); that circuit fix is not made yet. The
-review's own split had missed the all-groups run by 0.13 to 0.16 mV at two cells. Two mechanisms
-each give such a miss here, and which one the review had is not known: a gate line split across
-groups (the VBPR copy to the OTA bias line in one group, the VBPR diode in another rides that pmos's
-gate against its source: a 0.34 to 0.42 mV miss, closed to 0.006 mV once every pmos on a gate line
-sits in that line's group), and the no-ripple floor counted once a group in the sum (0.49 mV at
-cell 0).
+The read term is the larger at the worst cell, and two thirds of it are the bus sources and their
+gate line: the two SF2s carry currents apart at the range ends, so the bus sources' common ripple
+reaches the two buses unequally (design review R22); that circuit fix is not made yet. The write
+term of the 1.6 V cells is the write-enable shifters', whose high level is VDDA at the instant the
+cell closes. A gate line and every pmos it drives share a group, and each share is its run less the
+no-ripple run: an earlier split at ff that broke both rules missed the all-groups run by up to 0.49
+mV (doc/failures.md).
 
 ### Crossings (make crossings, outside CI)
 
@@ -204,7 +205,7 @@ signed off (SIGNOFF OPEN means that everything that failed is on signoff/pending
 | the cell model's long records (outside CI) | `make model-mismatch`, `model-linearity`, `model-sine`, `model-trim` |
 | the datasheet's curves (outside CI, about 25 CPU-minutes) | `make datasheet-plots` |
 | crossings: each block's shortest bench at four corners outside the specification's five (outside CI) | `make crossings` |
-| supply paths: the supply ripple on one VDDA group at a time, at ff (outside CI, about 67 CPU-minutes) | `make supply-paths` |
+| supply paths: the supply ripple on one VDDA group at a time, at fs (outside CI, about 210 CPU-minutes) | `make supply-paths` |
 
 CI runs `.ci/run`, which installs the Python packages of requirements.txt, builds the Icarus image
 of the sequencer and runs `make test`.
@@ -350,13 +351,10 @@ trim. It costs about 2.2 CPU-minutes a corner. In dev runs on the extracted slic
 (tt), 0.044 (ss), 0.0099 (ff), 0.0406 (sf) and 0.0511 % FS (fs) against 0.1.
 
 The model's supply coupling is the small-signal path alone at VIN = VREF, about 1e-4 (that is,
-5 uV for the supply row's 50 mV). The supply bench measures 0.25 to 0.47 mV in the transient over
-the five corners (dev runs of this landing), fifty to a hundred times more, but only at its fixed
-delays from write to read: at fs the row fails where a cell is read half a ripple period after its
-write, a delay that the bench does not run. The error at the bench's delays is a read-chain term,
-odd about VREF and about zero at 2.1 V, over half of it the bus sources' ripple reaching the two
-buses unequally (Supply paths, above), so the model measured at VREF misses it (design review R23,
-open).
+5 uV for the supply row's 50 mV). The supply bench measures 0.26 to 0.48 mV in the transient over
+the five corners at the worst phases of write and read (dev runs), fifty to a hundred times more:
+it is odd about VREF and about zero at 2.1 V, a read-chain term and a write-enable term (Supply
+paths, above), so the model measured at VREF misses it (design review R23, open).
 
 Make targets outside CI use the model; each needs a model bench run
 (`signoff sim signoff/illstore.toml model --corner tt`, or PARAMS=FILE) and the mismatch table:

@@ -106,8 +106,9 @@ The figures below come from one run of `.ci/run` on a clean clone (commit c9c2c9
 HOME), which ended SIGNOFF OPEN for illstore, every failing item on signoff/pending, with the three
 planted faults caught, and SIGNOFF PASS for the slice. The table is generated from that run's
 spec/values.csv by doc/spec_table.py and pasted here; each row is named as in the limits, and the
-worst figure over every corner and sample is judged. The margin of the supply_error row is written
-by hand in place of the generated 7%, which holds only at the supply bench's fixed delays.
+worst figure over every corner and sample is judged. The margin cell of the supply_error row is
+written by hand: the run's figures come from the supply bench before it took the worst phases of
+write and read, and the restated bench's dev runs stand beside them.
 
 Corners: tt (3.3 V, 27 C), ss (3.0 V, -40 C), ff (3.6 V, 125 C), sf (3.0 V, 125 C), fs (3.0 V,
 -40 C), with VDDD at 1.2, 1.08, 1.32, 1.08 and 1.08 V. The margin is the worst figure's distance
@@ -122,7 +123,7 @@ named corner.
 |---|---|---|---|---|---|---|---|---|---|
 | inl (% FS) | <= 0.4 | 0.1644 | 0.136 | 0.2094 | 0.1981 | 0.0755 | 0.2094 | 48% | slice extracted; level shifters, kit buffers, the other 60 followers, bias, readout schematic |
 | noise (uV rms) | <= 300 | 209.9 | 176.4 | 256.8 | 228.4 | 200.1 | 256.8 | 14% | slice extracted; the other 60 followers, bias, readout schematic |
-| supply_error (mV) | <= 0.5 | 0.2778 | 0.3592 | 0.248 | 0.3002 | 0.4666 | 0.4666 | **fails at fs** where a cell is read half a ripple period after its write; these figures hold only for the bench's fixed delays | slice extracted; level shifters, kit buffers, the other 60 followers, bias, readout schematic |
+| supply_error (mV) | <= 0.5 | 0.2778 | 0.3592 | 0.248 | 0.3002 | 0.4666 | 0.4666 | these figures are the old bench's fixed delays; at the worst phases of write and read 0.362, 0.376, 0.263, 0.294 and 0.482 (dev runs), 4% | slice extracted; level shifters, kit buffers, the other 60 followers, bias, readout schematic |
 | settle (% FS) | <= 0.05 | 0.0001037 | 4.991e-05 | 0.0005405 | 0.005339 | 5.571e-05 | 0.005339 | 89% | readout schematic, no slice |
 | droop (mV) | <= 1 | 0.4023 | 0.3805 | 0.4946 | 0.4234 | 0.4767 | 0.4946 | 51% | slice extracted; the other 60 followers, bias, readout schematic |
 | bandwidth (MHz) | >= 40 | 78.15 | 53.19 | 91.66 | 53.02 | 70.43 | 53.02 | 33% | slice extracted; the other 60 followers, bias, readout schematic |
@@ -166,12 +167,12 @@ the slice's.
 
 The rows that are missed stand in signoff/pending with these reasons:
 
-- **supply_error_mismatch.** 0.522 mV at fs in one sample of ten (0.431 to 0.522 mV). The supply
-  row itself fails at fs where a cell is read half a ripple period after its write; its figures
-  above (0.248 to 0.467 mV) hold only for the supply bench's fixed delays from write to read, and
-  no bench runs that delay yet, so the row is not on signoff/pending. The error at the bench's
-  delays is a read-chain term, over half of it the bus sources' ripple reaching the two buses unequally (README, Supply
-  paths), whose circuit fix is not made yet.
+- **supply_error_mismatch.** 0.522 mV at fs in one sample of ten (0.431 to 0.522 mV) in the CI
+  run; with the write and read phases taken at their worst, 0.489 to 0.564 mV, eight of ten over
+  (the restated bench, dev run). The supply row itself is met at the worst phases, 0.263 to 0.482
+  mV over the corners (dev runs). The larger term is a read-chain term, two thirds of it the bus
+  sources' ripple reaching the two buses unequally (README, Supply paths), whose circuit fix is
+  not made yet.
 - **held_sine_error (design review R14, R26).** The sf1_track bench now drives the write enables
   through the shifters from kit buffers: 1.35 to 11.3 mV on the transmission gate. The gate's
   on-resistance differs at the two hold levels, an even-order error which no single delay absorbs.

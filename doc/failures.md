@@ -382,6 +382,37 @@ entry says extracted (the drawn slice, from Magic through signoff).
   solved all of them but moved the one-half figure at sf by 0.05 mV. Kept: the seeds, 10 Tohm, and
   a sweep that stops at the drawn 2.6 um. Cause not found.
 
+- **The supply bench read each cell at one delay after its write** (supply and supply_mismatch,
+  design review R37). Each cell was read once a segment, and the second rippled segment moved the
+  write and the read phase together, so the term frozen at the write and the term at the reading
+  were only ever seen at one relative phase; 0.62 mV at fs had been expected where a read falls half
+  a ripple period after the write. Fix: from the second segment each cell is read twice, half a
+  period apart (slots 0, 1, 2, 3, 1, 0, 3, 2), so the mean of the two readings is the write term
+  and half their difference the read term, each at two phases 90 degrees apart; the figure is the
+  sum of the two amplitudes, the worst over any write and read phase. The first segment now only
+  writes. Checks at fs, landed circuit (dev runs, input-referred mV):
+
+  | run | cell 0, 1.6 V | cell 2, 2.6 V | cell 3, 1.6 V |
+  |---|---|---|---|
+  | landed bench, both rippled readings | +0.428, -0.079 | -0.466, +0.102 | -0.352, -0.016 |
+  | every read slot 750 ns later, 4.25 us segments | +0.259, +0.358 | -0.087, -0.433 | -0.164, -0.422 |
+  | the two terms from the restated bench, predicting the row above | +0.254, +0.348 | -0.106, -0.419 | -0.159, -0.419 |
+  | restated bench: write term, read term | 0.169, 0.312 | 0.031, 0.451 | 0.140, 0.311 |
+  | the same with 25 mV of ripple | 0.083, 0.156 | 0.016, 0.225 | 0.069, 0.155 |
+  | the same with no ripple (the floor) | 0.003, 0.001 | 0.010, 0.001 | 0.001, 0.002 |
+
+  Three schedules agree with the two-term model within 0.02 mV, and the error halves with the
+  ripple. The half-period delay gives 0.442 mV at cell 2, not 0.62; the worst over all phases is
+  0.482 mV (fs), so the supply row is met at every corner (0.362 tt, 0.376 ss, 0.263 ff, 0.294 sf).
+  Two limits of the method: a shift of every reading under ripple, the same at any phase, is not
+  told apart from the write term (about 0.02 mV at fs, from write phases 72, 162 and 252 degrees);
+  and the first rippled segment's write term differs by up to 0.035 mV from one a whole segment
+  later, which is the same shift seen at another phase, not the ripple's onset (a run with the
+  ripple started 2 us earlier gave the restated figures to 0.003 mV). The mismatch bench, restated
+  the same way, misses in eight samples of ten (0.489 to 0.564 mV), where it read 0.431 to 0.522.
+  The restated supply bench costs 30% more iterations than the landed one (89,485 against 68,768
+  at fs).
+
 ## Level shifters and sequencer
 
 - **Select decode could glitch** (design review R17): CSEL and RSEL were decoded from a
