@@ -33,7 +33,7 @@ XFOLLOWR VREF VBN VSSA VDDA VDDA BUSR VDDA VSSA follower
 XBUSLOADS BUSS VSSA cparasitic c=6.7p
 XBUSLOADR BUSR VSSA cparasitic c=6.7p
 
-XNETWORK BUSS BUSR VIRTUALS VIRTUALR LOADP LOADN CMS VCMREF G0 G1 G2 G3 G0B G1B G2B G3B VREF VBPR VDDA VSSA readout_network
+XNETWORK BUSS BUSR VIRTUALS VIRTUALR LOADP LOADN CMS VCMREF G0 G1 G2 G3 G0B G1B G2B G3B VREF VBPR VBNR VDDA VSSA readout_network
 XAMPLIFIER VIRTUALS VIRTUALR AMPP AMPN CMS VCMREF VBNR VDDA VSSA ota
 
 * SAR INPUT

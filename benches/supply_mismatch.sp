@@ -77,7 +77,9 @@ XPATH vin vref ibias we0 we1 we2 we3 web0 web1 web2 web3 rsel csel0 csel1 csel2 
 .control
 set num_threads=1
 save v(voutp) v(voutn)
-tran 1n 8.73u 0 20n uic
+* A 10 ns maximum step: with 20 ns, one sample stopped on 'timestep too small' at node ibias on a
+* select edge, with the cascoded bus sources (dev run)
+tran 1n 8.73u 0 10n uic
 rusage totiter traniter tranpoints trantime
 let vdiff = v(voutp) - v(voutn)
 

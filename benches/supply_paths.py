@@ -109,8 +109,8 @@ def bias_group(words):
 
 def network_group(words):
     device = mos(words)
-    if device and device[4] == "sg13_hv_pmos" and device[0] in ("BUSS", "BUSR") and device[1] == "VBPR":
-        return "VDDABUS"                         # a bus source
+    if device and device[4] == "sg13_hv_pmos" and device[1] in ("VBPR", "VBPC"):
+        return "VDDABUS"                         # a bus source, its cascode or the cascode's bias diode
     return "VDDA"                                # the trim network: switches, dummies, decoder
 
 
@@ -130,7 +130,7 @@ def split_cells(netlist):
         parts += out + [""]
         counts[name] = found
     expected = {"slice_split": {"VDDASF1": 8, "VDDAWELLS": 8}, "bias_split": {"VDDABUS": 2},
-                "readout_network_split": {"VDDABUS": 2}}
+                "readout_network_split": {"VDDABUS": 5}}
     for name, wanted in expected.items():
         for pin, number in wanted.items():
             if counts[name].get(pin, 0) != number:

@@ -12,9 +12,10 @@ supply paths: the supply bench with VDDA split into nine groups, the ripple on o
 * 0 none, 1 cells: the other 60 cells on the buses and the drawn slice's wiring capacitance to VDDA
 * (buses, hold nodes, lines), 2 SF1 drains of the slice's eight followers, 3 the wells of its eight
 * gate pmos, 4 replica and bias: the slice's and the load's replicas, the bias block's array line
-* (every pmos on VBP) and the IBIAS pin's source, 5 bus sources with their gate line (every pmos on
-* VBPR: the bias block's diode and its VBNR copy), 6 OTA, 7 trim network: tap and dummy switches,
-* the code decoder and the static trim lines, 8 write-enable shifters, 9 select shifters, 10 all.
+* (every pmos on VBP) and the IBIAS pin's source, 5 bus sources with their cascodes and gate lines
+* (every pmos on VBPR or VBPC: the bias block's diode and its VBNR copy, the cascodes' bias diode),
+* 6 OTA, 7 trim network: tap and dummy switches, the code decoder and the static trim lines, 8
+* write-enable shifters, 9 select shifters, 10 all.
 * A gate line and every pmos it drives share a group, so no single-group run rides a pmos's gate
 * against its source.
 .param group=10
@@ -115,7 +116,7 @@ XLOADREPLICA vref vbp vbnload vddabias 0 replica
 XLOAD buss busr vbnload vddacells 0 busload
 XBIAS ibias vbp vbpr vbnr vddabias vddabus 0 bias_split
 * The trim lines are static at the middle code: G3 at VDDA, the rest at VSSA, as in the supply bench.
-XNETWORK buss busr virtuals virtualr voutp voutn cms vcmref 0 0 0 vddatrim vddatrim vddatrim vddatrim 0 vref vbpr vddatrim vddabus 0 readout_network_split
+XNETWORK buss busr virtuals virtualr voutp voutn cms vcmref 0 0 0 vddatrim vddatrim vddatrim vddatrim 0 vref vbpr vbnr vddatrim vddabus 0 readout_network_split
 XAMPLIFIER virtuals virtualr voutp voutn cms vcmref vbnr vddaota 0 ota
 XSARP voutp 0 cap_cmim w=51.6u l=51.6u
 XSARN voutn 0 cap_cmim w=51.6u l=51.6u

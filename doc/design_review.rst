@@ -209,14 +209,14 @@ missing, the row says so and the item is on the pending list.
        all, ff). The ripple error that remains is a read-chain term: the bus sources see the ripple
        on Vds and reach the two buses unequally through SF2s whose currents differ at the range ends.
      - high
-     - Bench part (this landing): the supply and supply mismatch benches write every cell before
-       their clean segment; the split by supply group is a make target outside CI (make
-       supply-paths). Circuit part (open): the bus sources' current held against VDDA.
+     - Bench part: the supply and supply mismatch benches write every cell before their clean
+       segment; the split by supply group is a make target outside CI (make supply-paths).
+       Circuit part: each bus source cascoded, with its cascode's gate from a local diode, so its
+       share of the read term at fs fell from 0.210 to 0.317 mV to 0.067 to 0.089 mV.
      - supply and supply_mismatch at every corner and sample (extracted slice); the split's table
        in the README. With a settled clean segment (every cell written first, 4.5 us after
-       power-up) the row is met at the worst phases of write and read (R37), 0.263 to 0.482 mV
-       (fs); the mismatch row is missed in eight samples of ten, up to 0.564 mV, and stays
-       pending until the circuit part lands.
+       power-up) the row is met at the worst phases of write and read (R37), 0.157 to 0.334 mV
+       (fs), and the mismatch row in ten samples of ten, 0.346 to 0.423 mV (dev runs).
    * - R23
      - The model's supply coupling and droop are measured at VIN = VREF, where the halves cancel.
      - medium
@@ -300,8 +300,8 @@ missing, the row says so and the item is on the pending list.
      - medium
      - R37: each cell read twice, half a ripple period apart, in two rippled segments 90 degrees
        apart; the write and read terms' amplitudes are added. R36 open.
-     - supply and supply_mismatch at every corner and sample: 0.482 mV at fs (cell 2: write term
-       0.031, read term 0.451).
+     - supply and supply_mismatch at every corner and sample: 0.482 mV at fs before the bus
+       sources were cascoded (cell 2: write term 0.031, read term 0.451), 0.334 mV after.
    * - R38
      - The slice configuration's bandwidth bench converged only by ngspice's transient fallback.
      - low

@@ -1,12 +1,23 @@
 .subckt readout BUSS BUSR VOUTP VOUTN G0 G1 G2 G3 G0B G1B G2B G3B VREF VBPR VBNR VDDA VSSA
-XNETWORK BUSS BUSR VIRTUALS VIRTUALR VOUTP VOUTN CMS VCMREF G0 G1 G2 G3 G0B G1B G2B G3B VREF VBPR VDDA VSSA readout_network
+XNETWORK BUSS BUSR VIRTUALS VIRTUALR VOUTP VOUTN CMS VCMREF G0 G1 G2 G3 G0B G1B G2B G3B VREF VBPR VBNR VDDA VSSA readout_network
 XAMPLIFIER VIRTUALS VIRTUALR VOUTP VOUTN CMS VCMREF VBNR VDDA VSSA ota
 .ends readout
 
-.subckt readout_network BUSS BUSR VIRTUALS VIRTUALR VOUTP VOUTN CMS VCMREF G0 G1 G2 G3 G0B G1B G2B G3B VREF VBPR VDDA VSSA
+.subckt readout_network BUSS BUSR VIRTUALS VIRTUALR VOUTP VOUTN CMS VCMREF G0 G1 G2 G3 G0B G1B G2B G3B VREF VBPR VBNR VDDA VSSA
 * BUS SOURCES
-XSOURCES BUSS VBPR VDDA VDDA sg13_hv_pmos w=480u l=1u ng=20     ; 200 uA, twenty VBPR fingers
-XSOURCER BUSR VBPR VDDA VDDA sg13_hv_pmos w=480u l=1u ng=20
+* Cascoded so that VDDA ripple across a source does not move its current: the two second followers
+* carry different currents at the range ends and so split a common bus current unequally.
+XSOURCES SOURCES VBPR VDDA VDDA sg13_hv_pmos w=480u l=1u ng=20    ; 200 uA, twenty VBPR fingers
+XCASCODES BUSS VBPC SOURCES VDDA sg13_hv_pmos w=960u l=0.5u ng=40 ; low Vdsat for the top of the range
+XSOURCER SOURCER VBPR VDDA VDDA sg13_hv_pmos w=480u l=1u ng=20
+XCASCODER BUSR VBPC SOURCER VDDA sg13_hv_pmos w=960u l=0.5u ng=40
+
+* CASCODE BIAS
+* One 10 uA unit of the OTA's line into a narrow diode. With VDDA 50 mV below the corner's and 2.6 V
+* in, each source sits 25 to 45 mV above its Vdsat and each cascode 48 mV or more, ss at 125 C the
+* least (operating points at the five corners, ss at 125 C and ff at 3.0 V).
+XCASCODEBIAS VBPC VBPC VDDA VDDA sg13_hv_pmos w=8u l=1u ng=1
+XCASCODESINK VBPC VBNR VSSA VSSA sg13_hv_nmos w=8u l=2u ng=1
 
 * INPUT RESISTORS
 * The dummy switch is 2.25 trim switches wide, so its resistance cancels in Rf/Rin at the middle code.

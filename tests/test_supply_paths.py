@@ -68,10 +68,11 @@ def test_shares_add_as_phasors_less_the_floor():
     assert row.split()[2:4] == ["0.200", "0.300"]      # input-referred over the gain of 2
 
 
-def test_the_bus_group_takes_the_bus_sources_alone():
+def test_the_bus_group_takes_sources_cascodes_and_their_bias_diode():
     lines = {
-        "XSOURCES BUSS VBPR VDDA VDDA sg13_hv_pmos w=480u l=1u ng=20": "VDDABUS",
-        "XSOURCER BUSR VBPR VDDA VDDA sg13_hv_pmos w=480u l=1u ng=20": "VDDABUS",
+        "XSOURCES SOURCES VBPR VDDA VDDA sg13_hv_pmos w=480u l=1u ng=20": "VDDABUS",
+        "XCASCODES BUSS VBPC SOURCES VDDA sg13_hv_pmos w=480u l=0.5u ng=20": "VDDABUS",
+        "XCASCODEBIAS VBPC VBPC VDDA VDDA sg13_hv_pmos w=4u l=1u ng=1": "VDDABUS",
         "XTAPS0 TAPS0 VIRTUALS ON0 OFF0 VDDA VSSA readout_switch": "VDDA",
         "XPA OFF A VDDA VDDA sg13_hv_pmos w=1u l=0.4u": "VDDA",
     }

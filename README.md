@@ -19,7 +19,7 @@ d_cosim (Icarus).
  CLKW CLKR TRIG START --> sequencer.sv --> WE[15:0] CSEL[15:0] RSEL[3:0] --> level shifters (1.2 V to VDDA)
                             |--> END, PTR[3:0]        GTRIM[3:0] --> level shifters --> trim switches
  IBIAS 10 uA --> bias --> replicas (VBP), bus sources and OTA (VBPR, VBNR)
- BUSS, BUSR --> readout: 200 uA bus sources, Rin 10 kohm with dummy switch, fully differential two-stage
+ BUSS, BUSR --> readout: 200 uA cascoded bus sources, Rin 10 kohm with dummy switch, fully differential two-stage
                 Miller OTA with CMFB to 1.50 V, Rf 18 to 27 kohm in 16 codes --> VOUTP / VOUTN (4 pF each)
 ```
 
@@ -52,8 +52,8 @@ rows from OpenROAD. The datasheet's table names the blocks row by row.
 | power while reading, CLKW running (mW) | <= 7.5 | 4.589: the macro's circuit 4.456, the sequencer 0.134 (flow's report at tt) | tt |
 | INL after trim (% FS) | <= 0.4 | 0.209 (0.076 to 0.209) | ff |
 | noise, sampled kT/C plus read path (uV rms, estimate) | <= 300 | 256.8 (176.4 to 256.8) | ff |
-| supply error, worst phases of write and read (mV) | <= 0.5 | 0.482 (0.263 to 0.482), the restated supply bench (dev runs after the CI run) | fs |
-| supply error, 10 mismatch samples, worst phases (mV) | <= 0.5 | **0.564** (0.489 to 0.564), the restated bench (dev run after the CI run) | fs |
+| supply error, worst phases of write and read (mV) | <= 0.5 | 0.334 (0.157 to 0.334), cascoded bus sources (dev runs after the CI run) | fs |
+| supply error, 10 mismatch samples, worst phases (mV) | <= 0.5 | 0.423 (0.346 to 0.423), cascoded bus sources (dev run after the CI run) | fs |
 | settle at 400 ns (% FS) | <= 0.05 | 0.0053 | sf |
 | droop, 125 C, read at equal input (mV) | <= 1.0 | 0.495 (0.381 to 0.495) | ff |
 | droop, 10 mismatch samples (mV) | <= 1.0 | 0.500 (0.489 to 0.500) | ff |
@@ -135,36 +135,37 @@ attempts 6 to 11); ci_time stays pending.
 ### Supply paths (make supply-paths, outside CI)
 
 The supply bench's ripple (50 mV at 1 MHz) on one VDDA group at a time, nine groups, at fs
-(sweeps/supply_paths.toml, benches/supply_paths.py; one dev run, about 210 CPU-minutes, extracted
-slice). Each cell's error splits into the term frozen when its write closes and the term at its
-reading, as in the supply bench; each figure is the amplitude of one term in mV, input-referred,
-after the run with no ripple at all is taken off. The groups' terms add as phasors, so the sum of
-the nine is summed component by component. Cells 0 to 3 hold 1.6, 2.1, 2.6 and 1.6 V; cell 1's
-terms are below 0.01 mV in every group and are left out.
+(sweeps/supply_paths.toml, benches/supply_paths.py; one dev run with the cascoded bus sources,
+about 210 CPU-minutes, extracted slice). Each cell's error splits into the term frozen when its
+write closes and the term at its reading, as in the supply bench; each figure is the amplitude of
+one term in mV, input-referred, after the run with no ripple at all is taken off. The groups' terms
+add as phasors, so the sum of the nine is summed component by component. Cells 0 to 3 hold 1.6,
+2.1, 2.6 and 1.6 V; cell 1's terms are below 0.01 mV in every group and are left out.
 
 | VDDA group rippled | cell 0 write | cell 0 read | cell 2 write | cell 2 read | cell 3 write | cell 3 read |
 |---|---|---|---|---|---|---|
-| all | 0.167 | 0.312 | 0.029 | 0.450 | 0.139 | 0.311 |
-| cells (the other 60 cells, the slice's wiring to VDDA) | 0.001 | 0.002 | 0.000 | 0.002 | 0.001 | 0.002 |
-| SF1 drains | 0.019 | 0.041 | 0.020 | 0.044 | 0.019 | 0.041 |
-| gate wells | 0.008 | 0.003 | 0.007 | 0.003 | 0.008 | 0.003 |
-| replica and bias | 0.001 | 0.004 | 0.000 | 0.004 | 0.001 | 0.004 |
-| bus sources and their gate line | 0.002 | 0.210 | 0.015 | 0.317 | 0.003 | 0.210 |
-| OTA | 0.000 | 0.040 | 0.000 | 0.047 | 0.001 | 0.040 |
-| trim network | 0.000 | 0.045 | 0.001 | 0.064 | 0.000 | 0.045 |
+| all | 0.163 | 0.169 | 0.026 | 0.225 | 0.141 | 0.169 |
+| cells (the other 60 cells, the slice's wiring to VDDA) | 0.001 | 0.003 | 0.001 | 0.002 | 0.001 | 0.003 |
+| SF1 drains | 0.019 | 0.041 | 0.019 | 0.046 | 0.019 | 0.041 |
+| gate wells | 0.008 | 0.003 | 0.007 | 0.005 | 0.008 | 0.003 |
+| replica and bias | 0.001 | 0.004 | 0.001 | 0.005 | 0.001 | 0.004 |
+| bus sources, their cascodes and gate lines | 0.000 | 0.067 | 0.002 | 0.089 | 0.001 | 0.067 |
+| OTA | 0.001 | 0.041 | 0.001 | 0.048 | 0.000 | 0.041 |
+| trim network | 0.000 | 0.048 | 0.001 | 0.069 | 0.000 | 0.048 |
 | write shifters | 0.190 | 0.001 | 0.049 | 0.001 | 0.170 | 0.001 |
-| select shifters | 0.001 | 0.007 | 0.001 | 0.003 | 0.001 | 0.007 |
-| sum of the nine | 0.165 | 0.311 | 0.025 | 0.447 | 0.140 | 0.311 |
-| all less the sum | 0.001 | 0.000 | 0.005 | 0.003 | 0.001 | 0.000 |
-| none (the bench's floor) | 0.002 | 0.001 | 0.009 | 0.001 | 0.001 | 0.003 |
+| select shifters | 0.001 | 0.007 | 0.001 | 0.002 | 0.001 | 0.007 |
+| sum of the nine | 0.163 | 0.169 | 0.024 | 0.230 | 0.141 | 0.169 |
+| all less the sum | 0.000 | 0.000 | 0.006 | 0.004 | 0.000 | 0.000 |
+| none (the bench's floor) | 0.002 | 0.001 | 0.009 | 0.002 | 0.001 | 0.003 |
 
-The read term is the larger at the worst cell, and two thirds of it are the bus sources and their
-gate line: the two SF2s carry currents apart at the range ends, so the bus sources' common ripple
-reaches the two buses unequally (design review R22); that circuit fix is not made yet. The write
-term of the 1.6 V cells is the write-enable shifters', whose high level is VDDA at the instant the
-cell closes. A gate line and every pmos it drives share a group, and each share is its run less the
-no-ripple run: an earlier split at ff that broke both rules missed the all-groups run by up to 0.49
-mV (doc/failures.md).
+The read term is odd about VIN = VREF: the two SF2s carry currents apart at the range ends, so
+any common current on the buses reaches the two Rin unequally. Before the bus sources were
+cascoded they gave 0.210 to 0.317 mV of it, two thirds (doc/failures.md); the rest is now shared
+by the bus sources, the trim network's static lines, the OTA and the SF1 drains. The write term of
+the 1.6 V cells is the write-enable shifters', whose high level is VDDA at the instant the cell
+closes, and is now as large as the read term. A gate line and every pmos it drives share a group,
+and each share is its run less the no-ripple run: an earlier split at ff that broke both rules
+missed the all-groups run by up to 0.49 mV (doc/failures.md).
 
 ### Crossings (make crossings, outside CI)
 
@@ -237,8 +238,11 @@ slice; the Results table above holds this landing's figures, each with its run.
 
 - **Headroom.** At fs, -40 C, 3.0 V and VIN 2.6 V the bus sits at 2.63 V by the table (SF2 at a
   pessimistic 216 uA) and 2.51 V in a DC run, inside the plan's VDDA - 0.3 V = 2.7 V. At sf and
-  VIN 1.6 V the in-cell sink keeps 0.83 V across it against a Vdsat of 0.31 V. The readout's bench
-  runs show 0.47 V across the 200 uA bus source at ss with a 2.6 V hold. The line holds.
+  VIN 1.6 V the in-cell sink keeps 0.83 V across it against a Vdsat of 0.31 V. The cascoded bus
+  source needs two saturation voltages under the bus: with VDDA 50 mV below the corner's and a
+  2.6 V hold, the source sits 25 to 45 mV and the cascode 48 mV or more above its Vdsat, the least
+  at ss and 125 C (operating points of the readout at the five corners, ss at 125 C and ff at
+  3.0 V). The line holds, with little to spare at the hot slow corner.
 - **SF1 body effect.** A least-squares line over 1.6 to 2.6 V leaves 2.2 (ss) to 2.9 mV (sf) at
   SF1's source, close to the plan's 2.5 mV. Through the whole follower into the bus the residue is
   0.85 to 1.9 mV input-referred, because SF2's current swing partly cancels SF1's curvature. The
@@ -280,9 +284,16 @@ slice; the Results table above holds this landing's figures, each with its run.
 - **Replica.** One VBP unit feeds a copy of SF1 (gate at VREF) and of the sink; an nmos follower
   shifts its control node down to VBN. The in-cell sink carries 1.997 to 2.004 uA at all five
   corners, 4 uA a replica in all.
-- **Readout.** OTA 503 to 544 uA, bias 42 uA. The output common mode is 16 to 30 mV above 1.50 V
-  because the common-mode amplifier's degeneration limits its gain. The idle OTA input reaches
-  3.03 V at ff, 3.6 V, and the first select after idle settles inside the limit (review S6).
+- **Readout.** OTA 503 to 544 uA, bias 42 uA, the bus sources' cascode bias 10 uA. The output
+  common mode is 16 to 30 mV above 1.50 V because the common-mode amplifier's degeneration limits
+  its gain. The idle OTA input reaches 3.03 V at ff, 3.6 V, and the first select after idle
+  settles inside the limit (review S6).
+- **Bus sources (cascoded).** The two SF2s carry currents apart at the range ends, so any common
+  current on the buses reaches Rin unequally and turns into a differential output. Uncascoded,
+  the sources let VDDA ripple through their gate line's lag and their own output conductance,
+  two thirds of the supply error's read term at fs. Each 200 uA source (480/1 um) now has a
+  960/0.5 um cascode whose gate comes from an 8/1 um diode on one 10 uA unit of the OTA's line;
+  the read term at fs fell from 0.45 to 0.22 mV (doc/failures.md).
 - **Level shifters.** Every output turns off in about 1.7 ns and on after an RC delay. The select
   and trim shifters' rppd is 80 um long (about 42 kohm), so a select rises more than 5 ns after the
   last one fell; the write-enable shifters' is 28 um (about 15 kohm), so the next cell opens 2.2 to
@@ -351,8 +362,8 @@ trim. It costs about 2.2 CPU-minutes a corner. In dev runs on the extracted slic
 (tt), 0.044 (ss), 0.0099 (ff), 0.0406 (sf) and 0.0511 % FS (fs) against 0.1.
 
 The model's supply coupling is the small-signal path alone at VIN = VREF, about 1e-4 (that is,
-5 uV for the supply row's 50 mV). The supply bench measures 0.26 to 0.48 mV in the transient over
-the five corners at the worst phases of write and read (dev runs), fifty to a hundred times more:
+5 uV for the supply row's 50 mV). The supply bench measures 0.16 to 0.33 mV in the transient over
+the five corners at the worst phases of write and read (dev runs), thirty to seventy times more:
 it is odd about VREF and about zero at 2.1 V, a read-chain term and a write-enable term (Supply
 paths, above), so the model measured at VREF misses it (design review R23, open).
 

@@ -23,14 +23,16 @@ ngspice through d_cosim.
  CLKW CLKR TRIG START --> sequencer.sv --> WE[15:0] CSEL[15:0] RSEL[3:0] --> level shifters (1.2 V to VDDA)
                             |--> END, PTR[3:0]        GTRIM[3:0] --> level shifters --> trim switches
  IBIAS 10 uA --> bias mirror --> replicas, bus sources, OTA
- BUSS, BUSR --> readout: 200 uA bus sources, Rin 10 kohm with dummy switch, fully differential two-stage
+ BUSS, BUSR --> readout: 200 uA cascoded bus sources, Rin 10 kohm with dummy switch, fully differential two-stage
                 Miller OTA with CMFB to 1.50 V, Rf 18 to 27 kohm in 16 codes --> VOUTP / VOUTN (SAR, 4 pF each)
 ```
 
 A cell conducts onto the buses only when its row (RSEL) and column (CSEL) are both selected, and
 no switch sits in the readout's signal path. The readout turns the two follower outputs into
 currents through Rin and back into a differential voltage through Rf, so the gain is Rf/Rin and
-the switch resistance of the trim legs cancels against the dummy switch in series with Rin.
+the switch resistance of the trim legs cancels against the dummy switch in series with Rin. The
+bus sources are cascoded, so ripple on VDDA does not move the bus current, which the two followers'
+unequal currents at the range ends would otherwise turn into a differential error.
 
 The drawn part is one slice, which holds four cells of one channel and their replica with the
 signal and reference halves interleaved. Its picture below is made by make layout-plot.
@@ -107,8 +109,9 @@ HOME), which ended SIGNOFF OPEN for illstore, every failing item on signoff/pend
 planted faults caught, and SIGNOFF PASS for the slice. The table is generated from that run's
 spec/values.csv by doc/spec_table.py and pasted here; each row is named as in the limits, and the
 worst figure over every corner and sample is judged. The margin cell of the supply_error row is
-written by hand: the run's figures come from the supply bench before it took the worst phases of
-write and read, and the restated bench's dev runs stand beside them.
+written by hand, and so is that of supply_error_mismatch: the run's figures come from the supply
+benches before they took the worst phases of write and read and before the bus sources were
+cascoded, and the dev runs of both changes stand beside them.
 
 Corners: tt (3.3 V, 27 C), ss (3.0 V, -40 C), ff (3.6 V, 125 C), sf (3.0 V, 125 C), fs (3.0 V,
 -40 C), with VDDD at 1.2, 1.08, 1.32, 1.08 and 1.08 V. The margin is the worst figure's distance
@@ -123,7 +126,7 @@ named corner.
 |---|---|---|---|---|---|---|---|---|---|
 | inl (% FS) | <= 0.4 | 0.1644 | 0.136 | 0.2094 | 0.1981 | 0.0755 | 0.2094 | 48% | slice extracted; level shifters, kit buffers, the other 60 followers, bias, readout schematic |
 | noise (uV rms) | <= 300 | 209.9 | 176.4 | 256.8 | 228.4 | 200.1 | 256.8 | 14% | slice extracted; the other 60 followers, bias, readout schematic |
-| supply_error (mV) | <= 0.5 | 0.2778 | 0.3592 | 0.248 | 0.3002 | 0.4666 | 0.4666 | these figures are the old bench's fixed delays; at the worst phases of write and read 0.362, 0.376, 0.263, 0.294 and 0.482 (dev runs), 4% | slice extracted; level shifters, kit buffers, the other 60 followers, bias, readout schematic |
+| supply_error (mV) | <= 0.5 | 0.2778 | 0.3592 | 0.248 | 0.3002 | 0.4666 | 0.4666 | these figures are the old bench's fixed delays and uncascoded bus sources; at the worst phases of write and read with the cascoded sources 0.244, 0.269, 0.157, 0.200 and 0.334 (dev runs), 33% | slice extracted; level shifters, kit buffers, the other 60 followers, bias, readout schematic |
 | settle (% FS) | <= 0.05 | 0.0001037 | 4.991e-05 | 0.0005405 | 0.005339 | 5.571e-05 | 0.005339 | 89% | readout schematic, no slice |
 | droop (mV) | <= 1 | 0.4023 | 0.3805 | 0.4946 | 0.4234 | 0.4767 | 0.4946 | 51% | slice extracted; the other 60 followers, bias, readout schematic |
 | bandwidth (MHz) | >= 40 | 78.15 | 53.19 | 91.66 | 53.02 | 70.43 | 53.02 | 33% | slice extracted; the other 60 followers, bias, readout schematic |
@@ -149,7 +152,7 @@ named corner.
 | write_nonoverlap (ns) | >= 1 | 2.933 | 2.72 | 2.769 | 3.366 | 2.247 | 2.247 | 125% | level shifters, kit buffers schematic |
 | write_nonoverlap_max (ns) | <= 5 | 2.941 | 2.735 | 2.772 | 3.374 | 2.26 | 3.374 | 33% | level shifters, kit buffers schematic |
 | droop_mismatch (mV) | <= 1 |  |  | 0.5002 |  |  | 0.5002 | 50% | slice extracted; the other 60 followers, bias, readout schematic |
-| supply_error_mismatch (mV) | <= 0.5 |  |  |  |  | 0.5219 | 0.5219 | **missed**, 1.04 x the limit | slice extracted; level shifters, kit buffers, the other 60 followers, bias, readout schematic |
+| supply_error_mismatch (mV) | <= 0.5 |  |  |  |  | 0.5219 | 0.5219 | missed in this run; 0.346 to 0.423 with the cascoded bus sources at the worst phases (dev run), 15% | slice extracted; level shifters, kit buffers, the other 60 followers, bias, readout schematic |
 | select_gap (ns) | >= 5 | 7.604 | 8.525 | 6.416 | 8.329 | 6.57 | 6.416 | 28% | level shifters, kit buffers schematic |
 | replica_phase_margin (deg) | >= 45 | 61.84 | 63.87 | 59.75 | 64.67 | 58.9 | 58.9 | 31% | slice extracted; bias, other replicas, readout schematic |
 | switch_stress (V) | <= 3.3 |  | 3.225 | 3.913 |  |  | 3.913 | **missed**, 1.19 x the limit | track switch, its hold capacitor and follower, bias, replica, level shifter, kit buffer schematic; no slice |
@@ -167,12 +170,6 @@ the slice's.
 
 The rows that are missed stand in signoff/pending with these reasons:
 
-- **supply_error_mismatch.** 0.522 mV at fs in one sample of ten (0.431 to 0.522 mV) in the CI
-  run; with the write and read phases taken at their worst, 0.489 to 0.564 mV, eight of ten over
-  (the restated bench, dev run). The supply row itself is met at the worst phases, 0.263 to 0.482
-  mV over the corners (dev runs). The larger term is a read-chain term, two thirds of it the bus
-  sources' ripple reaching the two buses unequally (README, Supply paths), whose circuit fix is
-  not made yet.
 - **held_sine_error (design review R14, R26).** The sf1_track bench now drives the write enables
   through the shifters from kit buffers: 1.35 to 11.3 mV on the transmission gate. The gate's
   on-resistance differs at the two hold levels, an even-order error which no single delay absorbs.

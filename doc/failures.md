@@ -210,6 +210,66 @@ entry says extracted (the drawn slice, from Magic through signoff).
 - **Idle output common mode 57 mV high**: the tail's current rose with the input common mode. Fix:
   the VBNR family made 2 um long. The output common mode is still 16 to 30 mV above 1.50 V.
 
+- **Supply error: the bus sources' current moved with VDDA** (supply and supply_mismatch with the
+  write and read phases taken at their worst; attempt 4 on supply_error_mismatch, which missed in
+  eight samples of ten, up to 0.564 mV at fs). make supply-paths at fs put two thirds of the read
+  term in the bus sources and their gate line (mV input-referred, amplitudes of each term; cell 1
+  below 0.01 mV; landed circuit, dev run):
+
+  | VDDA group rippled | cell 0 write | cell 0 read | cell 2 write | cell 2 read | cell 3 write | cell 3 read |
+  |---|---|---|---|---|---|---|
+  | all | 0.167 | 0.312 | 0.029 | 0.450 | 0.139 | 0.311 |
+  | cells | 0.001 | 0.002 | 0.000 | 0.002 | 0.001 | 0.002 |
+  | SF1 drains | 0.019 | 0.041 | 0.020 | 0.044 | 0.019 | 0.041 |
+  | gate wells | 0.008 | 0.003 | 0.007 | 0.003 | 0.008 | 0.003 |
+  | replica and bias | 0.001 | 0.004 | 0.000 | 0.004 | 0.001 | 0.004 |
+  | bus sources and their gate line | 0.002 | 0.210 | 0.015 | 0.317 | 0.003 | 0.210 |
+  | OTA | 0.000 | 0.040 | 0.000 | 0.047 | 0.001 | 0.040 |
+  | trim network | 0.000 | 0.045 | 0.001 | 0.064 | 0.000 | 0.045 |
+  | write shifters | 0.190 | 0.001 | 0.049 | 0.001 | 0.170 | 0.001 |
+  | select shifters | 0.001 | 0.007 | 0.001 | 0.003 | 0.001 | 0.007 |
+  | sum of the nine | 0.165 | 0.311 | 0.025 | 0.447 | 0.140 | 0.311 |
+
+  An .ac of the read state at fs (a cell pair on DC holds of 2.6 and 2.1 V through the readout at
+  code 8, 1 MHz from VDDA, differential output per volt) split the bus sources' share further:
+
+  | VDDA rippled on | output per volt |
+  |---|---|
+  | the bus sources' sources and wells alone | 0.702 |
+  | their gate line's diode alone | 0.695, nearly opposite |
+  | both: the bus sources' share | 0.0101 |
+  | the OTA | 0.0016 |
+  | the rest (trim network, followers, replica, bias) | 0.0026 |
+  | all | 0.0142 |
+
+  Of the sources' current ripple, about 1.1 uA is the gate line falling behind VDDA (VBPR follows
+  it at 0.9955, 0.46 degrees late: the copy's output conductance and the line's capacitance to
+  ground against the diode's 0.12 mS) times the sources' 2.39 mS, and about 0.26 uA their own output
+  conductance (5.1 uS) times the ripple. Attempts, .ac at fs, output per volt at 1.6 and 2.6 V:
+
+  | change | 1.6 V | 2.6 V |
+  |---|---|---|
+  | landed | 0.0100 | 0.0142 |
+  | gate line following VDDA exactly (a controlled source, analysis only) | 0.0044 | 0.0081 |
+  | sources 2 um long, twice as wide, gate line unchanged | 0.0160 | 0.0207 |
+  | sources 4 um long, four times as wide | 0.0152 | 0.0201 |
+  | gate line at four times the current, its nmos copy cascoded (cascode gate on an ideal 1.6 V) | 0.0061 | 0.0094 |
+  | sources cascoded, the cascode's gate an ideal VDDA less 1.1 V | 0.0046 | 0.0064 |
+  | both | 0.0041 | 0.0055 |
+  | sources cascoded, 960 um cascode, its gate from a local 8 um diode on a 10 uA unit (taken) | 0.0052 | 0.0069 |
+
+  Longer sources made it worse: their gate line, not scaled with them, then follows VDDA less well.
+  A 480 um cascode left the cascode 36 mV into triode at ss, 125 C, VDDA 2.95 V and 2.6 V in; at
+  960 um with the 8 um diode it keeps 48 mV above its Vdsat there and the source 25 mV. The supply
+  bench went from 0.362, 0.376, 0.263, 0.294 and 0.482 mV to 0.244, 0.269, 0.157, 0.200 and 0.334
+  mV (tt, ss, ff, sf, fs; dev runs, extracted slice), and the mismatch row from 0.489 to 0.564 mV to
+  0.346 to 0.423 mV; the bus sources' share of the read term fell from 0.210 to 0.317 mV to 0.067 to
+  0.089 mV (make supply-paths at fs, README). With a 20 ns maximum step one mismatch sample then
+  stopped on 'timestep too small' at node ibias on a select edge (5.56 us); the bench runs at a 10
+  ns step, which gave that sample 0.3645 mV, as did the sparse solver in place of KLU (0.3646 mV)
+  and 1 pF on the IBIAS pin (0.3647 mV). The gate-line fix was not taken: it adds 30 uA and a
+  cascode bias for a further 14% at fs.
+
 ## Benches
 
 - **Whole-macro and slice decks took 17 minutes or more**: 120 deselected followers, each its own
