@@ -216,7 +216,8 @@ missing, the row says so and the item is on the pending list.
      - supply and supply_mismatch at every corner and sample (extracted slice); the split's table
        in the README. With a settled clean segment (every cell written first, 4.5 us after
        power-up) the row is met at the worst phases of write and read (R37), 0.157 to 0.334 mV
-       (fs), and the mismatch row in ten samples of ten, 0.346 to 0.423 mV (dev runs).
+       (fs), and the mismatch row in ten samples of ten, 0.346 to 0.423 mV (clean-clone CI run
+       of 32b9a49).
    * - R23
      - The model's supply coupling and droop are measured at VIN = VREF, where the halves cancel.
      - medium

@@ -25,19 +25,16 @@ d_cosim (Icarus).
 
 ## Results
 
-Figures below come from a run of `.ci/run` on a clean clone of this landing (commit c9c2c9e,
-8 cores, HOME empty), read from the run's spec/values.csv and each bench's log in
-build/signoff/illstore/spec. The later commits change documents, and the switch table's script
-(outside CI, same figures). The run ended SIGNOFF OPEN
-for illstore, every failing item on signoff/pending, with the three planted faults caught
-(1,133 s), and `signoff run signoff/slice.toml` at SIGNOFF PASS with no transient-fallback note;
-it took **6,534 s (108 min) of wall time and 696.4 CPU-minutes**. The budget is 40 minutes and 200
-CPU-minutes (pending ci_time). The pattern decks, unchanged, ran in the same 109,369 iterations at
-tt as in the last two landings' CI runs and took 3,088 to 3,650 s of analysis a corner, against
-3,597 to 4,248 s in the last landing's run and 1,653 to 1,983 s in the one before: the same decks,
-so the spread is the machine's speed with all eight cores busy. This landing changes no bench that
-CI runs but switch_stress, which now holds the doubled switch; every row but the switch's three
-gave the last landing's figures.
+Figures below come from a run of `.ci/run` on a clean clone of this landing (commit 32b9a49,
+8 cores, HOME empty, nothing else running), read from the run's spec/values.csv and each bench's
+log in build/signoff/illstore/spec. The later commit changes documents. The run ended SIGNOFF OPEN
+for illstore, every failing item on signoff/pending, with the three planted faults caught (799 s),
+and `signoff run signoff/slice.toml` at SIGNOFF PASS; it took **5,433 s (91 min) of wall time and
+578.1 CPU-minutes**. The budget is 40 minutes and 200 CPU-minutes (pending ci_time). The pattern
+decks ran in 109,642 iterations at tt (109,369 before the bus sources were cascoded) and took 2,563
+to 3,065 s of analysis a corner, against 3,088 to 3,650 s in the last landing's CI run. This
+landing restates the two supply benches (the ripple's phase at the write and at the reading taken
+apart) and cascodes the readout's bus sources; every other row's worst figure moved by at most 1.3% of its limit.
 
 Which blocks each row simulates: the drawn slice is the one drawn block, and every bench that holds
 it simulates its extraction (fingers joined, layout/merge.py); the level shifters, kit buffers,
@@ -48,13 +45,13 @@ rows from OpenROAD. The datasheet's table names the blocks row by row.
 
 | row | limit | figure (worst, and spread over the corners) | worst at |
 |---|---|---|---|
-| function: cells read wrong, whole macro | 0 | 0 at all five corners; worst cell 0.161 to 0.285% FS after one offset and gain | sf |
-| power while reading, CLKW running (mW) | <= 7.5 | 4.589: the macro's circuit 4.456, the sequencer 0.134 (flow's report at tt) | tt |
-| INL after trim (% FS) | <= 0.4 | 0.209 (0.076 to 0.209) | ff |
-| noise, sampled kT/C plus read path (uV rms, estimate) | <= 300 | 256.8 (176.4 to 256.8) | ff |
-| supply error, worst phases of write and read (mV) | <= 0.5 | 0.334 (0.157 to 0.334), cascoded bus sources (dev runs after the CI run) | fs |
-| supply error, 10 mismatch samples, worst phases (mV) | <= 0.5 | 0.423 (0.346 to 0.423), cascoded bus sources (dev run after the CI run) | fs |
-| settle at 400 ns (% FS) | <= 0.05 | 0.0053 | sf |
+| function: cells read wrong, whole macro | 0 | 0 at all five corners; worst cell 0.176 to 0.300% FS after one offset and gain | sf |
+| power while reading, CLKW running (mW) | <= 7.5 | 4.575: the macro's circuit 4.442, the sequencer 0.134 (flow's report at tt) | tt |
+| INL after trim (% FS) | <= 0.4 | 0.213 (0.089 to 0.213) | ff |
+| noise, sampled kT/C plus read path (uV rms, estimate) | <= 300 | 256.6 (176.2 to 256.6) | ff |
+| supply error, worst phases of write and read (mV) | <= 0.5 | 0.334 (0.157 to 0.334) | fs |
+| supply error, 10 mismatch samples, worst phases (mV) | <= 0.5 | 0.423 (0.346 to 0.423) | fs |
+| settle at 400 ns (% FS) | <= 0.05 | 0.0047 | sf |
 | droop, 125 C, read at equal input (mV) | <= 1.0 | 0.495 (0.381 to 0.495) | ff |
 | droop, 10 mismatch samples (mV) | <= 1.0 | 0.500 (0.489 to 0.500) | ff |
 | sampling bandwidth (MHz) | >= 40 | 53.0 (53.0 to 91.7) | sf |
@@ -62,9 +59,9 @@ rows from OpenROAD. The datasheet's table names the blocks row by row.
 | CM phase margin (deg) | >= 45 | 63.2 (63.2 to 71.5) | ff |
 | replica bias loop phase margin (deg), own row (R28) | >= 45 | 58.9 (58.9 to 64.7) | fs |
 | start-up (us) | <= 10 | 2.23 (1.86 to 2.23) | sf |
-| model against transistors, INL after trim (% FS) | <= 0.1 | 0.0511 (0.0099 to 0.0511) | fs |
+| model against transistors, INL after trim (% FS) | <= 0.1 | 0.0498 (0.0102 to 0.0498) | fs |
 | write kick (mV), own row (R1, R10) | <= 0.3 | 0.058 (0.005 to 0.058) | sf |
-| input feedthrough onto a held cell, 1 V step (mV), no row yet (R21) | architecture's budget 0.3 | **0.665** (0.552 to 0.665; write_kick, unchanged deck, dev runs of this landing) | fs |
+| input feedthrough onto a held cell, 1 V step (mV), no row yet (R21) | architecture's budget 0.3 | **0.665** (0.555 to 0.665; write_kick's feedthrough_mv in the CI run) | fs |
 | write non-overlap (ns), own rows (R1, R10) | 1 to 5 | 2.25 to 3.37 | fs, sf |
 | select gap (ns), own row | >= 5 | 6.42 (6.42 to 8.52) | ff |
 | held 20 MHz sine after one delay (mV), own row (R14), write enables through the shifters | <= 0.3 | **11.3** (1.35 to 11.3); the booted switch, not yet in the cell: 0.183 to 0.228 (scratch slice run, schematic, this landing) | tt |
@@ -77,15 +74,13 @@ rows from OpenROAD. The datasheet's table names the blocks row by row.
 | planted faults: write counter 15, Miller quarter, bus source dropped zero | caught | caught (logic_stale_cells, cm_phase_margin, model_agreement) | |
 | slice DRC / LVS / extracted bandwidth | 0 / match / >= 40 MHz | 0 / match / 53.2 to 91.7 MHz, solved operating points | slice.toml |
 
-Figures in bold are missed; each stands in signoff/pending with its attempts (doc/failures.md).
-The switch's three rows changed with the doubled switch (3.90 V, 3.90 V and 0.258 V in the last
-landing's CI run); every other row gave the last landing's figures. The datasheet (doc/datasheet.md) gives the rows by corner.
+Figures in bold are missed; each stands in signoff/pending with its attempts (doc/failures.md). The datasheet (doc/datasheet.md) gives the rows by corner.
 
 ![pattern read back at tt](doc/plots/pattern_tt.png)
 
 The pattern plot is the pattern deck at tt, its 16 slices extracted (a dev run before the CI run
-of commit 6ab23f0, doc/plots/pattern_plot.py on that run's folder; the deck and the circuits it
-holds have changed only in comments since); the layout picture is doc/plots/slice_layout.png,
+of commit 6ab23f0, doc/plots/pattern_plot.py on that run's folder, before the bus sources were
+cascoded); the layout picture is doc/plots/slice_layout.png,
 generated by layout/plot.py.
 
 ### Cost by bench
@@ -94,9 +89,20 @@ CPU seconds of one run of each bench at tt, before and after the changes of the 
 (measured then) and of this one, each with /usr/bin/time around `signoff sim` or ngspice's rusage
 on one process. The dev runs were made on machines loaded with six to twelve other simulations, so
 the seconds carry 15% of spread or more; iterations and timepoints do not. "Runs in CI" counts the
-runs that `signoff run` makes of the bench, faults included. This landing changed no deck that CI
-runs; switch_stress simulates the doubled switch, and its cost was not measured apart. The last
-landing changed three benches and added one:
+runs that `signoff run` makes of the bench, faults included. This landing changed two benches;
+their iterations are counted side by side at fs, and the seconds of the new decks are those of the
+CI run, with eight simulations on eight cores:
+
+| bench | runs in CI | before | after | what changed |
+|---|---|---|---|---|
+| supply | 5 | 68,768 iterations, 18,853 timepoints (fs) | 89,815 iterations, 24,586 timepoints (fs); 421 to 526 s a corner in CI | each cell read twice, the first segment writes only |
+| supply_mismatch | 10 samples at fs | 78 s a sample (fs, dev run) | 152 s a sample in CI; 113 to 126 s in a dev run with seven other simulations | three segments of one write and two readings, 10 ns maximum step |
+
+Together they add about 18 CPU-minutes to CI at this run's speed. No cut elsewhere pays for them
+yet (pending ci_time).
+
+The table of the last landing (switch_stress simulates the doubled switch since, its cost not
+measured apart):
 
 | bench | runs in CI | before (s) | after (s) | what changed |
 |---|---|---|---|---|
@@ -126,9 +132,9 @@ The table of the landing before:
 | startup, bandwidth | 5 each | 9, 6 | 9, 6 | unchanged |
 | logic_bench, logic_reset, flow (reports) | 1 each | 43, 1, 1 | 43, 1, 1 | unchanged |
 
-The whole-macro pattern is the budget's obstacle: in the CI run its five corners at trtol 1 through
-the scan took 9,146 s of analysis, about 152 CPU-minutes of the 200 by themselves, and the inl bench
-about 80 more. With trtol 7 through the scan it halves, and that run
+The whole-macro pattern is the budget's obstacle: in this landing's CI run its five corners at
+trtol 1 through the scan took 14,498 s of analysis, about 242 CPU-minutes against the 200 for the
+whole run (9,146 s on the machine of the CI run of 6ab23f0). With trtol 7 through the scan it halves, and that run
 stopped on 'timestep too small' at a slot's first edge at two of five corners (doc/failures.md,
 attempts 6 to 11); ci_time stays pending.
 
@@ -172,9 +178,10 @@ missed the all-groups run by up to 0.49 mV (doc/failures.md).
 Each block's shortest bench once at four corners that the specification's five do not hold
 (sweeps/crossings.toml): ff_low (ff, 125 C, VDDA 3.0 V), ss_hot (ss, 125 C, 3.0 V), ss_rcbcs
 (ss devices, bcs resistors and capacitors, -40 C, 3.0 V) and ff_rcwcs (ff devices, wcs passives,
-125 C, 3.6 V). One run of the landing before this one, on the schematic slice (before the drawn
-slice was merged), except droop and the replica loop, which are this landing's decks on the
-extracted slice (dev runs); every row met:
+125 C, 3.6 V). One run of earlier landings, on the schematic slice (before the drawn slice was
+merged), except droop and the replica loop, which were run on the extracted slice (dev runs);
+every row met. None of them was run again after the bus sources were cascoded; the cascode's
+headroom at ss_hot is in the design notes (operating points):
 
 | row | limit | worst | at |
 |---|---|---|---|
@@ -363,7 +370,7 @@ trim. It costs about 2.2 CPU-minutes a corner. In dev runs on the extracted slic
 
 The model's supply coupling is the small-signal path alone at VIN = VREF, about 1e-4 (that is,
 5 uV for the supply row's 50 mV). The supply bench measures 0.16 to 0.33 mV in the transient over
-the five corners at the worst phases of write and read (dev runs), thirty to seventy times more:
+the five corners at the worst phases of write and read (CI run), thirty to seventy times more:
 it is odd about VREF and about zero at 2.1 V, a read-chain term and a write-enable term (Supply
 paths, above), so the model measured at VREF misses it (design review R23, open).
 

@@ -104,14 +104,11 @@ seen low.
 
 ## Specification table
 
-The figures below come from one run of `.ci/run` on a clean clone (commit c9c2c9e, 8 cores, empty
+The figures below come from one run of `.ci/run` on a clean clone (commit 32b9a49, 8 cores, empty
 HOME), which ended SIGNOFF OPEN for illstore, every failing item on signoff/pending, with the three
 planted faults caught, and SIGNOFF PASS for the slice. The table is generated from that run's
 spec/values.csv by doc/spec_table.py and pasted here; each row is named as in the limits, and the
-worst figure over every corner and sample is judged. The margin cell of the supply_error row is
-written by hand, and so is that of supply_error_mismatch: the run's figures come from the supply
-benches before they took the worst phases of write and read and before the bus sources were
-cascoded, and the dev runs of both changes stand beside them.
+worst figure over every corner and sample is judged.
 
 Corners: tt (3.3 V, 27 C), ss (3.0 V, -40 C), ff (3.6 V, 125 C), sf (3.0 V, 125 C), fs (3.0 V,
 -40 C), with VDDD at 1.2, 1.08, 1.32, 1.08 and 1.08 V. The margin is the worst figure's distance
@@ -124,35 +121,35 @@ named corner.
 
 | row | limit | tt | ss | ff | sf | fs | worst | margin | netlist |
 |---|---|---|---|---|---|---|---|---|---|
-| inl (% FS) | <= 0.4 | 0.1644 | 0.136 | 0.2094 | 0.1981 | 0.0755 | 0.2094 | 48% | slice extracted; level shifters, kit buffers, the other 60 followers, bias, readout schematic |
-| noise (uV rms) | <= 300 | 209.9 | 176.4 | 256.8 | 228.4 | 200.1 | 256.8 | 14% | slice extracted; the other 60 followers, bias, readout schematic |
-| supply_error (mV) | <= 0.5 | 0.2778 | 0.3592 | 0.248 | 0.3002 | 0.4666 | 0.4666 | these figures are the old bench's fixed delays and uncascoded bus sources; at the worst phases of write and read with the cascoded sources 0.244, 0.269, 0.157, 0.200 and 0.334 (dev runs), 33% | slice extracted; level shifters, kit buffers, the other 60 followers, bias, readout schematic |
-| settle (% FS) | <= 0.05 | 0.0001037 | 4.991e-05 | 0.0005405 | 0.005339 | 5.571e-05 | 0.005339 | 89% | readout schematic, no slice |
-| droop (mV) | <= 1 | 0.4023 | 0.3805 | 0.4946 | 0.4234 | 0.4767 | 0.4946 | 51% | slice extracted; the other 60 followers, bias, readout schematic |
-| bandwidth (MHz) | >= 40 | 78.15 | 53.19 | 91.66 | 53.02 | 70.43 | 53.02 | 33% | slice extracted; the other 60 followers, bias, readout schematic |
-| power (mW) | <= 7.5 | 4.589 |  |  |  |  | 4.589 | 39% | 16 slices extracted; level shifters, bias, readout, kit buffers schematic; sequencer RTL |
-| gain_spread (stretch) | <= 0.01 (sigma/mean) | 0.001489 |  |  |  |  | 0.001489 | 85% | slice extracted; the other 60 followers, bias, readout schematic |
-| droop_low (stretch) (mV) | <= 0.5 | 0.4023 | 0.3805 | 0.4946 | 0.4234 | 0.4767 | 0.4946 | 1% | slice extracted; the other 60 followers, bias, readout schematic |
+| inl (% FS) | <= 0.4 | 0.1707 | 0.1486 | 0.2131 | 0.2103 | 0.0892 | 0.2131 | 47% | slice extracted; level shifters, kit buffers, the other 60 followers, bias, readout schematic |
+| noise (uV rms) | <= 300 | 209.8 | 176.2 | 256.6 | 228.1 | 200 | 256.6 | 14% | slice extracted; the other 60 followers, bias, readout schematic |
+| supply_error (mV) | <= 0.5 | 0.2436 | 0.2689 | 0.1569 | 0.2005 | 0.3341 | 0.3341 | 33% | slice extracted; level shifters, kit buffers, the other 60 followers, bias, readout schematic |
+| settle (% FS) | <= 0.05 | 0.0001185 | 3.49e-05 | 0.0004421 | 0.004744 | 6.579e-05 | 0.004744 | 91% | readout schematic, no slice |
+| droop (mV) | <= 1 | 0.4022 | 0.3805 | 0.4946 | 0.4234 | 0.4768 | 0.4946 | 51% | slice extracted; the other 60 followers, bias, readout schematic |
+| bandwidth (MHz) | >= 40 | 78.15 | 53.19 | 91.67 | 53.02 | 70.43 | 53.02 | 33% | slice extracted; the other 60 followers, bias, readout schematic |
+| power (mW) | <= 7.5 | 4.575 |  |  |  |  | 4.575 | 39% | 16 slices extracted; level shifters, bias, readout, kit buffers schematic; sequencer RTL |
+| gain_spread (stretch) | <= 0.01 (sigma/mean) | 0.001516 |  |  |  |  | 0.001516 | 85% | slice extracted; the other 60 followers, bias, readout schematic |
+| droop_low (stretch) (mV) | <= 0.5 | 0.4022 | 0.3805 | 0.4946 | 0.4234 | 0.4768 | 0.4946 | 1% | slice extracted; the other 60 followers, bias, readout schematic |
 | function_tt | <= 0 | 0 |  |  |  |  | 0 | met | 16 slices extracted; level shifters, bias, readout, kit buffers schematic; sequencer RTL |
 | function | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | met | 16 slices extracted; level shifters, bias, readout, kit buffers schematic; sequencer RTL |
-| dm_phase_margin (deg) | >= 45 | 66.63 | 69.85 | 63.75 | 70.86 | 61.54 | 61.54 | 37% | readout schematic, no slice |
-| cm_phase_margin (deg) | >= 45 | 67.78 | 71.5 | 63.17 | 68.63 | 66.15 | 63.17 | 40% | readout schematic, no slice |
-| startup (us) | <= 10 | 1.989 | 2.166 | 1.863 | 2.23 | 1.868 | 2.23 | 78% | slice extracted; bias, readout schematic |
-| model_agreement (% FS) | <= 0.1 | 0.0284 | 0.044 | 0.0099 | 0.0406 | 0.0511 | 0.0511 | 49% | slice extracted; the other 60 followers, bias, readout schematic |
+| dm_phase_margin (deg) | >= 45 | 66.62 | 69.84 | 63.73 | 70.84 | 61.5 | 61.5 | 37% | readout schematic, no slice |
+| cm_phase_margin (deg) | >= 45 | 67.82 | 71.54 | 63.21 | 68.67 | 66.21 | 63.21 | 40% | readout schematic, no slice |
+| startup (us) | <= 10 | 1.99 | 2.168 | 1.864 | 2.231 | 1.869 | 2.231 | 78% | slice extracted; bias, readout schematic |
+| model_agreement (% FS) | <= 0.1 | 0.0284 | 0.0432 | 0.0102 | 0.0393 | 0.0498 | 0.0498 | 50% | slice extracted; the other 60 followers, bias, readout schematic |
 | logic_bench | <= 0 | 0 |  |  |  |  | 0 | met | RTL |
 | logic_reset | <= 0 | 0 |  |  |  |  | 0 | met | RTL |
 | flow_violations | <= 0 | 0 |  |  |  |  | 0 | met | OpenROAD |
 | flow_setup_slack (ns) | >= 0 | 19.25 |  |  |  |  | 19.25 | met | OpenROAD |
 | flow_hold_slack (ns) | >= 0 | 0.1227 |  |  |  |  | 0.1227 | met | OpenROAD |
 | flow_derate (%) | >= 5 | 5 |  |  |  |  | 5 | 0% | OpenROAD |
-| write_kick (mV) | <= 0.3 | 0.0119 | 0.0492 | 0.0052 | 0.058 | 0.0072 | 0.058 | 81% | slice extracted; level shifters, kit buffers, the other 60 followers, bias, readout schematic |
-| sf1_tracking (mV) | <= 0.1 | 28 | 24.17 | 34.05 | 32.74 | 24.71 | 34.05 | **missed**, 341 x the limit | slice extracted; level shifters, kit buffers, the other 60 followers, bias, readout schematic |
-| held_sine_error (mV) | <= 0.3 | 11.27 | 2.264 | 2.702 | 1.346 | 3.979 | 11.27 | **missed**, 37.6 x the limit | slice extracted; level shifters, kit buffers, the other 60 followers, bias, readout schematic |
-| dm_phase_margin_design (deg) | >= 60 | 66.63 | 69.85 | 63.75 | 70.86 | 61.54 | 61.54 | 3% | readout schematic, no slice |
+| write_kick (mV) | <= 0.3 | 0.0117 | 0.0491 | 0.0052 | 0.0578 | 0.0072 | 0.0578 | 81% | slice extracted; level shifters, kit buffers, the other 60 followers, bias, readout schematic |
+| sf1_tracking (mV) | <= 0.1 | 28 | 24.16 | 34.05 | 32.74 | 24.7 | 34.05 | **missed**, 340 x the limit | slice extracted; level shifters, kit buffers, the other 60 followers, bias, readout schematic |
+| held_sine_error (mV) | <= 0.3 | 11.26 | 2.264 | 2.698 | 1.347 | 3.979 | 11.26 | **missed**, 37.5 x the limit | slice extracted; level shifters, kit buffers, the other 60 followers, bias, readout schematic |
+| dm_phase_margin_design (deg) | >= 60 | 66.62 | 69.84 | 63.73 | 70.84 | 61.5 | 61.5 | 2% | readout schematic, no slice |
 | write_nonoverlap (ns) | >= 1 | 2.933 | 2.72 | 2.769 | 3.366 | 2.247 | 2.247 | 125% | level shifters, kit buffers schematic |
 | write_nonoverlap_max (ns) | <= 5 | 2.941 | 2.735 | 2.772 | 3.374 | 2.26 | 3.374 | 33% | level shifters, kit buffers schematic |
 | droop_mismatch (mV) | <= 1 |  |  | 0.5002 |  |  | 0.5002 | 50% | slice extracted; the other 60 followers, bias, readout schematic |
-| supply_error_mismatch (mV) | <= 0.5 |  |  |  |  | 0.5219 | 0.5219 | missed in this run; 0.346 to 0.423 with the cascoded bus sources at the worst phases (dev run), 15% | slice extracted; level shifters, kit buffers, the other 60 followers, bias, readout schematic |
+| supply_error_mismatch (mV) | <= 0.5 |  |  |  |  | 0.4234 | 0.4234 | 15% | slice extracted; level shifters, kit buffers, the other 60 followers, bias, readout schematic |
 | select_gap (ns) | >= 5 | 7.604 | 8.525 | 6.416 | 8.329 | 6.57 | 6.416 | 28% | level shifters, kit buffers schematic |
 | replica_phase_margin (deg) | >= 45 | 61.84 | 63.87 | 59.75 | 64.67 | 58.9 | 58.9 | 31% | slice extracted; bias, other replicas, readout schematic |
 | switch_stress (V) | <= 3.3 |  | 3.225 | 3.913 |  |  | 3.913 | **missed**, 1.19 x the limit | track switch, its hold capacitor and follower, bias, replica, level shifter, kit buffer schematic; no slice |
@@ -160,10 +157,10 @@ named corner.
 | switch_forward_bias (V) | <= 0.3 |  | 0.1193 | 0.2165 |  |  | 0.2165 | 28% | track switch, its hold capacitor and follower, bias, replica, level shifter, kit buffer schematic; no slice |
 | logic_stale_cells | <= 0 | 0 |  |  |  |  | 0 | met | RTL |
 
-The power row is the macro's circuit (4.456 mW in the power deck, CLKW running through the three
+The power row is the macro's circuit (4.442 mW in the power deck, CLKW running through the three
 slots it measures) plus the sequencer's 0.134 mW from the flow's power report at tt. The function
-rows count cells read wrong in the whole-macro pattern bench; the worst cell read back was 0.161 to
-0.285% of full scale from its input after one offset and gain (pattern judge, same run). The flow's
+rows count cells read wrong in the whole-macro pattern bench; the worst cell read back was 0.176 to
+0.300% of full scale from its input after one offset and gain (pattern judge, same run). The flow's
 slacks are the worst of the slow and fast corners, with a 5% derate. The three planted faults of
 the configuration were each caught in the same run (faults check), and the slice's layout fault in
 the slice's.
@@ -189,8 +186,13 @@ The stretch row droop_low is met at all five corners (0.495 mV at ff, 1% margin)
 in signoff/pending without a row of their own: the input feedthrough onto a held cell of the drawn
 slice (0.552 to 0.665 mV for a 1 V step against the architecture's 0.3 mV budget, write_kick's
 feedthrough_mv in dev runs), the switch not yet in the cell, the model's terms at the range ends
-(built, held out of this landing for its CPU budget), and ci_time: this run took 7,450 s (124 min)
-and 802.6 CPU-minutes against 40 minutes and 200 CPU-minutes.
+(built, held out of this landing for its CPU budget), and ci_time: this run took 5,433 s (91 min)
+and 578.1 CPU-minutes against 40 minutes and 200 CPU-minutes.
+
+The supply rows take the ripple's phase at the write and at the reading independently: each cell
+is read twice, half a ripple period apart, so the term frozen at its write and the term at its
+reading are measured apart, and the figure is the sum of their amplitudes. The bus sources are
+cascoded, which halved the read term (README, Supply paths).
 
 The sequencer's OpenROAD flow (make flow, in the CI run's build) gave 0 routing and electrical
 violations, a worst setup slack of 19.25 ns at the slow corner and a worst hold slack of 0.123 ns
@@ -200,14 +202,15 @@ at the fast corner with a 5% derate, and 0.134 mW at tt, as the flow bench read 
 
 The cell model's INL after offset and gain trim is compared with the transistors' at each corner,
 with its parameters from that corner's block simulations (the model bench, benches/model_bench.py).
-In the clean-clone run of c9c2c9e it is 0.0284 (tt), 0.044 (ss), 0.0099 (ff),
-0.0406 (sf) and 0.0511 % FS (fs) on the extracted slice, against 0.1.
+In the clean-clone run of 32b9a49 it is 0.0284 (tt), 0.0432 (ss), 0.0102 (ff),
+0.0393 (sf) and 0.0498 % FS (fs) on the extracted slice, against 0.1.
 
 ### Dev runs behind the curves
 
 These runs were made for the curves below by `make datasheet-plots` (noise and the first loop run by
-hand with the same command). They agree with the CI run's spread where both exist, and they are not
-a sign-off.
+hand with the same command). They were made before the bus sources were cascoded and were not
+run again; in the CI run the INL, noise, settle and phase margins moved by at most 0.014 % FS,
+0.3 uV, 0.0006 % FS and 0.06 deg from the CI run before the change. They are not a sign-off.
 
 | figure | tt | ss | ff | sf | fs | netlist |
 |---|---|---|---|---|---|---|
@@ -303,9 +306,9 @@ shifters, bias and readout their schematics.
 
 | figure | run | netlist |
 |---|---|---|
-| specification table | clean-clone `.ci/run` of commit c9c2c9e, spec/values.csv through doc/spec_table.py | as the table's netlist column names, row by row |
+| specification table | clean-clone `.ci/run` of commit 32b9a49, spec/values.csv through doc/spec_table.py | as the table's netlist column names, row by row |
 | flow figures | make flow in the same CI run, read by the flow bench | sequencer netlist from ORFS |
 | model agreement | the model bench in the same CI run, five corners | slice extracted; the other 60 followers, bias, readout schematic |
 | dev-run table, INL, noise, settle and loop curves | make datasheet-plots (build/datasheet, CPU in build/datasheet/cpu.txt) | as each picture's title says |
-| pattern picture | the pattern deck at tt (dev run before the CI run of 6ab23f0, circuits unchanged since but for comments), doc/plots/pattern_plot.py | 16 slices extracted; shifters, bias, readout schematic |
+| pattern picture | the pattern deck at tt (dev run before the CI run of 6ab23f0, before the bus sources were cascoded), doc/plots/pattern_plot.py | 16 slices extracted; shifters, bias, readout schematic |
 | layout picture | make layout-plot from build/layout/slice.gds | drawn slice |
