@@ -182,6 +182,11 @@ def run(group, folder, split_file):
     return gain, values, cpu.group(1) if cpu else "?"
 
 
+def less(one, other):
+    """Each cell's four components of one run less another's."""
+    return [[one[cell][part] - other[cell][part] for part in range(4)] for cell in range(4)]
+
+
 def amplitudes(terms):
     """(write, read) amplitudes of one cell's four components: write and read, each at two phases."""
     return math.hypot(terms[0], terms[1]), math.hypot(terms[2], terms[3])
@@ -196,10 +201,6 @@ def table(results):
     """
     gain = results[ALL][0]
     floor = results[0][1]
-
-    def less(one, other):
-        return [[one[cell][part] - other[cell][part] for part in range(4)] for cell in range(4)]
-
     share = {group: less(results[group][1], floor) for group in [ALL] + SPLIT}
     heads = [f"{term} {cell}, {LEVELS[cell]} V" for cell in range(4) for term in ("write", "read")]
     lines = [f"{'VDDA group rippled':<22}" + "".join(f"{head:>15}" for head in heads)]
@@ -254,7 +255,7 @@ def main():
         return max(max(amplitudes(terms[cell])) for cell in range(4)) / gain
 
     print(f"all_worst_mv = {worst(share[ALL]):.4g}")
-    print(f"sum_miss_mv = {largest([[share[ALL][cell][part] - total[cell][part] for part in range(4)] for cell in range(4)]):.4g}")
+    print(f"sum_miss_mv = {largest(less(share[ALL], total)):.4g}")
     print(f"raw_sum_miss_mv = {largest(raw):.4g}")
     print(f"floor_mv = {largest(done[0][1]):.4g}")
 

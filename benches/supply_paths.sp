@@ -34,9 +34,9 @@ supply paths: the supply bench with VDDA split into nine groups, the ripple on o
 * so that every cell has been written once, then the clean segment, then two with the ripple, from
 * the third's start at zero phase, so the fourth falls 90 degrees later. Cells 0 to 3 are written
 * at 1.6, 2.1, 2.6 and 1.6 V, 125 ns apart, and from the second segment on read in eight 500 ns
-* slots, each cell twice, half a ripple period apart: cells 0, 1, 2, 3, 1, 0, 3, 2. Each cell's error splits into
-* the term frozen at its write (the mean of its two readings) and the term at its reading (half
-* their difference), each at two phases 90 degrees apart.
+* slots, each cell twice, half a ripple period apart: cells 0, 1, 2, 3, 1, 0, 3, 2. Each cell's
+* error splits into the term frozen at its write (the mean of its two readings) and the term at its
+* reading (half their difference), each at two phases 90 degrees apart.
 
 * SUPPLIES
 * Each group's supply is VDDA less the sine when the run ripples that group, as the supply bench's
