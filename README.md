@@ -300,7 +300,8 @@ slice; the Results table above holds this landing's figures, each with its run.
   the sources let VDDA ripple through their gate line's lag and their own output conductance,
   two thirds of the supply error's read term at fs. Each 200 uA source (480/1 um) now has a
   960/0.5 um cascode whose gate comes from an 8/1 um diode on one 10 uA unit of the OTA's line;
-  the read term at fs fell from 0.45 to 0.22 mV (doc/failures.md).
+  the read term at fs fell from 0.45 to 0.22 mV (supply bench, extracted slice, dev runs before
+  and the CI run of 32b9a49 after; doc/failures.md).
 - **Level shifters.** Every output turns off in about 1.7 ns and on after an RC delay. The select
   and trim shifters' rppd is 80 um long (about 42 kohm), so a select rises more than 5 ns after the
   last one fell; the write-enable shifters' is 28 um (about 15 kohm), so the next cell opens 2.2 to
